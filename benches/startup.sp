@@ -1,0 +1,28 @@
+startup: supply ramped from 0 V in 10 us at code 255, every node discharged at the start
+.include benches/harness.inc
+VD7 d7_s vdd_n 0
+VD6 d6_s vdd_n 0
+VD5 d5_s vdd_n 0
+VD4 d4_s vdd_n 0
+VD3 d3_s vdd_n 0
+VD2 d2_s vdd_n 0
+VD1 d1_s vdd_n 0
+VD0 d0_s vdd_n 0
+
+.include benches/production_trim.inc
+.control
+* the same trimmed part's live current at this supply and temperature
+op
+let live = -i(vload)
+echo "$&live" > live.txt
+let live_ua = live * 1e6
+echo "i_live_ua = $&live_ua"
+
+alterparam ramping = 1
+reset
+save i(vload)
+tran 10n 80u 0 20n uic
+let iout_a = -i(vload)
+wrdata startup.dat iout_a
+.endc
+.end

@@ -1,0 +1,1 @@
+"""apaphasedac: sizing, measurements and the tester's trim procedure."""

@@ -1,0 +1,326 @@
+"""Measurements behind the benches' figures.
+
+Each bench deck writes its vectors with ngspice's wrdata into its run folder ($SIGNOFF_DIR); the
+subcommands below read them and print figures as "name = number". Anything missing, short or
+malformed raises, so that the figure is never printed.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+FULL_SCALE = 10e-6
+CODES = 255
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading ngspice output
+
+def read_wrdata(path, vectors):
+    """Reads a wrdata file of `vectors` vectors over one scale: returns (scale, [columns])."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    scale, columns = [], [[] for _ in range(vectors)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * vectors:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {2 * vectors}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
+        if any(not math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {line!r}")
+        if any(values[2 * k] != values[0] for k in range(vectors)):
+            raise MeasureError(f"{path}:{number}: the vectors do not share one scale")
+        scale.append(values[0])
+        for k in range(vectors):
+            columns[k].append(values[2 * k + 1])
+    if len(scale) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    return scale, columns
+
+
+def _increasing(values, what):
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise MeasureError(f"{what} is not strictly increasing")
+
+
+# linearity
+
+def linearity(currents):
+    """DNL and INL in LSB against the line through codes 0 and 255 (endpoint fit)."""
+    if len(currents) != CODES + 1:
+        raise MeasureError(f"linearity needs {CODES + 1} codes, got {len(currents)}")
+    lsb = (currents[-1] - currents[0]) / CODES
+    if not lsb > 0:
+        raise MeasureError("the full scale is not positive: no linearity")
+    dnl = [(b - a) / lsb - 1 for a, b in zip(currents, currents[1:])]
+    inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
+    return dnl, inl
+
+
+def worst(values):
+    """The value of largest magnitude."""
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    return max(values, key=abs)
+
+
+def codes_of(scale):
+    codes = [round(value) for value in scale]
+    if codes != list(range(CODES + 1)) or any(abs(c - v) > 1e-6 for c, v in zip(codes, scale)):
+        raise MeasureError("the sweep does not step through codes 0 to 255")
+    return codes
+
+
+# settling
+
+def settling_time(time, value, edge, tolerance):
+    """Time from `edge` until `value` stays within `tolerance` of its last sample."""
+    _increasing(time, "time")
+    if not tolerance > 0:
+        raise MeasureError("the settling tolerance must be positive")
+    if not time[0] <= edge < time[-1]:
+        raise MeasureError("the edge lies outside the record")
+    final = value[-1]
+    last_out = None
+    for t, v in zip(time, value):
+        if t >= edge and abs(v - final) > tolerance:
+            last_out = t
+    if last_out is None:
+        return 0.0
+    index = time.index(last_out)
+    # interpolate the crossing into the band between the last sample outside and the next one
+    t0, t1 = time[index], time[index + 1]
+    e0, e1 = abs(value[index] - final), abs(value[index + 1] - final)
+    share = (e0 - tolerance) / (e0 - e1) if e0 != e1 else 0.0
+    settle_at = t0 + share * (t1 - t0)
+    if settle_at > edge + 0.8 * (time[-1] - edge):
+        raise MeasureError("the record ends before the output has stayed settled for a fifth of it")
+    return settle_at - edge
+
+
+# windows of a transient
+
+def window_mean(time, value, start, stop):
+    """Time average of a piecewise-linear record over [start, stop]."""
+    _increasing(time, "time")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g}..{stop:g} lies outside the record")
+    area = 0.0
+    for t0, t1, v0, v1 in zip(time, time[1:], value, value[1:]):
+        a, b = max(t0, start), min(t1, stop)
+        if b <= a:
+            continue
+        va = v0 + (v1 - v0) * (a - t0) / (t1 - t0)
+        vb = v0 + (v1 - v0) * (b - t0) / (t1 - t0)
+        area += 0.5 * (va + vb) * (b - a)
+    return area / (stop - start)
+
+
+def value_at(time, value, at):
+    _increasing(time, "time")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} lies outside the record")
+    for t0, t1, v0, v1 in zip(time, time[1:], value, value[1:]):
+        if t0 <= at <= t1:
+            return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    raise MeasureError(f"{at:g} not found in the record")
+
+
+# start-up
+
+def startup_time(time, current, live, start=0.0, band=0.01, expected=FULL_SCALE, spread=0.1):
+    """Time from `start` until `current` stays within `band` of its final value.
+
+    The final value must itself lie within `band` of `live`, the same trimmed part's operating-point
+    current at this supply and temperature: a part that settles elsewhere has not started. `live`
+    must lie within `spread` of `expected`, or the operating point was not the live one either.
+    """
+    if not abs(live - expected) <= spread * expected:
+        raise MeasureError(f"the operating-point current {live:.4g} A is not the live one "
+                           f"(expected {expected:.4g} A within {spread:.0%})")
+    final = current[-1]
+    if abs(final - live) > band * live:
+        raise MeasureError(f"the output settles at {final:.4g} A, not at the live current "
+                           f"{live:.4g} A: the part did not start")
+    return settling_time(time, current, start, band * final)
+
+
+# compliance
+
+def compliance_lsb(currents, lsb):
+    if not lsb > 0:
+        raise MeasureError("the LSB must be positive")
+    if len(currents) < 2:
+        raise MeasureError("compliance needs at least two points")
+    return (max(currents) - min(currents)) / lsb
+
+
+# the stepped codes of the function bench
+
+def code_errors(levels, lsb_codes=(0, 255)):
+    """Errors in LSB of settled currents {code: current} against the line through codes 0 and 255."""
+    low, high = lsb_codes
+    if low not in levels or high not in levels:
+        raise MeasureError("codes 0 and 255 are needed for the line")
+    lsb = (levels[high] - levels[low]) / (high - low)
+    if not lsb > 0:
+        raise MeasureError("the full scale is not positive")
+    return {code: (current - levels[low]) / lsb - code for code, current in levels.items()}
+
+
+# loop gain
+
+def loop_figures(freq, gain_db, phase_deg):
+    """Phase margin (deg), unity-gain frequency (Hz) and low-frequency gain (dB) of a loop gain.
+
+    The phase is unwrapped and starts near 0 degrees for negative feedback.
+    """
+    _increasing(freq, "frequency")
+    if not abs(phase_deg[0]) < 45:
+        raise MeasureError(f"the loop gain starts at {phase_deg[0]:.1f} deg: not negative feedback")
+    if not gain_db[0] > 0:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    for k in range(len(freq) - 1):
+        if gain_db[k] >= 0 > gain_db[k + 1]:
+            share = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+            ugf = math.exp(math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k])))
+            phase = phase_deg[k] + share * (phase_deg[k + 1] - phase_deg[k])
+            return 180 + phase, ugf, gain_db[0]
+    raise MeasureError("the loop gain never crosses 1 in the swept range")
+
+
+# command line, one subcommand a bench
+
+def _run_folder(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+    return Path(folder)
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def cmd_linearity(args):
+    scale, (current,) = read_wrdata(_run_folder(args) / "linearity.dat", 1)
+    codes_of(scale)
+    dnl, inl = linearity(current)
+    _print("dnl_lsb", abs(worst(dnl)))
+    _print("inl_lsb", abs(worst(inl)))
+
+
+def cmd_settle(args):
+    time, (vout,) = read_wrdata(_run_folder(args) / "settle.dat", 1)
+    step = abs(vout[-1] - value_at(time, vout, args.edge))
+    tolerance = 0.5 * step / CODES
+    _print("t_settle_us", settling_time(time, vout, args.edge, tolerance) * 1e6)
+
+
+def cmd_supply(args):
+    time, (idd,) = read_wrdata(_run_folder(args) / "supply.dat", 1)
+    means = []
+    for k in range(args.windows):
+        start = (k + 1 - args.share) * args.period
+        means.append(window_mean(time, idd, start, (k + 1) * args.period))
+    _print("idd_max_ua", max(abs(m) for m in means) * 1e6)
+
+
+def cmd_startup(args):
+    folder = _run_folder(args)
+    time, (current,) = read_wrdata(folder / "startup.dat", 1)
+    live = _read_figure(folder / "live.txt")
+    _print("t_start_us", startup_time(time, current, live, args.start) * 1e6)
+
+
+def cmd_compliance(args):
+    vout, (current,) = read_wrdata(_run_folder(args) / "compliance.dat", 1)
+    _increasing(vout, "the output voltage")
+    if vout[0] > 0.5 + 1e-9 or vout[-1] < 1.0 - 1e-9:
+        raise MeasureError("the sweep does not cover 0.5 V to 1.0 V")
+    lsb = sum(current) / len(current) / CODES
+    _print("di_lsb", compliance_lsb(current, lsb))
+
+
+def cmd_function(args):
+    time, (current,) = read_wrdata(_run_folder(args) / "function.dat", 1)
+    codes = [int(code) for code in args.codes.split(",")]
+    levels = {}
+    for k, code in enumerate(codes):
+        stop = args.start + (k + 1) * args.hold
+        levels[code] = window_mean(time, current, stop - args.share * args.hold, stop)
+    fs = window_mean(time, current, args.start - args.share * args.hold, args.start)
+    _print("fs_ua", fs * 1e6)
+    _print("err_lsb", abs(worst(list(code_errors(levels).values()))))
+
+
+def cmd_loop(args):
+    folder = _run_folder(args)
+    margins, crossings, gains = [], [], []
+    for code in args.codes.split(","):
+        freq, (gain_db, phase_deg) = read_wrdata(folder / f"loop_{code}.dat", 2)
+        margin, ugf, gain = loop_figures(freq, gain_db, phase_deg)
+        print(f"pm_t{code}_deg = {margin:.6g}")
+        margins.append(margin)
+        crossings.append(ugf)
+        gains.append(gain)
+    _print("pm_deg", min(margins))
+    _print("ugf_hz", min(crossings))
+    _print("gain_db", min(gains))
+
+
+def _read_figure(path):
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    try:
+        value = float(path.read_text().split()[0])
+    except (ValueError, IndexError):
+        raise MeasureError(f"{path} holds no number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path} holds no finite number")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the apaphasedac benches")
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    sub = parser.add_subparsers(dest="bench", required=True)
+    sub.add_parser("linearity")
+    settle = sub.add_parser("settle")
+    settle.add_argument("--edge", type=float, required=True, help="time of the code edge, s")
+    supply = sub.add_parser("supply")
+    supply.add_argument("--period", type=float, required=True, help="time a code is held, s")
+    supply.add_argument("--windows", type=int, required=True)
+    supply.add_argument("--share", type=float, default=0.5, help="averaged end share of each window")
+    startup = sub.add_parser("startup")
+    startup.add_argument("--start", type=float, default=0.0, help="time the count starts, s")
+    sub.add_parser("compliance")
+    loop = sub.add_parser("loop")
+    loop.add_argument("--codes", required=True, help="trim codes, one file loop_CODE.dat each")
+    function = sub.add_parser("function")
+    function.add_argument("--codes", required=True)
+    function.add_argument("--start", type=float, required=True, help="end of the code-255 segment at trim 16, s")
+    function.add_argument("--hold", type=float, required=True, help="time a code is held, s")
+    function.add_argument("--share", type=float, default=0.2, help="averaged end share of each hold")
+    args = parser.parse_args(argv)
+    try:
+        globals()["cmd_" + args.bench](args)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

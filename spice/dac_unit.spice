@@ -1,0 +1,19 @@
+* dac_unit: cascoded 39.2 nA sink with two steering switches
+
+.subckt dac_unit VSS IOUT IOUTB VBN VBC SW SWB
+* W=3 L=20: sigma(I)/I 0.97% at gm/ID 21.4 (tt), 1.04% at 23.0 (ss)
+XM1 mid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W=1 L=4: VGS near 0.54 V at 39 nA (tt), gm ro near 200
+XM2 steer VBC mid VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering pair
+* Minimum switches: 39 nA drops only millivolts, and small gates keep the driver load and the kick into steer low.
+XM3 IOUT SW steer VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 IOUTB SWB steer VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dac_unit
+
+.subckt dac_unit_ref VSS OUT VBN VBC
+* source and cascode exactly as in dac_unit, no switch
+XM1 mid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 OUT VBC mid VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dac_unit_ref

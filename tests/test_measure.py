@@ -1,0 +1,235 @@
+import math
+
+import pytest
+
+from apaphasedac import measure
+from apaphasedac.measure import MeasureError
+
+
+def exponential_step(edge=0.1e-6, start=1.0, step=-0.5, tau=65e-9, stop=3e-6, dt=1e-9):
+    time, value = [], []
+    points = int(round(stop / dt))
+    for k in range(points + 1):
+        t = k * dt
+        time.append(t)
+        value.append(start if t < edge else start + step * (1 - math.exp(-(t - edge) / tau)))
+    return time, value
+
+
+# linearity
+
+def test_ideal_ramp_is_linear():
+    dnl, inl = measure.linearity([2e-9 + k * 39.2e-9 for k in range(256)])
+    assert max(map(abs, dnl)) < 1e-9 and max(map(abs, inl)) < 1e-9
+
+
+def test_mid_code_jump():
+    currents = [float(k) if k < 128 else k + 0.6 for k in range(256)]
+    dnl, inl = measure.linearity(currents)
+    lsb = 255.6 / 255
+    assert dnl[127] == pytest.approx(1.6 / lsb - 1, abs=1e-9)
+    assert measure.worst(dnl) == pytest.approx(0.5962, abs=1e-3)
+    assert abs(measure.worst(inl)) == pytest.approx(0.2981, abs=1e-3)
+
+
+def test_linearity_is_scale_free_but_not_sign_free():
+    currents = [float(k) if k < 128 else k + 0.6 for k in range(256)]
+    doubled = [2 * c for c in currents]
+    assert measure.worst(measure.linearity(doubled)[0]) == pytest.approx(0.5962, abs=1e-3)
+    with pytest.raises(MeasureError):
+        measure.linearity(currents[::-1])
+
+
+def test_linearity_needs_every_code():
+    with pytest.raises(MeasureError):
+        measure.linearity([float(k) for k in range(255)])
+
+
+@pytest.mark.parametrize("values,expected", [([0.2, -0.5], -0.5), ([-0.5, 0.2], -0.5),
+                                             ([0.5, -0.2], 0.5), ([-0.2, 0.5], 0.5)])
+def test_worst_in_both_orders(values, expected):
+    assert measure.worst(values) == expected
+
+
+def test_codes_of_rejects_a_short_or_shifted_sweep():
+    assert measure.codes_of([float(k) for k in range(256)])[-1] == 255
+    with pytest.raises(MeasureError):
+        measure.codes_of([float(k) + 1 for k in range(256)])
+
+
+# settling: 0.5 V with tau 65 ns settles to 0.5 LSB of 1.96 mV in 65 ns x ln(0.5 / 0.98 mV)
+
+def test_synthetic_step_settles_in_405_ns():
+    time, value = exponential_step()
+    t = measure.settling_time(time, value, 0.1e-6, 0.5 * 1.96e-3)
+    assert t == pytest.approx(0.405e-6, rel=0.02)
+
+
+def test_slower_step_takes_twice_as_long():
+    time, value = exponential_step(tau=130e-9, stop=4e-6)
+    assert measure.settling_time(time, value, 0.1e-6, 0.98e-3) == pytest.approx(0.81e-6, rel=0.02)
+
+
+def test_rising_step_and_late_edge():
+    time, value = exponential_step(start=0.5, step=0.5)
+    assert measure.settling_time(time, value, 0.1e-6, 0.98e-3) == pytest.approx(0.405e-6, rel=0.02)
+    # counted from a later edge the same output has settled sooner
+    assert measure.settling_time(time, value, 0.2e-6, 0.98e-3) == pytest.approx(0.305e-6, rel=0.03)
+
+
+def test_record_that_ends_too_soon_fails():
+    time, value = exponential_step(stop=0.45e-6)
+    with pytest.raises(MeasureError, match="ends before"):
+        measure.settling_time(time, value, 0.1e-6, 0.98e-3)
+
+
+def test_settling_rejects_bad_input():
+    time, value = exponential_step(stop=1e-6)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, value, 2e-6, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time[::-1], value, 0.1e-6, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, value, 0.1e-6, 0)
+
+
+# windows, start-up, compliance, codes
+
+def test_window_mean_of_a_ramp():
+    time = [0.0, 1.0, 2.0]
+    assert measure.window_mean(time, [0.0, 2.0, 4.0], 0.5, 1.5) == pytest.approx(2.0)
+    assert measure.window_mean(time, [0.0, 2.0, 4.0], 1.0, 2.0) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, [0.0, 2.0, 4.0], 1.5, 3.0)
+
+
+def test_startup_time_of_a_live_part():
+    time = [k * 1e-7 for k in range(1001)]
+    current = [10e-6 * (1 - math.exp(-t / 5e-6)) for t in time]
+    t = measure.startup_time(time, current, live=current[-1])
+    assert t == pytest.approx(5e-6 * math.log(100), rel=0.02)
+
+
+def test_startup_fails_a_part_that_settles_at_the_replica_edge():
+    time = [k * 1e-7 for k in range(1001)]
+    current = [0.39e-6 * (1 - math.exp(-t / 1e-6)) for t in time]
+    with pytest.raises(MeasureError, match="did not start"):
+        measure.startup_time(time, current, live=10.0e-6)
+
+
+def test_startup_fails_when_the_operating_point_is_dead_too():
+    time = [k * 1e-7 for k in range(1001)]
+    current = [0.39e-6] * len(time)
+    with pytest.raises(MeasureError, match="not the live one"):
+        measure.startup_time(time, current, live=0.39e-6)
+
+
+def test_compliance_in_lsb():
+    assert measure.compliance_lsb([10.00e-6, 10.01e-6, 10.005e-6], 39.2e-9) == pytest.approx(0.2551, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.compliance_lsb([1e-6], 39.2e-9)
+
+
+def test_code_errors_against_the_endpoint_line():
+    levels = {0: 0.0, 255: 255.0, 128: 128.5, 127: 126.0}
+    errors = measure.code_errors(levels)
+    assert errors[128] == pytest.approx(0.5) and errors[127] == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        measure.code_errors({0: 0.0, 128: 1.0})
+
+
+# reading ngspice's wrdata
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "data.dat"
+    path.write_text(" 0.0 1.0 0.0 5.0\n 1.0 2.0 1.0 6.0\n")
+    scale, (a, b) = measure.read_wrdata(path, 2)
+    assert scale == [0.0, 1.0] and a == [1.0, 2.0] and b == [5.0, 6.0]
+
+
+@pytest.mark.parametrize("text", ["0.0 1.0\n1.0 x\n", "0.0 1.0 2.0\n1.0 2.0\n", "0.0 nan\n1.0 1.0\n",
+                                  "0.0 1.0\n", "0 1 0 2\n1 1 2 2\n"])
+def test_read_wrdata_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "data.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, 2 if text.startswith("0 1 0") else 1)
+
+
+def test_missing_file_fails_the_command(tmp_path, capsys):
+    assert measure.main(["--dir", str(tmp_path), "linearity"]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_linearity_command_prints_figures(tmp_path, capsys):
+    rows = "".join(f"{k} {1e-9 * (k if k < 128 else k + 0.6)}\n" for k in range(256))
+    (tmp_path / "linearity.dat").write_text(rows)
+    assert measure.main(["--dir", str(tmp_path), "linearity"]) == 0
+    out = capsys.readouterr().out
+    assert "dnl_lsb = 0.596" in out and "inl_lsb = 0.298" in out
+
+
+def test_startup_command_needs_the_live_current(tmp_path):
+    (tmp_path / "startup.dat").write_text("0 0\n1e-6 1e-5\n2e-6 1e-5\n")
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+    (tmp_path / "live.txt").write_text("garbage\n")
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+    (tmp_path / "live.txt").write_text("1e-05\n")
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 0
+
+
+# loop gain
+
+def loop_record(poles, gain=1000.0, sign=1.0, decades=(1.0, 8.0), points=40):
+    freq, gain_db, phase_deg = [], [], []
+    steps = int((decades[1] - decades[0]) * points)
+    for k in range(steps + 1):
+        f = 10 ** (decades[0] + k / points)
+        value = sign * gain
+        for pole in poles:
+            value /= complex(1, f / pole)
+        freq.append(f)
+        gain_db.append(20 * math.log10(abs(value)))
+        phase_deg.append(math.degrees(math.atan2(value.imag, value.real)))
+    # unwrap
+    for k in range(1, len(phase_deg)):
+        while phase_deg[k] - phase_deg[k - 1] > 180:
+            phase_deg[k] -= 360
+        while phase_deg[k] - phase_deg[k - 1] < -180:
+            phase_deg[k] += 360
+    return freq, gain_db, phase_deg
+
+
+def test_one_pole_loop():
+    margin, ugf, gain = measure.loop_figures(*loop_record([1e3]))
+    assert margin == pytest.approx(90.06, abs=0.1)
+    assert ugf == pytest.approx(1e6, rel=0.01)
+    assert gain == pytest.approx(60.0, abs=0.01)
+
+
+def test_second_pole_at_the_gain_bandwidth():
+    # x^2 (1 + x^2) = 1 at the crossing: x = 0.786, margin 90 - atan(0.786) = 51.8 deg
+    margin, ugf, _ = measure.loop_figures(*loop_record([1e3, 1e6]))
+    assert margin == pytest.approx(51.83, abs=0.3)
+    assert ugf == pytest.approx(0.786e6, rel=0.01)
+
+
+def test_positive_feedback_is_refused():
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.loop_figures(*loop_record([1e3], sign=-1.0))
+
+
+def test_loop_that_never_crosses_fails():
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.loop_figures(*loop_record([1e3], decades=(1.0, 4.0)))
+
+
+def test_loop_command_picks_the_least_margin(tmp_path, capsys):
+    for code, poles in (("0", [1e3, 1e6]), ("16", [1e3, 3e6])):
+        freq, gain_db, phase_deg = loop_record(poles)
+        rows = "".join(f"{f} {g} {f} {p}\n" for f, g, p in zip(freq, gain_db, phase_deg))
+        (tmp_path / f"loop_{code}.dat").write_text(rows)
+    assert measure.main(["--dir", str(tmp_path), "loop", "--codes", "16,0"]) == 0
+    out = capsys.readouterr().out
+    assert "pm_deg = 51.9" in out and "pm_t16_deg = 72.4" in out
+    assert measure.main(["--dir", str(tmp_path), "loop", "--codes", "0,31"]) == 1
