@@ -1,7 +1,7 @@
 * dac_unit: cascoded 39.2 nA sink with two steering switches
 
 .subckt dac_unit VSS IOUT IOUTB VBN VBC SW SWB
-* W=3 L=20: sigma(I)/I 0.97% at gm/ID 21.4 (tt), 1.04% at 23.0 (ss)
+* W=4 L=20: sigma(I)/I near 0.9% by the kit's mismatch expression; W=3 leaves 1.04% at ss
 XM1 mid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W=1 L=4: VGS near 0.54 V at 39 nA (tt), gm ro near 200
 XM2 steer VBC mid VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
