@@ -1,4 +1,4 @@
-ota_loop: V-to-I loop gain by voltage injection at G, trim codes 0, 16 and 31
+ota_loop: V-to-I loop gain by voltage and current injection at G, trim codes 0, 16 and 31
 * The blocks are placed as in the top level, with the injection source between the OTA's
 * output and the pass device's gate.
 .param tcode=16
@@ -22,6 +22,7 @@ RD vdd_n dall 1k
 xbias vdd_n 0 ib vbc vbcp vbn dac_bias
 xota vdd_n 0 vref sense g_ota ib dac_ota
 Vinj g_m1 g_ota dc 0 ac 1
+Iinj 0 g_m1 dc 0 ac 0
 xtrim vdd_n 0 top sense t4 t3 t2 t1 t0 dac_trim
 xmirror vdd_n 0 g_m1 top vbcp vbn dac_mirror
 xdrive vdd_n 0 dall dall dall dall dall dall dall dall sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
@@ -35,14 +36,18 @@ Rload load_s iout 50k
 Cload iout 0 1p
 
 .control
+* Middlebrook's two injections, one ac run each
 foreach code 0 16 31
   alterparam tcode = $code
   reset
-  ac dec 20 10 100meg
-  let loop_gain = -v(g_ota) / v(g_m1)
-  let gain_db = db(loop_gain)
-  let phase_deg = 180 / pi * cph(loop_gain)
-  wrdata loop_{$code}.dat gain_db phase_deg
+  ac dec 20 10 1g
+  let ratio = -v(g_ota) / v(g_m1)
+  wrdata loop_v_{$code}.dat ratio
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 10 1g
+  let ratio = i(vinj) / (1 - i(vinj))
+  wrdata loop_i_{$code}.dat ratio
 end
 .endc
 .end

@@ -1,14 +1,11 @@
-* unit_mismatch: LSB unit current and bit ratios of dac_array at IOUT = 0.75 V
+unit_mismatch: one LSB unit of dac_array at code 1, IOUT held at 0.75 V
 
 Xdut 0 IOUT IOUTB VBN VBC SW7 SW6 SW5 SW4 SW3 SW2 SW1 SW0 SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 SWB1 SWB0 dac_array
 
-* reference current into the replica diode
+* The replica takes the reference current and VBC sits 0.35 V above VBN, as in the whole circuit.
 Iref 0 VBN 1.255u
-
-* VBC sits 0.35 V above VBN, as the bias block makes it.
 Bvbc VBC 0 V = V(VBN) + 0.35
 
-* outputs
 Vout IOUT 0 0.75
 Voutb IOUTB 0 {vdd}
 
@@ -32,25 +29,7 @@ Vswb0 SWB0 0 0
 
 .control
 op
-let unit = -i(vout)
-let i_unit_na = unit * 1e9
-echo "i_unit_na = $&i_unit_na"
-
-* each bit alone against the replica's unit
-let high = v(SWB7)
-set high = $&high
-alter vsw0 dc = 0
-alter vswb0 dc = $high
-set suffix = _ratio
-foreach bit 0 1 2 3 4 5 6 7
-  alter vsw$bit dc = $high
-  alter vswb$bit dc = 0
-  op
-  let ratio = -i(vout) / (2^$bit * 1.255e-6 / 32)
-  echo "bit$bit$suffix = $&ratio"
-  alter vsw$bit dc = 0
-  alter vswb$bit dc = $high
-end
+let unit = -i(vout) * 1e9
+echo "i_unit_na = $&unit"
 .endc
-
 .end

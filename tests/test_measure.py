@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import pytest
@@ -219,17 +220,76 @@ def test_positive_feedback_is_refused():
         measure.loop_figures(*loop_record([1e3], sign=-1.0))
 
 
+def test_loop_unstable_by_four_poles_gives_a_negative_margin():
+    # four equal poles at 10^4.5 Hz, gain 1000: x = 5.534 at the crossing, phase -4 atan(5.534) = -319.0 deg
+    margin, ugf, _ = measure.loop_figures(*loop_record([10**4.5] * 4))
+    assert margin == pytest.approx(-139.0, abs=0.5)
+    assert ugf == pytest.approx(5.534 * 10**4.5, rel=0.02)
+
+
+def test_loop_whose_phase_leads_past_a_half_turn_fails():
+    freq, gain_db, phase_deg = loop_record([1e3])
+    leading = [-p for p in phase_deg]
+    with pytest.raises(MeasureError, match="undecided"):
+        measure.loop_figures(freq, gain_db, [p + 100 if f > 1e4 else p for f, p in zip(freq, leading)])
+
+
 def test_loop_that_never_crosses_fails():
     with pytest.raises(MeasureError, match="never crosses"):
         measure.loop_figures(*loop_record([1e3], decades=(1.0, 4.0)))
 
 
+def injection_records(poles, source=2e3, load=10e3):
+    """Both injections of a loop whose driver has `source` and whose load has `load` ohms."""
+    freq, gain_db, phase_deg = loop_record(poles)
+    voltage, current = [], []
+    for g, p in zip(gain_db, phase_deg):
+        # the driver's open-circuit gain that gives this loop gain once loaded
+        loop = 10 ** (g / 20) * cmath.exp(1j * math.radians(p))
+        gain = loop * (source + load) / load
+        voltage.append(gain + source / load)
+        current.append((1 + gain) * load / source)
+    return freq, voltage, current
+
+
+def write_complex(path, freq, values):
+    path.write_text("".join(f"{f} {v.real} {v.imag}\n" for f, v in zip(freq, values)))
+
+
+def test_middlebrook_recovers_the_loaded_loop_gain():
+    freq, voltage, current = injection_records([1e3, 1e6])
+    gain_db, phase_deg = measure.middlebrook(voltage, current)
+    margin, ugf, gain = measure.loop_figures(freq, gain_db, phase_deg)
+    assert margin == pytest.approx(51.83, abs=0.3)
+    assert ugf == pytest.approx(0.786e6, rel=0.01)
+    assert gain == pytest.approx(60.0, abs=0.01)
+
+
+def test_voltage_injection_alone_reads_high():
+    # with a source impedance a fifth of the load, Tv = A + 0.2 overstates the loaded gain 1.2 times
+    freq, voltage, current = injection_records([1e3])
+    gain_db, _ = measure.middlebrook(voltage, current)
+    assert 20 * math.log10(abs(voltage[0])) - gain_db[0] == pytest.approx(20 * math.log10(1.2), abs=0.01)
+
+
+def test_middlebrook_refuses_unequal_records():
+    with pytest.raises(MeasureError, match="different frequency points"):
+        measure.middlebrook([1 + 0j, 2 + 0j], [1 + 0j])
+
+
 def test_loop_command_picks_the_least_margin(tmp_path, capsys):
     for code, poles in (("0", [1e3, 1e6]), ("16", [1e3, 3e6])):
-        freq, gain_db, phase_deg = loop_record(poles)
-        rows = "".join(f"{f} {g} {f} {p}\n" for f, g, p in zip(freq, gain_db, phase_deg))
-        (tmp_path / f"loop_{code}.dat").write_text(rows)
+        freq, voltage, current = injection_records(poles)
+        write_complex(tmp_path / f"loop_v_{code}.dat", freq, voltage)
+        write_complex(tmp_path / f"loop_i_{code}.dat", freq, current)
     assert measure.main(["--dir", str(tmp_path), "loop", "--codes", "16,0"]) == 0
     out = capsys.readouterr().out
     assert "pm_deg = 51.9" in out and "pm_t16_deg = 72.4" in out
     assert measure.main(["--dir", str(tmp_path), "loop", "--codes", "0,31"]) == 1
+
+
+def test_loop_command_refuses_a_garbled_record(tmp_path):
+    freq, voltage, current = injection_records([1e3, 1e6])
+    write_complex(tmp_path / "loop_v_0.dat", freq, voltage)
+    (tmp_path / "loop_i_0.dat").write_text("1e3 0.5\n1e4 0.4\n")
+    assert measure.main(["--dir", str(tmp_path), "loop", "--codes", "0"]) == 1

@@ -6,6 +6,7 @@ malformed raises, so that the figure is never printed.
 """
 
 import argparse
+import cmath
 import math
 import os
 import sys
@@ -47,6 +48,31 @@ def read_wrdata(path, vectors):
     if len(scale) < 2:
         raise MeasureError(f"{path} holds fewer than two points")
     return scale, columns
+
+
+def read_complex(path):
+    """Reads a wrdata file of one complex vector: returns (scale, [values])."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    scale, values = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected 3")
+        try:
+            point, real, imag = (float(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in (point, real, imag)):
+            raise MeasureError(f"{path}:{number}: not finite: {line!r}")
+        scale.append(point)
+        values.append(complex(real, imag))
+    if len(scale) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    return scale, values
 
 
 def _increasing(values, what):
@@ -181,6 +207,34 @@ def code_errors(levels, lsb_codes=(0, 255)):
 
 # loop gain
 
+def middlebrook(voltage_ratios, current_ratios):
+    """Loop gain from a voltage injection and a current injection at the same point.
+
+    `voltage_ratios` are -v(driver side)/v(load side) with the series source driven, and
+    `current_ratios` are i(into the driver side)/i(into the load side) with the shunt source
+    driven. Returns the loop gain in dB and its phase in degrees, unwrapped from the first point.
+    """
+    if len(voltage_ratios) != len(current_ratios):
+        raise MeasureError("the two injections have different frequency points")
+    gain_db, phase_deg = [], []
+    for tv, ti in zip(voltage_ratios, current_ratios):
+        denominator = tv + ti + 2
+        if denominator == 0:
+            raise MeasureError("the two injections give no loop gain (tv + ti = -2)")
+        loop = (tv * ti - 1) / denominator
+        if loop == 0:
+            raise MeasureError("the loop gain is zero")
+        gain_db.append(20 * math.log10(abs(loop)))
+        phase = math.degrees(cmath.phase(loop))
+        if phase_deg:
+            while phase - phase_deg[-1] > 180:
+                phase -= 360
+            while phase - phase_deg[-1] < -180:
+                phase += 360
+        phase_deg.append(phase)
+    return gain_db, phase_deg
+
+
 def loop_figures(freq, gain_db, phase_deg):
     """Phase margin (deg), unity-gain frequency (Hz) and low-frequency gain (dB) of a loop gain.
 
@@ -196,7 +250,11 @@ def loop_figures(freq, gain_db, phase_deg):
             share = gain_db[k] / (gain_db[k] - gain_db[k + 1])
             ugf = math.exp(math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k])))
             phase = phase_deg[k] + share * (phase_deg[k + 1] - phase_deg[k])
-            return 180 + phase, ugf, gain_db[0]
+            margin = 180 + phase
+            if not -180 < margin <= 180:
+                raise MeasureError(f"the phase at the crossing is {phase:.1f} deg, more than half a "
+                                   "turn from the start: the margin is undecided")
+            return margin, ugf, gain_db[0]
     raise MeasureError("the loop gain never crosses 1 in the swept range")
 
 
@@ -269,7 +327,11 @@ def cmd_loop(args):
     folder = _run_folder(args)
     margins, crossings, gains = [], [], []
     for code in args.codes.split(","):
-        freq, (gain_db, phase_deg) = read_wrdata(folder / f"loop_{code}.dat", 2)
+        freq, voltage_ratios = read_complex(folder / f"loop_v_{code}.dat")
+        freq_i, current_ratios = read_complex(folder / f"loop_i_{code}.dat")
+        if freq_i != freq:
+            raise MeasureError(f"trim code {code}: the two injections have different frequency points")
+        gain_db, phase_deg = middlebrook(voltage_ratios, current_ratios)
         margin, ugf, gain = loop_figures(freq, gain_db, phase_deg)
         print(f"pm_t{code}_deg = {margin:.6g}")
         margins.append(margin)
@@ -307,7 +369,7 @@ def main(argv=None):
     startup.add_argument("--start", type=float, default=0.0, help="time the count starts, s")
     sub.add_parser("compliance")
     loop = sub.add_parser("loop")
-    loop.add_argument("--codes", required=True, help="trim codes, one file loop_CODE.dat each")
+    loop.add_argument("--codes", required=True, help="trim codes, files loop_v_CODE.dat and loop_i_CODE.dat each")
     function = sub.add_parser("function")
     function.add_argument("--codes", required=True)
     function.add_argument("--start", type=float, required=True, help="end of the code-255 segment at trim 16, s")

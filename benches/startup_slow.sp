@@ -1,0 +1,38 @@
+startup_slow: supply ramped from 0 V in 1 ms at code 255, every node discharged at the start
+.include benches/harness.inc
+VD7 d7_s vdd_n 0
+VD6 d6_s vdd_n 0
+VD5 d5_s vdd_n 0
+VD4 d4_s vdd_n 0
+VD3 d3_s vdd_n 0
+VD2 d2_s vdd_n 0
+VD1 d1_s vdd_n 0
+VD0 d0_s vdd_n 0
+
+.include benches/production_trim.inc
+.control
+op
+let live = -i(vload)
+echo "$&live" > live.txt
+
+alterparam ramping = 1
+alterparam tramp = 1m
+reset
+set branches = ( xsu.msky130_fd_pr__pfet_01v8 xsi.msky130_fd_pr__nfet_01v8 xqp.msky130_fd_pr__pfet_01v8_lvt xrp.msky130_fd_pr__pfet_01v8_lvt xpc1.msky130_fd_pr__nfet_01v8 xpc2.msky130_fd_pr__pfet_01v8_lvt )
+save i(vload)
+foreach branch $branches
+  save @m.xdut.xbias.{$branch}[id]
+end
+tran 100n 1.08m 0 1u uic
+let iout_a = -i(vload)
+wrdata startup.dat iout_a
+
+* start-up and pre-charge branches once the part runs
+let total = 0 * time
+foreach branch $branches
+  let total = total + abs(@m.xdut.xbias.{$branch}[id])
+end
+let branch_na = total[length(total) - 1] * 1e9
+echo "i_startup_na = $&branch_na"
+.endc
+.end
