@@ -1,6 +1,9 @@
 * testbench harness around one apaphasedac: supply, reference, trim pins and the stated load
 * With trimming = 1 the supply is 1.80 V and dlow, a data source's starting level, is high; ramping = 1 starts the supply at 0 V and ramps it in tramp.
 .include spice/apaphasedac.spice
+
+* KLU converges the whole circuit's operating points where Sparse 1.3 cycles (no .noise here)
+.options klu
 .param trimming=0 ramping=0 tramp=10u tcode=16 tfirst={tcode} tswitch=1 rload=50k
 .param vsup={trimming ? 1.8 : vdd}
 .param vbegin={ramping ? 0 : vsup}

@@ -21,7 +21,7 @@ echo "i_live_ua = $&live_ua"
 alterparam ramping = 1
 reset
 save i(vload)
-tran 10n 80u 0 20n uic
+tran 20n 80u 0 100n uic
 let iout_a = -i(vload)
 wrdata startup.dat iout_a
 .endc

@@ -111,6 +111,15 @@ def test_startup_time_of_a_live_part():
     assert t == pytest.approx(5e-6 * math.log(100), rel=0.02)
 
 
+def test_startup_counts_from_a_record_without_its_first_point():
+    time = [1.25e-11] + [k * 1e-7 for k in range(1, 1001)]
+    current = [10e-6 * (1 - math.exp(-t / 5e-6)) for t in time]
+    t = measure.startup_time(time, current, live=current[-1])
+    assert t == pytest.approx(5e-6 * math.log(100), rel=0.02)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.startup_time(time[100:], current[100:], live=current[-1])
+
+
 def test_startup_fails_a_part_that_settles_at_the_replica_edge():
     time = [k * 1e-7 for k in range(1001)]
     current = [0.39e-6 * (1 - math.exp(-t / 1e-6)) for t in time]

@@ -179,6 +179,9 @@ def startup_time(time, current, live, start=0.0, band=0.01, expected=FULL_SCALE,
     if abs(final - live) > band * live:
         raise MeasureError(f"the output settles at {final:.4g} A, not at the live current "
                            f"{live:.4g} A: the part did not start")
+    # wrdata drops the point at t = 0, so a count from the record's start begins at its first sample
+    if time[0] - 1e-9 <= start < time[0]:
+        start = time[0]
     return settling_time(time, current, start, band * final)
 
 
