@@ -1,5 +1,5 @@
-function: whole circuit in a transient, code 255 at trim code 16, then the production trim and
-* codes 0, 255, 128, 127, 64, 63, 1, 170, 85 from 2 us, 3 us each, 2 ns edges
+function: whole circuit in transients, code 255 at trim code 16, then the production-trimmed part
+* through codes 0, 255, 128, 127, 64, 63, 1, 170, 85 from 2 us, 3 us each, 2 ns edges
 .option reltol=1e-5
 .include benches/harness.inc
 VD7 d7_s 0 pwl(0 {vsup} 2u {vsup} 2.002u 0 5u 0 5.002u {vsup} 11u {vsup} 11.002u 0 23u 0 23.002u {vsup} 26u {vsup} 26.002u 0)
@@ -13,9 +13,16 @@ VD0 d0_s 0 pwl(0 {vsup} 2u {vsup} 2.002u 0 5u 0 5.002u {vsup} 8u {vsup} 8.002u 0
 
 .include benches/production_trim.inc
 .control
-* trim code 16 until the first code edge, the production code after it
-alterparam tfirst = 16
-alterparam tswitch = 2u
+* full scale at the mid trim code, settled from its operating point
+alterparam tcode = 16
+reset
+save i(vload)
+tran 1n 2u 0 5n
+let iout_a = -i(vload)
+wrdata function_fs.dat iout_a
+
+* the shipped part, trimmed before power-up as the tester leaves it
+alterparam tcode = $trim_best
 reset
 save i(vload)
 tran 1n 29u 0 5n

@@ -5,7 +5,8 @@
 * KLU converges the whole circuit's operating points where Sparse 1.3 cycles (no .noise here)
 .options klu
 .param trimming=0 ramping=0 tramp=10u tcode=16 tfirst={tcode} tswitch=1 rload=50k
-.param vsup={trimming ? 1.8 : vdd}
+.param vcorner={vdd}
+.param vsup={trimming ? 1.8 : vcorner}
 .param vbegin={ramping ? 0 : vsup}
 .param dlow={trimming ? vsup : 0}
 

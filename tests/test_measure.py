@@ -302,3 +302,48 @@ def test_loop_command_refuses_a_garbled_record(tmp_path):
     write_complex(tmp_path / "loop_v_0.dat", freq, voltage)
     (tmp_path / "loop_i_0.dat").write_text("1e3 0.5\n1e4 0.4\n")
     assert measure.main(["--dir", str(tmp_path), "loop", "--codes", "0"]) == 1
+
+# whole-circuit function
+
+def function_records(folder, errors, full_scale=9.9e-6, mid=10.05e-6):
+    codes = [0, 255, 128, 127, 64, 63, 1, 170, 85]
+    lsb = full_scale / 255
+    rows = []
+    for step in range(2901):
+        t = step * 1e-8
+        # each code edge starts at its boundary, so the sample on a boundary still holds the old code
+        k = math.ceil(round((t - 2e-6) / 3e-6, 9)) - 1 if t > 2e-6 else -1
+        code = 255 if k < 0 else codes[min(k, len(codes) - 1)]
+        rows.append(f"{t:.6e} {(code + errors.get(code, 0.0)) * lsb:.9e}\n")
+    (folder / "function.dat").write_text("".join(rows))
+    (folder / "function_fs.dat").write_text("".join(f"{k * 1e-8:.6e} {mid:.9e}\n" for k in range(201)))
+
+
+def function_figures(folder, capsys):
+    arguments = ["--dir", str(folder), "function", "--codes", "0,255,128,127,64,63,1,170,85",
+                 "--start", "2e-6", "--hold", "3e-6"]
+    status = measure.main(arguments)
+    out = capsys.readouterr().out
+    return status, dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+
+def test_function_reads_the_mid_trim_full_scale_and_the_worst_code(tmp_path, capsys):
+    function_records(tmp_path, {128: 0.6, 63: -0.3})
+    status, figures = function_figures(tmp_path, capsys)
+    assert status == 0
+    assert float(figures["fs_ua"]) == pytest.approx(10.05, rel=1e-4)
+    assert float(figures["err_lsb"]) == pytest.approx(0.6, abs=0.01)
+
+
+def test_function_worst_code_in_the_other_order(tmp_path, capsys):
+    function_records(tmp_path, {128: 0.3, 63: -0.6})
+    status, figures = function_figures(tmp_path, capsys)
+    assert status == 0
+    assert float(figures["err_lsb"]) == pytest.approx(0.6, abs=0.01)
+
+
+def test_function_needs_the_mid_trim_record(tmp_path, capsys):
+    function_records(tmp_path, {})
+    (tmp_path / "function_fs.dat").unlink()
+    status, figures = function_figures(tmp_path, capsys)
+    assert status == 1 and "fs_ua" not in figures

@@ -315,13 +315,15 @@ def cmd_compliance(args):
 
 
 def cmd_function(args):
-    time, (current,) = read_wrdata(_run_folder(args) / "function.dat", 1)
+    folder = _run_folder(args)
+    time, (current,) = read_wrdata(folder / "function.dat", 1)
+    time_mid, (current_mid,) = read_wrdata(folder / "function_fs.dat", 1)
     codes = [int(code) for code in args.codes.split(",")]
     levels = {}
     for k, code in enumerate(codes):
         stop = args.start + (k + 1) * args.hold
         levels[code] = window_mean(time, current, stop - args.share * args.hold, stop)
-    fs = window_mean(time, current, args.start - args.share * args.hold, args.start)
+    fs = window_mean(time_mid, current_mid, args.start - args.share * args.hold, args.start)
     _print("fs_ua", fs * 1e6)
     _print("err_lsb", abs(worst(list(code_errors(levels).values()))))
 
@@ -375,7 +377,7 @@ def main(argv=None):
     loop.add_argument("--codes", required=True, help="trim codes, files loop_v_CODE.dat and loop_i_CODE.dat each")
     function = sub.add_parser("function")
     function.add_argument("--codes", required=True)
-    function.add_argument("--start", type=float, required=True, help="end of the code-255 segment at trim 16, s")
+    function.add_argument("--start", type=float, required=True, help="end of the code-255 segment, s")
     function.add_argument("--hold", type=float, required=True, help="time a code is held, s")
     function.add_argument("--share", type=float, default=0.2, help="averaged end share of each hold")
     args = parser.parse_args(argv)
