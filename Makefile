@@ -13,7 +13,8 @@ setup:
 # the generated array netlist must equal its generator's output
 netlists:
 	$(PYTHON) spice/dac_array.py
-	git diff --exit-code -- spice/dac_array.spice
+	$(PYTHON) spice/dac_trim.py
+	git diff --exit-code -- spice/dac_array.spice spice/dac_trim.spice
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -27,10 +28,19 @@ signoff: setup netlists
 
 check: test signoff
 
+# gm/ID tables of the devices as sized: DEVICE:W:L:ID
+GMID_POINTS := nfet_01v8:4:20:39.2e-9 nfet_01v8:1:4:39.2e-9 nfet_01v8:1:4:125e-9 nfet_01v8:8:0.5:1.255e-6 \
+  pfet_01v8_lvt:10:20:1.255e-6 pfet_01v8_lvt:2:1:251e-9 pfet_01v8_lvt:2:2:125e-9 pfet_01v8_lvt:16:2:250e-9
+
 gmid: setup
 	mkdir -p build/gmid
-	PYTHONPATH=python $(PYTHON) -m apaphasedac.gmid --device nfet_01v8 --w 3 --l 20 --csv build/gmid/nfet_01v8_w3_l20_tt.csv --id 39.2e-9
-	PYTHONPATH=python $(PYTHON) -m apaphasedac.gmid --device pfet_01v8_lvt --w 2 --l 4 --csv build/gmid/pfet_01v8_lvt_w2_l4_tt.csv --id 1.255e-6
+	@for point in $(GMID_POINTS); do \
+	  set -- $$(echo $$point | tr ':' ' '); \
+	  for corner in tt ss ff; do \
+	    PYTHONPATH=python $(PYTHON) -m apaphasedac.gmid --device $$1 --w $$2 --l $$3 --id $$4 --corner $$corner \
+	      --csv build/gmid/$$1_w$$2_l$$3_$$corner.csv || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,96 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
+Figures name the run that gave them. All of them come from the schematic; nothing is drawn yet.
+
+OTA bias ratios
+---------------
+
+The first OTA mirrored its bias into the tail and the second stage by scaling the width of single
+pfet_01v8_lvt devices. A W = 8 um device against a W = 4 um diode gave 1.46 times the diode's
+current instead of 2 (scratch runs of the OTA alone at tt). The lvt model's narrow-width terms make
+current far from proportional to W at these sizes. Every ratio in ``dac_ota`` is now built from
+repeated W = 2 um, L = 2 um units, so a ratio is a count of identical devices.
+
+OTA input pair bulk
+-------------------
+
+With the input pair's bulk tied to its tail, the tail left saturation at ff and 70 C, because the
+source follows the 0.40 V input and the lvt threshold is lowest there. The bulk now goes to VDD. The
+body effect lifts the tail node and keeps the tail device saturated at every corner.
+
+Miller capacitor
+----------------
+
+The first compensation, 1.46 pF, was larger than the loop needs. It lowers the unity-gain
+frequency, and with it the recovery of the V-to-I loop after a kick, and it costs area. The capacitor is now 0.88 pF of the
+kit's MIM with a 100 kOhm res_high_po nulling resistor, which is above 1/gm of the second stage
+(82 kOhm at tt), so the zero stays in the left half plane. ``ota_loop`` gives 87.0 deg at tt,
+86.4 deg at ss and 87.4 deg at ff, with the unity-gain frequency between 322 kHz and 674 kHz.
+
+Unit source width
+-----------------
+
+The first unit used W = 3 um, L = 20 um. The kit's whole mismatch expression gives sigma(I)/I of
+0.97% at tt but 1.04% at ss, where gm/ID is highest, which is too close to the 1.1% that the
+linearity budget rests on once a 30-sample estimate is taken. The unit is now W = 4 um. The
+``unit_mismatch`` bench with 30 samples gives 0.95% at tt and 1.02% at ss. The cost is gate area on
+VBN: 287 gates of W = 4 um, L = 20 um load VBN with roughly 110 pF, far above the 12 to 35 pF of
+the plan, so the start-up circuit's pre-charge of VBN and VBC is essential, not a refinement.
+
+Production trim in the deck
+---------------------------
+
+The control-language trim lost its search state after the first operating point. Every ``op``
+starts a new plot, and vectors made with ``let`` belong to the plot in which they were made, so
+the trim code and the best error were gone when the next step needed them and ``alterparam``
+received an empty value. The search now keeps everything that must outlive an operating point in
+shell variables (``set``), and computes with vectors only within one plot.
+
+Trim settling inside the function bench
+---------------------------------------
+
+The function bench first switched the trim pins from code 16 to the production code at 2 us and
+stepped the data codes right after. At ss the trim moves the reference current by 10%, and VBN,
+loaded by about 110 pF and driven by 32 weak-inversion replica units, recovers with a time
+constant of roughly 3 us. The code-255 level was still rising when it was read, so the errors
+against the endpoint line reached 5.4 LSB (``function`` at ss). The bench now measures the mid-trim
+full scale in one transient and runs the trimmed part in a second one that starts from its own
+operating point, as a tester leaves the trim pins set before it applies data.
+
+Loop-gain measurement
+---------------------
+
+The first ``ota_loop`` bench used a single voltage injection at the pass device's gate. With the
+Miller capacitor returned to VSS (the planted fault), the ratio of the OTA's output impedance to
+the gate's input impedance became a floor of about +5 dB above 10 MHz, so the gain never crossed
+unity up to 1 GHz and no margin could be read. The bench now makes both of Middlebrook's
+injections, a series voltage and a shunt current at the same point, and ``measure.middlebrook``
+combines them. The same fault then gives -46.7 deg at tt.
+
+A second fault tried on the way (the nulling resistor returned to the mirror node) made the OTA
+unstable on its own. Its phase rose to +124 deg at the crossing, and the first measurement reported a
+margin of 304 deg. A margin more than half a turn from the start is now refused as undecided.
+
+Convergence of the whole circuit's DC sweep
+-------------------------------------------
+
+The linearity sweep needed dynamic gmin stepping at every code, even at a point where nothing
+changed, so each of the 256 points cost 3 to 4 s with Sparse 1.3. Reduced circuits showed the same
+behaviour with the OTA replaced by an ideal amplifier, and it came and went with small changes of
+the operating point. In one reduced case tying the mirror cascodes' bulk to their source cured it,
+but not in the whole circuit. The benches now select KLU (``.options klu``), which brings a point to
+about 1.2 s. The cause is not found. Because a sweep point still costs a gmin stepping, the
+linearity bench is the largest part of CI's time.
+
+Start-up measurement
+--------------------
+
+The start-up figure compared the output only with its own final value, so a part whose bias loop
+stayed at zero and whose pre-charge held VBN at the edge of conduction would settle at a fraction
+of a microampere and still pass. The measurement now requires the final current to lie within 1%
+of the same trimmed part's live operating-point current at that supply and temperature, and that
+operating point to lie within 10% of 10 uA. The transient starts with every node discharged
+(``uic``). The first version also refused every record, because ``wrdata`` drops the point at
+t = 0 and the count started before the record's first sample.

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work began by reviewers who had only the requirements and the
+plan, and who worked concrete cases through it by reading. A second reading of the plan and the
+specification added one case on start-up. This table keeps each fault, its severity, the fix and
+the test or run that covers it. Figures come from the schematic, in the runs named beside them
+(``signoff sim signoff/apaphasedac.toml BENCH --corner CORNER``) or from the whole sign-off run that
+the README's table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The unit source sized from the bare Pelgrom constant lands at W = 0.42 um, L = 20 um, where
+       the kit's mismatch expression is 1.55 times larger. sigma_u is then 2.0%, and about one part
+       in eight fails the DNL row.
+     - high
+     - The unit is sized with the kit's whole expression (``python/apaphasedac/sizing.py``) within
+       L <= 20 um. It is W = 4 um, L = 20 um.
+     - ``tests/test_sizing.py`` checks the factor of 1.548 at W = 0.42 um. The ``unit_mismatch``
+       bench and the project row ``unit_sigma`` (30 samples, at most 1.1%) give 0.95% at tt and
+       1.02% at ss. ``linearity`` runs 10 samples at every corner.
+   * - R2
+     - A pfet_01v8 reference mirror needs 1.05 to 1.13 V of VSG at ss, 1.62 V and 0 C, which leaves
+       the pass device no drain voltage with V(TOP) up to 0.59 V. A pfet_01v8 OTA input pair at
+       0.40 V leaves its tail about 0.1 V.
+     - high
+     - The mirror, its cascodes and the OTA input pair are pfet_01v8_lvt.
+     - The ``headroom`` bench and the project row ``headroom`` (at least 50 mV at trim code 31 and at
+       the trimmed code) give 54.5 mV at ss, 1.62 V, 0 C and 82.4 mV at ff, 1.62 V, 70 C. The least
+       margin is the mirror's diode at code 31. The ff corner carries res low. At code 31 V(TOP) is
+       a resistor ratio (0.588 V at every corner), and the larger current of res low leaves the
+       stacks less room than res high would. The ff, res-high combination itself was not run.
+   * - R3
+     - Benches at ss and ff ran at trim code 16, a state that never ships. The untrimmed ff part
+       pulls IOUT below 0.5 V at code 255.
+     - high
+     - Every bench that judges the shipped part runs the production trim of its own corner and
+       sample first (``benches/production_trim.inc``). ``function_fs`` stays at code 16 and
+       ``ota_loop`` runs at codes 0, 16 and 31.
+     - ``compliance`` and ``settle`` print the trim code and V(IOUT) at code 255. At ss the code is 24
+       and IOUT sits at 0.492 V. At ff the code is 6 and IOUT sits at 0.511 V. The comparison with
+       the same benches at code 16 was not run.
+   * - R4
+     - Equal string segments cannot give both -18% at code 0 and steps of at most 1.3%.
+     - medium
+     - Geometric taps, R_tap(k) = R_tap(16) x 1.0125^(16 - k), with segment lengths from the kit's
+       body and head resistance (``spice/dac_trim.py``, ``python/apaphasedac/taps.py``).
+     - ``tests/test_taps.py`` checks the table: -18.0% and +20.5% at the ends, every step between
+       1.247% and 1.253%, monotonic. A sweep of all 32 codes on the transistors is not built yet.
+   * - R5
+     - Start-up charges every unit gate on VBN from the reference current alone, about 37 us at ss
+       against the 50 us row, and a MIM on VBN makes it longer.
+     - medium
+     - No MIM on VBN. The start-up circuit pre-charges VBN and VBC and lets go once the replica
+       conducts. With W = 4 um units VBN carries about 110 pF, far more than the plan assumed.
+     - ``startup`` gives 14.9 us at tt and 28.7 us at ss. The time of VBN to 99% is not printed
+       yet.
+   * - R6
+     - A 1 ms supply ramp timed from the ramp's start can never meet 50 us, and a start-up branch
+       that stays on was never checked.
+     - medium
+     - A project row times the slow ramp from VDD reaching the corner's supply, and a second row
+       bounds the current left in the start-up and pre-charge branches.
+     - ``startup_slow`` with the project rows ``startup_slow`` (at most 50 us) and
+       ``startup_branch`` (at most 50 nA), at ss and ff. At tt it gave 0 us and 19.8 nA.
+   * - R7
+     - 0.5 LSB is about 1 mV on a 0.5 V node, close to ngspice's default tolerance, so the settling
+       time would show solver ripple.
+     - medium
+     - ``settle`` and ``function`` set reltol = 1e-5.
+     - ``tests/test_measure.py`` runs a 0.5 V step with tau = 65 ns and expects 0.405 us within 2%.
+       ``settle`` at tt gave 1.816 us with reltol = 1e-5.
+   * - R8
+     - signoff gives sample k the same seed at every corner, so 30 linearity runs are 10 independent
+       draws.
+     - note
+     - Yield is reckoned on 10 draws. The unit sizing of R1 leaves about 5 sigma at the DNL limit.
+     - none needed
+   * - S1
+     - The start-up row compares IOUT only with its own final value. A part whose bias loop stays at
+       zero, with VBN held at the edge of conduction by the pre-charge, settles at about 0.39 uA and
+       still passes.
+     - high
+     - The measurement requires the final current to lie within 1% of the same trimmed part's live
+       operating-point current at that supply and temperature, and that current to lie within 10%
+       of 10 uA. Both start-up benches start with every node discharged.
+     - ``tests/test_measure.py`` fails a record that settles at 0.39 uA and one whose operating
+       point is dead too. ``startup`` and ``startup_slow`` print the live current they compare
+       against (10.16 uA at ss).
