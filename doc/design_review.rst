@@ -77,7 +77,8 @@ the README's table names.
      - medium
      - ``settle`` and ``function`` set reltol = 1e-5.
      - ``tests/test_measure.py`` runs a 0.5 V step with tau = 65 ns and expects 0.405 us within 2%.
-       ``settle`` at tt gave 1.816 us with reltol = 1e-5.
+       ``settle`` at tt gave 1.816 us with reltol = 1e-5 and 1.807 us with the default 1e-3, run
+       once outside CI.
    * - R8
      - signoff gives sample k the same seed at every corner, so 30 linearity runs are 10 independent
        draws.
