@@ -2,17 +2,20 @@
 
 .subckt dac_bias VDD VSS IB VBC VBCP VBN
 
-* beta multiplier, K = 4, weak inversion for a PTAT/R current of 0.25 uA
+* beta multiplier, K = 4
+* W=8 L=4: gm/ID 23 at 0.25 uA, deep weak inversion, so the current is PTAT / R
 XMN1 NGATE NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN2A PGATE NGATE DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN2B PGATE NGATE DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN2C PGATE NGATE DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN2D PGATE NGATE DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 213 kOhm: n Ut ln(4), 50 mV at tt, across it at 0.23 uA
 XR DEGEN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=213.7
+* W=2 L=8: long L for output resistance, the same device in every PMOS copy of PGATE
 XMP1 NGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* OTA bias
+* OTA bias, 0.25 uA into the OTA's two-unit diode
 XMIB IB NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS cascode gate
@@ -25,10 +28,12 @@ XMTC VBC VBC VBCMID VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMTD VBC VBC VBCMID VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTE VBC VBC VBCMID VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTF VBC VBC VBCMID VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=1 L=20 in triode: about 0.18 V across it, so the unit source keeps Vds - Vdsat near 0.12 V
 XMB VBCMID VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode gate, the same scheme for the mirror
 XMNC VBCP NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W=2 L=1 is one finger of the mirror cascode at 0.25 uA; W=1 L=20 below it runs in triode
 XPT VBCP VBCP VBCPMID VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB VBCPMID VBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -40,6 +45,7 @@ XSI PGATE START NGATE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 
 * VBN and VBC pre-charge
 * The detector is a unit-type device, so the followers let go below the replica's working level.
+* W=0.42 L=20 against the W=2 L=8 PGATE devices: 20 nA, the only standing current of the pre-charge
 XQP SENSE PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDET SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPC1 VDD SENSE VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
