@@ -4,6 +4,17 @@
 
 * KLU converges the whole circuit's operating points where Sparse 1.3 cycles (no .noise here)
 .options klu
+
+* starting guess near the live state
+* Without it the first operating point needs gmin stepping, and then every later point of a DC
+* sweep does too. The guess only starts Newton; the start-up benches run from uic and ignore it.
+.nodeset v(xdut.ib)={vsup-0.46} v(xdut.g)=1.14 v(xdut.sense)=0.4 v(xdut.top)=0.49
++ v(xdut.vbc)=0.76 v(xdut.vbcp)={vsup-0.92} v(xdut.vbn)=0.53
++ v(xdut.xbias.degen)=0.05 v(xdut.xbias.ngate)=0.51 v(xdut.xbias.pgate)={vsup-0.66}
++ v(xdut.xbias.vbcmid)=0.18 v(xdut.xbias.vbcpmid)={vsup-0.38} v(xdut.xbias.sense)=0.02
++ v(xdut.xbias.release)={vsup} v(xdut.xbias.start)=0
++ v(xdut.xmirror.drain)={vsup-0.81} v(xdut.xmirror.high)={vsup-0.38} v(xdut.xmirror.outhigh)={vsup-0.38}
++ v(xdut.xota.tail)={vsup-0.8} v(xdut.xota.x)=0.6 v(xdut.xota.y)=0.6 v(xdut.xota.z4)=0.6
 .param trimming=0 ramping=0 tramp=10u tcode=16 tfirst={tcode} tswitch=1 rload=50k
 .param vcorner={vdd}
 .param vsup={trimming ? 1.8 : vcorner}

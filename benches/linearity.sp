@@ -1,9 +1,6 @@
 linearity: DC transfer over all 256 codes into the stated load
 .include benches/harness.inc
 
-* A code point that fails within 10 iterations goes straight to gmin stepping, which every point needs.
-.options itl2=10
-
 * code source and its bits; the trim search holds code 255
 Vcode code 0 {trimming ? 255 : 0}
 BD7 d7_s 0 V = {vsup}*(floor((v(code)+0.5)/128)-2*floor((v(code)+0.5)/256))

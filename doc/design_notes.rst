@@ -77,12 +77,16 @@ Convergence of the whole circuit's DC sweep
 -------------------------------------------
 
 The linearity sweep needed dynamic gmin stepping at every code, even at a point where nothing
-changed, so each of the 256 points cost 3 to 4 s with Sparse 1.3. Reduced circuits showed the same
-behaviour with the OTA replaced by an ideal amplifier, and it came and went with small changes of
-the operating point. In one reduced case tying the mirror cascodes' bulk to their source cured it,
-but not in the whole circuit. The benches now select KLU (``.options klu``), which brings a point to
-about 1.2 s. The cause is not found. Because a sweep point still costs a gmin stepping, the
-linearity bench is the largest part of CI's time.
+changed, so each of the 256 points cost 3 to 4 s with Sparse 1.3, about 17 minutes a sample.
+Reduced circuits showed the same behaviour with the OTA replaced by an ideal amplifier, and it came
+and went with small changes of the operating point. In one reduced case tying the mirror
+cascodes' bulk to their source cured it, but not in the whole circuit. Two changes brought the
+sweep down. The decks select KLU (``.options klu``), and the harness gives Newton a starting guess
+near the live state (``.nodeset`` on the bias, OTA and mirror nodes, written relative to the
+supply). When the first point converges without gmin stepping, most later points converge
+directly too. About one code in four still falls back to gmin stepping, and a sample takes about
+3.5 minutes at tt. The cause of the remaining cycles is not found, and the linearity bench is still
+the largest part of CI's time.
 
 Start-up measurement
 --------------------
