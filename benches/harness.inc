@@ -5,16 +5,21 @@
 * KLU converges the whole circuit's operating points where Sparse 1.3 cycles (no .noise here)
 .options klu
 
-* starting guess near the live state
-* Without it the first operating point needs gmin stepping, and then every later point of a DC
-* sweep does too. The guess only starts Newton; the start-up benches run from uic and ignore it.
-.nodeset v(xdut.ib)={vsup-0.46} v(xdut.g)=1.14 v(xdut.sense)=0.4 v(xdut.top)=0.49
-+ v(xdut.vbc)=0.76 v(xdut.vbcp)={vsup-0.92} v(xdut.vbn)=0.53
-+ v(xdut.xbias.degen)=0.05 v(xdut.xbias.ngate)=0.51 v(xdut.xbias.pgate)={vsup-0.66}
-+ v(xdut.xbias.vbcmid)=0.18 v(xdut.xbias.vbcpmid)={vsup-0.38} v(xdut.xbias.sense)=0.02
-+ v(xdut.xbias.release)={vsup} v(xdut.xbias.start)=0
-+ v(xdut.xmirror.drain)={vsup-0.81} v(xdut.xmirror.high)={vsup-0.38} v(xdut.xmirror.outhigh)={vsup-0.38}
-+ v(xdut.xota.tail)={vsup-0.8} v(xdut.xota.x)=0.6 v(xdut.xota.y)=0.6 v(xdut.xota.z4)=0.6
+* starting guess for operating points, near the live state at tt
+* Without it the first point of a DC sweep needs gmin stepping, and then every later point does
+* too. benches/guess_here.inc replaces the values with an operating point of the run itself.
+* The start-up benches run from uic and ignore it.
+.param guess1={vsup-0.46} guess2=1.14 guess3=0.4 guess4=0.49 guess5=0.76 guess6={vsup-0.92}
++ guess7=0.53 guess8=0.05 guess9=0.51 guess10={vsup-0.66} guess11=0.18 guess12={vsup-0.38}
++ guess13=0.02 guess14={vsup} guess15=0 guess16={vsup-0.81} guess17={vsup-0.38}
++ guess18={vsup-0.38} guess19={vsup-0.8} guess20=0.6 guess21=0.6 guess22=0.6
+.nodeset v(xdut.ib)={guess1} v(xdut.g)={guess2} v(xdut.sense)={guess3} v(xdut.top)={guess4}
++ v(xdut.vbc)={guess5} v(xdut.vbcp)={guess6} v(xdut.vbn)={guess7} v(xdut.xbias.degen)={guess8}
++ v(xdut.xbias.ngate)={guess9} v(xdut.xbias.pgate)={guess10} v(xdut.xbias.vbcmid)={guess11}
++ v(xdut.xbias.vbcpmid)={guess12} v(xdut.xbias.sense)={guess13} v(xdut.xbias.release)={guess14}
++ v(xdut.xbias.start)={guess15} v(xdut.xmirror.drain)={guess16} v(xdut.xmirror.high)={guess17}
++ v(xdut.xmirror.outhigh)={guess18} v(xdut.xota.tail)={guess19} v(xdut.xota.x)={guess20}
++ v(xdut.xota.y)={guess21} v(xdut.xota.z4)={guess22}
 .param trimming=0 ramping=0 tramp=10u tcode=16 tfirst={tcode} tswitch=1 rload=50k
 .param vcorner={vdd}
 .param vsup={trimming ? 1.8 : vcorner}

@@ -1,20 +1,32 @@
-linearity: DC transfer over all 256 codes into the stated load
+linearity: DC transfer over all 256 codes, the output held on the stated load's line
 .include benches/harness.inc
 
-* code source and its bits; the trim search holds code 255
-Vcode code 0 {trimming ? 255 : 0}
-BD7 d7_s 0 V = {vsup}*(floor((v(code)+0.5)/128)-2*floor((v(code)+0.5)/256))
-BD6 d6_s 0 V = {vsup}*(floor((v(code)+0.5)/64)-2*floor((v(code)+0.5)/128))
-BD5 d5_s 0 V = {vsup}*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
-BD4 d4_s 0 V = {vsup}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
-BD3 d3_s 0 V = {vsup}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
-BD2 d2_s 0 V = {vsup}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
-BD1 d1_s 0 V = {vsup}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
-BD0 d0_s 0 V = {vsup}*(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2))
+* The sweep forces the output to 1.0 V - 50 kOhm x code x 10 uA / 255 and the code follows it.
+* With the 50 kOhm load itself, the floating output node sends Newton into cycles at four codes in
+* ten, each then costing a gmin stepping. The post checks that every measured current puts the
+* forced voltage within 25 mV of the true load line. At the compliance row's limit (0.5 LSB over
+* 0.5 V) that moves the current by at most 0.025 LSB; the drift row allows 20 mV.
+
+* code from the forced output; the trim search holds code 255
+BD7 d7_s 0 V = {vsup}*(floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/128)-2*floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/256))
+BD6 d6_s 0 V = {vsup}*(floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/64)-2*floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/128))
+BD5 d5_s 0 V = {vsup}*(floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/32)-2*floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/64))
+BD4 d4_s 0 V = {vsup}*(floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/16)-2*floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/32))
+BD3 d3_s 0 V = {vsup}*(floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/8)-2*floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/16))
+BD2 d2_s 0 V = {vsup}*(floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/4)-2*floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/8))
+BD1 d1_s 0 V = {vsup}*(floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/2)-2*floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/4))
+BD0 d0_s 0 V = {vsup}*(floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/1)-2*floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/2))
 
 .include benches/production_trim.inc
 .control
-dc Vcode 0 255 1
+alterparam rload = 1m
+reset
+op
+.endc
+.include benches/guess_here.inc
+.control
+reset
+dc Vload 1.0 0.499019607843 -0.00196078431373
 let iout_a = -i(vload)
 wrdata linearity.dat iout_a
 .endc

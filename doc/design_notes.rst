@@ -77,16 +77,26 @@ Convergence of the whole circuit's DC sweep
 -------------------------------------------
 
 The linearity sweep needed dynamic gmin stepping at every code, even at a point where nothing
-changed, so each of the 256 points cost 3 to 4 s with Sparse 1.3, about 17 minutes a sample.
-Reduced circuits showed the same behaviour with the OTA replaced by an ideal amplifier, and it came
-and went with small changes of the operating point. In one reduced case tying the mirror
-cascodes' bulk to their source cured it, but not in the whole circuit. Two changes brought the
-sweep down. The decks select KLU (``.options klu``), and the harness gives Newton a starting guess
-near the live state (``.nodeset`` on the bias, OTA and mirror nodes, written relative to the
-supply). When the first point converges without gmin stepping, most later points converge
-directly too. About one code in four still falls back to gmin stepping, and a sample takes about
-3.5 minutes at tt. The cause of the remaining cycles is not found, and the linearity bench is still
-the largest part of CI's time.
+changed, so each of the 256 points cost 3 to 4 s with Sparse 1.3, about 17 minutes a sample. Three
+findings brought it to about 40 s.
+
+- Once the first point of a sweep has needed gmin stepping, nearly every later point needs it
+  too. When the first point converges directly, the later ones mostly do. The harness therefore
+  gives Newton a starting guess (``.nodeset`` on 22 bias, OTA and mirror nodes), and the linearity
+  deck first solves its own operating point and copies those node voltages into the guess
+  (``benches/guess_here.inc``) before it sweeps. A fixed guess from tt was not close enough at ss.
+- With the 50 kOhm load in place, the output node floats on the array's current, and Newton cycled
+  at four codes in ten even from a good start. With the output held by a source it converged at
+  every code. The sweep now forces the output onto the load line (1.0 V - 50 kOhm x code x LSB) and
+  derives the code from the forced voltage, and the post checks that every measured current
+  puts the forced voltage within 25 mV of the true load line. At the compliance row's limit that
+  moves a current by at most 0.025 LSB. At ff the largest distance was 10.5 mV, from the drift of
+  the full scale between the trim at 27 C and the corner at 70 C.
+- The steering switches at the kit's minimum width (W = 0.42 um) made Newton cycle on their own
+  in an array-only sweep. W = 0.55 um does not, so the unit's switches are now that wide.
+
+The decks also select KLU (``.options klu``). In reduced circuits that helped where Sparse 1.3
+cycled, and it costs nothing here because no deck runs .noise.
 
 Start-up measurement
 --------------------

@@ -347,3 +347,41 @@ def test_function_needs_the_mid_trim_record(tmp_path, capsys):
     (tmp_path / "function_fs.dat").unlink()
     status, figures = function_figures(tmp_path, capsys)
     assert status == 1 and "fs_ua" not in figures
+
+
+# linearity on the load line
+
+def load_line_rows(currents, rload=50e3, vload=1.0):
+    step = rload * 10e-6 / 255
+    return "".join(f"{vload - k * step:.12g} {current:.12g}\n" for k, current in enumerate(currents))
+
+
+def test_linearity_on_the_load_line(tmp_path, capsys):
+    lsb = 10e-6 / 255
+    currents = [lsb * (k if k < 128 else k + 0.6) * 0.998 for k in range(256)]
+    (tmp_path / "linearity.dat").write_text(load_line_rows(currents))
+    assert measure.main(["--dir", str(tmp_path), "linearity", "--rload", "50e3"]) == 0
+    out = capsys.readouterr().out
+    assert "dnl_lsb = 0.596" in out and "inl_lsb = 0.298" in out
+
+
+def test_linearity_refuses_an_output_far_from_the_load_line(tmp_path, capsys):
+    # 11 uA at code 255 would put the output at 0.45 V, 50 mV below the forced 0.5 V
+    currents = [11e-6 * k / 255 for k in range(256)]
+    (tmp_path / "linearity.dat").write_text(load_line_rows(currents))
+    assert measure.main(["--dir", str(tmp_path), "linearity", "--rload", "50e3"]) == 1
+    assert "off the load line" in capsys.readouterr().err
+
+
+def test_linearity_refuses_a_sweep_off_the_code_grid(tmp_path):
+    currents = [10e-6 * k / 255 for k in range(256)]
+    (tmp_path / "linearity.dat").write_text(load_line_rows(currents, rload=25e3))
+    assert measure.main(["--dir", str(tmp_path), "linearity", "--rload", "50e3"]) == 1
+
+
+def test_load_line_offset_picks_the_worst_in_either_order():
+    volts = [1.0, 0.9, 0.8]
+    near = [0.0, 2.0e-6, 4.0e-6]
+    assert measure.load_line_offset(volts, [0.0, 2.1e-6, 4.0e-6], 50e3, 1.0) == pytest.approx(5e-3)
+    assert measure.load_line_offset(volts, [0.0, 2.0e-6, 3.9e-6], 50e3, 1.0) == pytest.approx(5e-3)
+    assert measure.load_line_offset(volts, near, 50e3, 1.0) == pytest.approx(0.0, abs=1e-12)

@@ -108,6 +108,17 @@ def codes_of(scale):
     return codes
 
 
+def codes_on_load_line(volts, rload, vload):
+    """Codes of a sweep that forces the output to vload - rload x code x full scale / 255."""
+    step = rload * FULL_SCALE / CODES
+    return codes_of([(vload - volt) / step for volt in volts])
+
+
+def load_line_offset(volts, currents, rload, vload):
+    """Largest distance (V) between a forced output voltage and the load line at its current."""
+    return max(abs(volt - (vload - rload * current)) for volt, current in zip(volts, currents))
+
+
 # settling
 
 def settling_time(time, value, edge, tolerance):
@@ -276,7 +287,14 @@ def _print(name, value):
 
 def cmd_linearity(args):
     scale, (current,) = read_wrdata(_run_folder(args) / "linearity.dat", 1)
-    codes_of(scale)
+    if args.rload is None:
+        codes_of(scale)
+    else:
+        codes_on_load_line(scale, args.rload, args.vload)
+        offset = load_line_offset(scale, current, args.rload, args.vload)
+        if offset > args.off_line:
+            raise MeasureError(f"the forced output lies {offset * 1e3:.1f} mV off the load line, "
+                               f"more than {args.off_line * 1e3:.1f} mV")
     dnl, inl = linearity(current)
     _print("dnl_lsb", abs(worst(dnl)))
     _print("inl_lsb", abs(worst(inl)))
@@ -363,7 +381,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the apaphasedac benches")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     sub = parser.add_subparsers(dest="bench", required=True)
-    sub.add_parser("linearity")
+    lin = sub.add_parser("linearity")
+    lin.add_argument("--rload", type=float, help="the sweep forces the output onto this load's line, ohm")
+    lin.add_argument("--vload", type=float, default=1.0, help="the load's far end, V")
+    lin.add_argument("--off-line", type=float, default=25e-3, help="largest distance from the load line, V")
     settle = sub.add_parser("settle")
     settle.add_argument("--edge", type=float, required=True, help="time of the code edge, s")
     supply = sub.add_parser("supply")

@@ -1,0 +1,12 @@
+* the harness's starting guess, replaced by the operating point that the run has just solved
+* Call it after an op and before the reset that precedes the analysis it serves.
+.control
+set guess_nodes = ( ib g sense top vbc vbcp vbn xbias.degen xbias.ngate xbias.pgate xbias.vbcmid xbias.vbcpmid xbias.sense xbias.release xbias.start xmirror.drain xmirror.high xmirror.outhigh xota.tail xota.x xota.y xota.z4 )
+set guess_index = 0
+foreach node $guess_nodes
+  let index = $guess_index + 1
+  set guess_index = "$&index"
+  let value = v(xdut.$node)
+  alterparam guess{$guess_index} = $&value
+end
+.endc
