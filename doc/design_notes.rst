@@ -92,8 +92,9 @@ findings brought it to about 40 s.
   puts the forced voltage within 25 mV of the true load line. At the compliance row's limit that
   moves a current by at most 0.025 LSB. At ff the largest distance was 10.5 mV, from the drift of
   the full scale between the trim at 27 C and the corner at 70 C.
-- The steering switches at the kit's minimum width (W = 0.42 um) made Newton cycle on their own
-  in an array-only sweep. W = 0.55 um does not, so the unit's switches are now that wide.
+- An array-only sweep with the load in place converged at more codes with wider steering
+  switches (W = 0.55 um instead of the kit's minimum 0.42 um), which first suggested the switch
+  model. With the output held, the minimum switch converged at every code, so it stays.
 
 The decks also select KLU (``.options klu``). In reduced circuits that helped where Sparse 1.3
 cycled, and it costs nothing here because no deck runs .noise.

@@ -7,11 +7,9 @@ XM1 mid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=
 XM2 steer VBC mid VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering pair
-* Near-minimum switches: 39 nA drops only millivolts, and small gates keep the driver load and
-* the kick into steer low. At W=0.42 the kit's narrow-width model sends Newton into cycles at most
-* codes of a DC sweep; W=0.55 does not.
-XM3 IOUT SW steer VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XM4 IOUTB SWB steer VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* Minimum switches: 39 nA drops only millivolts, and small gates keep the driver load and the kick into steer low.
+XM3 IOUT SW steer VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 IOUTB SWB steer VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac_unit
 
 .subckt dac_unit_ref VSS OUT VBN VBC
