@@ -6,7 +6,7 @@ plan, and who worked concrete cases through it by reading. A second reading of t
 specification added one case on start-up. This table keeps each fault, its severity, the fix and
 the test or run that covers it. Figures come from the schematic, in the runs named beside them
 (``signoff sim signoff/apaphasedac.toml BENCH --corner CORNER``) or from the whole sign-off run that
-the README's table names.
+the README's table names (``make check``, 2026-12-24, commit 1f9ebd1).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,8 @@ the README's table names.
        L <= 20 um. It is W = 4 um, L = 20 um.
      - ``tests/test_sizing.py`` checks the factor of 1.548 at W = 0.42 um. The ``unit_mismatch``
        bench and the project row ``unit_sigma`` (30 samples, at most 1.1%) give 0.95% at tt and
-       1.02% at ss. ``linearity`` runs 10 samples at every corner.
+       1.02% at ss. ``linearity`` runs 10 samples at every corner; the largest DNL of the 30 runs is
+       0.26 LSB.
    * - R2
      - A pfet_01v8 reference mirror needs 1.05 to 1.13 V of VSG at ss, 1.62 V and 0 C, which leaves
        the pass device no drain voltage with V(TOP) up to 0.59 V. A pfet_01v8 OTA input pair at
@@ -61,8 +62,8 @@ the README's table names.
      - medium
      - No MIM on VBN. The start-up circuit pre-charges VBN and VBC and lets go once the replica
        conducts. With W = 4 um units VBN carries about 110 pF, far more than the plan assumed.
-     - ``startup`` gives 14.9 us at tt and 28.7 us at ss. The time of VBN to 99% is not printed
-       yet.
+     - ``startup`` gives 12.9 us at tt, 26.1 us at ss and 23.2 us at ff. The time of VBN to 99% is
+       not printed yet.
    * - R6
      - A 1 ms supply ramp timed from the ramp's start can never meet 50 us, and a start-up branch
        that stays on was never checked.
@@ -70,7 +71,9 @@ the README's table names.
      - A project row times the slow ramp from VDD reaching the corner's supply, and a second row
        bounds the current left in the start-up and pre-charge branches.
      - ``startup_slow`` with the project rows ``startup_slow`` (at most 50 us) and
-       ``startup_branch`` (at most 50 nA), at ss and ff. At tt it gave 0 us and 19.8 nA.
+       ``startup_branch`` (at most 50 nA), at ss and ff. The part is within 1% of its live current
+       when VDD reaches the supply (0 us at both corners), and 13.5 nA (ss) and 33.0 nA (ff) stay in
+       the branches.
    * - R7
      - 0.5 LSB is about 1 mV on a 0.5 V node, close to ngspice's default tolerance, so the settling
        time would show solver ripple.

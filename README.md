@@ -55,7 +55,32 @@ The SPICE port order of `spice/apaphasedac.spice` is
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of `make check` (which runs `signoff run signoff/apaphasedac.toml`)
+on a clean clone at commit 1f9ebd1, 2026-12-24. Every figure comes from the schematic, at the
+corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low),
+with 10 fixed-seed mismatch samples where the row asks for them. The verdict was `SIGNOFF OPEN`:
+every row is met except `model_inl`, whose model is not built yet, and the planted fault in the
+OTA's compensation was caught. The whole run took 5.4 minutes on 8 cores.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| full scale after the production trim against 10 uA, at 27 C and 1.80 V, at every process corner (array extracted once drawn) | at least -1.5, at most 1.5 | 0.35 | % | ss temp=27 vdd=1.8 | 0.058 | 0.35 | met on the schematic |
+| full scale against its trimmed 27 C, 1.80 V value, over supply 1.62 to 1.98 V and temperature 0 to 70 C (array extracted once drawn) | at least -4, at most 4 | -2.2835 | % | ss temp=70 vdd=1.62 | -2.2835 | 1.2785 | met on the schematic |
+| largest \|DNL\| over all codes (array extracted once drawn) | at most 0.8 | 0.26339 | LSB | ss sample 10 | 0.047302 | 0.26339 | met on the schematic |
+| stretch: largest \|DNL\| over all codes | at most 0.5 | 0.26339 | LSB | ss sample 10 | 0.047302 | 0.26339 | met on the schematic (stretch) |
+| largest \|INL\| against the line through codes 0 and 255, on the same runs as DNL (array extracted once drawn) | at most 1.5 | 0.21457 | LSB | ss sample 10 | 0.061356 | 0.21457 | met on the schematic |
+| change of the output current at code 255 as the output is held anywhere from 0.5 V to 1.0 V | at most 0.5 | 0.085122 | LSB | tt | 0.06641 | 0.085122 | met on the schematic |
+| code 0 to 255, real edges, into 50 kOhm to 1.0 V in parallel with 1 pF: time from the code edge until the output stays within 0.5 LSB of its final value | at most 5 | 1.986 | us | ss | 1.473 | 1.986 | met on the schematic |
+| largest current from the supply over the codes, IOUTB returned to VDD, taken from a transient | at most 30 | 14.897 | uA | tt | 14.897 | 14.897 | met on the schematic |
+| phase margin of the OTA in its V-to-I loop, the least over trim codes 0, 16 and 31 | at least 55 | 86.448 | deg | ss | 86.448 | 87.356 | met on the schematic |
+| supply ramped from 0 V in 10 us at code 255: time from the ramp's start until the output current is within 1% of its final value | at most 50 | 26.137 | us | ss | 12.891 | 26.137 | met on the schematic |
+| whole circuit, transient: output current at code 255 with the mid trim code 16 | at least 9.7, at most 10.3 | 10.006 | uA | tt | 10.006 | 10.006 | met on the schematic |
+| whole circuit, transient: largest error of the settled output at the stepped codes against the line through codes 0 and 255 | at most 1 | 0.17011 | LSB | ss | 0.055166 | 0.17011 | met on the schematic |
+| largest code-by-code difference between the model's INL and the transistors' INL (array extracted once drawn) | at most 0.3 |  | LSB |  |  |  | not measured |
+| one LSB unit of the array at code 1: sigma over mean of its current, 30 samples | at most 0.011 | 0.010168 |  | ss, sigma/mean of 30 samples | 0.0094507 | 0.010168 | met on the schematic |
+| least Vds - Vdsat over the pass device, the reference mirror, its cascodes and the OTA tail, at trim code 31 and at the trimmed code | at least 50 | 54.485 | mV | ss vdd=1.62 | 54.485 | 82.405 | met on the schematic |
+| supply ramped from 0 V in 1 ms at code 255: time from VDD reaching the corner's supply until the output current is within 1% of the live operating point's | at most 50 | 0 | us | ss | 0 | 0 | met on the schematic |
+| current left in the start-up and pre-charge branches at the end of the 1 ms ramp run | at most 50 | 32.952 | nA | ff | 13.476 | 32.952 | met on the schematic |
 
 ## Sign-off
 
