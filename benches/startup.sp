@@ -20,9 +20,10 @@ echo "i_live_ua = $&live_ua"
 
 alterparam ramping = 1
 reset
-save i(vload)
+save i(vload) v(xdut.vbn)
 tran 20n 80u 0 100n uic
 let iout_a = -i(vload)
-wrdata startup.dat iout_a
+let vbn = v(xdut.vbn)
+wrdata startup.dat iout_a vbn
 .endc
 .end

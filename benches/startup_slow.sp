@@ -19,13 +19,14 @@ alterparam ramping = 1
 alterparam tramp = 1m
 reset
 set branches = ( xsu.msky130_fd_pr__pfet_01v8 xsi.msky130_fd_pr__nfet_01v8 xqp.msky130_fd_pr__pfet_01v8_lvt xrp.msky130_fd_pr__pfet_01v8_lvt xpc1.msky130_fd_pr__nfet_01v8 xpc2.msky130_fd_pr__pfet_01v8_lvt )
-save i(vload)
+save i(vload) v(xdut.vbn)
 foreach branch $branches
   save @m.xdut.xbias.{$branch}[id]
 end
 tran 100n 1.08m 0 1u uic
 let iout_a = -i(vload)
-wrdata startup.dat iout_a
+let vbn = v(xdut.vbn)
+wrdata startup.dat iout_a vbn
 
 * start-up and pre-charge branches once the part runs
 let total = 0 * time

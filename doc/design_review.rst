@@ -47,8 +47,9 @@ the README's table names (``make check``, 2026-12-24, commit 1f9ebd1).
        sample first (``benches/production_trim.inc``). ``function_fs`` stays at code 16 and
        ``ota_loop`` runs at codes 0, 16 and 31.
      - ``compliance`` and ``settle`` print the trim code and V(IOUT) at code 255. At ss the code is 24
-       and IOUT sits at 0.492 V. At ff the code is 6 and IOUT sits at 0.511 V. The comparison with
-       the same benches at code 16 was not run.
+       and IOUT sits at 0.492 V. At ff the code is 6 and IOUT sits at 0.511 V. Run once outside CI
+       with the part left at code 16, ``settle`` put IOUT at 0.540 V at ss (48 mV more room than
+       the shipped part) and at 0.446 V at ff, below the 0.5 V that the load allows.
    * - R4
      - Equal string segments cannot give both -18% at code 0 and steps of at most 1.3%.
      - medium
@@ -62,8 +63,8 @@ the README's table names (``make check``, 2026-12-24, commit 1f9ebd1).
      - medium
      - No MIM on VBN. The start-up circuit pre-charges VBN and VBC and lets go once the replica
        conducts. With W = 4 um units VBN carries about 110 pF, far more than the plan assumed.
-     - ``startup`` gives 12.9 us at tt, 26.1 us at ss and 23.2 us at ff. The time of VBN to 99% is
-       not printed yet.
+     - ``startup`` gives 12.9 us at tt, 26.1 us at ss and 23.2 us at ff. It also prints the time
+       until VBN stays within 1% of its final value: 5.6 us at tt, 16.1 us at ss and 13.4 us at ff.
    * - R6
      - A 1 ms supply ramp timed from the ramp's start can never meet 50 us, and a start-up branch
        that stays on was never checked.

@@ -180,7 +180,7 @@ def test_linearity_command_prints_figures(tmp_path, capsys):
 
 
 def test_startup_command_needs_the_live_current(tmp_path):
-    (tmp_path / "startup.dat").write_text("0 0\n1e-6 1e-5\n2e-6 1e-5\n")
+    (tmp_path / "startup.dat").write_text("0 0 0 0\n1e-6 1e-5 1e-6 0.5\n2e-6 1e-5 2e-6 0.5\n")
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
     (tmp_path / "live.txt").write_text("garbage\n")
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
@@ -385,3 +385,23 @@ def test_load_line_offset_picks_the_worst_in_either_order():
     assert measure.load_line_offset(volts, [0.0, 2.1e-6, 4.0e-6], 50e3, 1.0) == pytest.approx(5e-3)
     assert measure.load_line_offset(volts, [0.0, 2.0e-6, 3.9e-6], 50e3, 1.0) == pytest.approx(5e-3)
     assert measure.load_line_offset(volts, near, 50e3, 1.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_startup_command_times_the_output_and_vbn(tmp_path, capsys):
+    # IOUT settles with tau = 5 us (23.0 us to 1%), VBN with tau = 2 us (9.2 us to 1%)
+    rows = []
+    for k in range(1001):
+        t = k * 1e-7
+        rows.append(f"{t} {10e-6 * (1 - math.exp(-t / 5e-6))} {t} {0.53 * (1 - math.exp(-t / 2e-6))}\n")
+    (tmp_path / "startup.dat").write_text("".join(rows))
+    (tmp_path / "live.txt").write_text(f"{10e-6 * (1 - math.exp(-1e-4 / 5e-6))}\n")
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["t_start_us"]) == pytest.approx(23.03, rel=0.02)
+    assert float(figures["t_vbn_us"]) == pytest.approx(9.21, rel=0.02)
+
+
+def test_startup_command_refuses_a_record_without_vbn(tmp_path):
+    (tmp_path / "startup.dat").write_text("0 0\n1e-6 1e-5\n2e-6 1e-5\n")
+    (tmp_path / "live.txt").write_text("1e-05\n")
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1

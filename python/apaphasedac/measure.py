@@ -318,9 +318,11 @@ def cmd_supply(args):
 
 def cmd_startup(args):
     folder = _run_folder(args)
-    time, (current,) = read_wrdata(folder / "startup.dat", 1)
+    time, (current, bias) = read_wrdata(folder / "startup.dat", 2)
     live = _read_figure(folder / "live.txt")
     _print("t_start_us", startup_time(time, current, live, args.start) * 1e6)
+    start = max(args.start, time[0])
+    _print("t_vbn_us", settling_time(time, bias, start, 0.01 * bias[-1]) * 1e6)
 
 
 def cmd_compliance(args):
