@@ -56,7 +56,10 @@ the README's table names (``make check``, 2026-12-24, commit 1f9ebd1).
      - Geometric taps, R_tap(k) = R_tap(16) x 1.0125^(16 - k), with segment lengths from the kit's
        body and head resistance (``spice/dac_trim.py``, ``python/apaphasedac/taps.py``).
      - ``tests/test_taps.py`` checks the table: -18.0% and +20.5% at the ends, every step between
-       1.247% and 1.253%, monotonic. A sweep of all 32 codes on the transistors is not built yet.
+       1.247% and 1.253%, monotonic. The ``trim_sweep`` bench steps all 32 codes on the whole
+       circuit, with the project rows ``trim_step`` (at most 1.3%) and ``trim_monotonic`` (at least
+       1.0%). Every step lies between 1.245% and 1.256% at tt and ff. At ss the first two steps are
+       1.18% and 1.29%, which is not explained yet; the range is -18.0% to +20.5% at every corner.
    * - R5
      - Start-up charges every unit gate on VBN from the reference current alone, about 37 us at ss
        against the 50 us row, and a MIM on VBN makes it longer.

@@ -405,3 +405,32 @@ def test_startup_command_refuses_a_record_without_vbn(tmp_path):
     (tmp_path / "startup.dat").write_text("0 0\n1e-6 1e-5\n2e-6 1e-5\n")
     (tmp_path / "live.txt").write_text("1e-05\n")
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+
+
+# trim sweep
+
+def geometric_currents(step=1.0125, centre=10e-6):
+    return [centre * step ** (code - 16) for code in range(32)]
+
+
+def test_trim_steps_of_the_geometric_table():
+    steps, low, high = measure.trim_steps(geometric_currents())
+    assert max(steps) == pytest.approx(1.25, abs=1e-9) and min(steps) == pytest.approx(1.25, abs=1e-9)
+    assert low == pytest.approx(-18.025, abs=0.01)
+    assert high == pytest.approx(20.483, abs=0.01)
+
+
+def test_trim_sweep_command_finds_the_widest_and_a_reversed_step(tmp_path, capsys):
+    currents = geometric_currents()
+    currents[20] *= 1.01
+    (tmp_path / "trim_sweep.txt").write_text(" ".join(f"{c:.9g}" for c in currents) + "\n")
+    assert measure.main(["--dir", str(tmp_path), "trim_sweep"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["trim_step_max_pct"]) == pytest.approx(2.26, abs=0.01)
+    assert float(figures["trim_step_min_pct"]) == pytest.approx(0.24, abs=0.01)
+
+
+@pytest.mark.parametrize("text", ["", "1e-5 2e-5\n", "1e-5 x " * 16, " ".join(["1e-5"] * 31 + ["0"])])
+def test_trim_sweep_command_refuses_bad_records(tmp_path, text):
+    (tmp_path / "trim_sweep.txt").write_text(text)
+    assert measure.main(["--dir", str(tmp_path), "trim_sweep"]) == 1

@@ -119,6 +119,23 @@ def load_line_offset(volts, currents, rload, vload):
     return max(abs(volt - (vload - rload * current)) for volt, current in zip(volts, currents))
 
 
+# trim sweep
+
+TRIM_CODES = 32
+TRIM_CENTRE = 16
+
+
+def trim_steps(currents):
+    """Steps between neighbouring trim codes and the range against code 16, all in %."""
+    if len(currents) != TRIM_CODES:
+        raise MeasureError(f"the trim sweep needs {TRIM_CODES} codes, got {len(currents)}")
+    if not all(current > 0 for current in currents):
+        raise MeasureError("a trim code gives no full-scale current")
+    steps = [100 * (b / a - 1) for a, b in zip(currents, currents[1:])]
+    centre = currents[TRIM_CENTRE]
+    return steps, 100 * (currents[0] / centre - 1), 100 * (currents[-1] / centre - 1)
+
+
 # settling
 
 def settling_time(time, value, edge, tolerance):
@@ -325,6 +342,23 @@ def cmd_startup(args):
     _print("t_vbn_us", settling_time(time, bias, start, 0.01 * bias[-1]) * 1e6)
 
 
+def cmd_trim_sweep(args):
+    path = _run_folder(args) / "trim_sweep.txt"
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    try:
+        currents = [float(field) for field in path.read_text().split()]
+    except ValueError:
+        raise MeasureError(f"{path}: not a list of numbers") from None
+    if not all(math.isfinite(current) for current in currents):
+        raise MeasureError(f"{path}: not finite")
+    steps, low, high = trim_steps(currents)
+    _print("trim_step_max_pct", max(steps))
+    _print("trim_step_min_pct", min(steps))
+    _print("trim_low_pct", low)
+    _print("trim_high_pct", high)
+
+
 def cmd_compliance(args):
     vout, (current,) = read_wrdata(_run_folder(args) / "compliance.dat", 1)
     _increasing(vout, "the output voltage")
@@ -396,6 +430,7 @@ def main(argv=None):
     startup = sub.add_parser("startup")
     startup.add_argument("--start", type=float, default=0.0, help="time the count starts, s")
     sub.add_parser("compliance")
+    sub.add_parser("trim_sweep")
     loop = sub.add_parser("loop")
     loop.add_argument("--codes", required=True, help="trim codes, files loop_v_CODE.dat and loop_i_CODE.dat each")
     function = sub.add_parser("function")

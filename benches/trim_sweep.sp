@@ -1,0 +1,27 @@
+trim_sweep: full scale at data code 255 over all 32 trim codes, into the stated load
+.include benches/harness.inc
+VD7 d7_s vdd_n 0
+VD6 d6_s vdd_n 0
+VD5 d5_s vdd_n 0
+VD4 d4_s vdd_n 0
+VD3 d3_s vdd_n 0
+VD2 d2_s vdd_n 0
+VD1 d1_s vdd_n 0
+VD0 d0_s vdd_n 0
+
+.control
+op
+.endc
+.include benches/guess_here.inc
+.control
+set currents = ( )
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam tcode = $code
+  reset
+  op
+  let measured = -i(vload)
+  set currents = ( $currents $&measured )
+end
+echo $currents > trim_sweep.txt
+.endc
+.end
