@@ -24,9 +24,9 @@ Miller capacitor
 ----------------
 
 The first compensation, 1.46 pF, was larger than the loop needs. It lowers the unity-gain
-frequency, and with it the recovery of the V-to-I loop after a kick, and it costs area. The capacitor is now 0.88 pF of the
-kit's MIM with a 100 kOhm res_high_po nulling resistor, which is above 1/gm of the second stage
-(82 kOhm at tt), so the zero stays in the left half plane. ``ota_loop`` gives 87.0 deg at tt,
+frequency, and with it the recovery of the V-to-I loop after a kick, and it costs area. The
+capacitor is now 0.88 pF of the kit's MIM with a 100 kOhm res_high_po nulling resistor, which is
+above 1/gm of the second stage (82 kOhm at tt), so the zero stays in the left half plane. ``ota_loop`` gives 87.0 deg at tt,
 86.4 deg at ss and 87.4 deg at ff, with the unity-gain frequency between 322 kHz and 674 kHz.
 
 Unit source width
