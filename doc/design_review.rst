@@ -6,7 +6,7 @@ plan, and who worked concrete cases through it by reading. A second reading of t
 specification added one case on start-up. This table keeps each fault, its severity, the fix and
 the test or run that covers it. Figures come from the schematic, in the runs named beside them
 (``signoff sim signoff/apaphasedac.toml BENCH --corner CORNER``) or from the whole sign-off run that
-the README's table names (``make check``, 2026-12-24, commit 1f9ebd1).
+the README's table names (``make check``, 2026-12-24, commit 8a193f0).
 
 .. list-table::
    :header-rows: 1

@@ -56,11 +56,12 @@ The SPICE port order of `spice/apaphasedac.spice` is
 ## Results
 
 The table is `spec/table.md` of `make check` (which runs `signoff run signoff/apaphasedac.toml`)
-on a clean clone at commit 1f9ebd1, 2026-12-24. Every figure comes from the schematic, at the
+on a clean clone at commit 8a193f0, 2026-12-24. Every figure comes from the schematic, at the
 corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low),
 with 10 fixed-seed mismatch samples where the row asks for them. The verdict was `SIGNOFF OPEN`:
 every row is met except `model_inl`, whose model is not built yet, and the planted fault in the
-OTA's compensation was caught. The whole run took 5.4 minutes on 8 cores.
+OTA's compensation was caught. The whole run took 8.6 minutes on 8 cores. The last six rows are
+the project's own, from the design review.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,6 +82,8 @@ OTA's compensation was caught. The whole run took 5.4 minutes on 8 cores.
 | least Vds - Vdsat over the pass device, the reference mirror, its cascodes and the OTA tail, at trim code 31 and at the trimmed code | at least 50 | 54.485 | mV | ss vdd=1.62 | 54.485 | 82.405 | met on the schematic |
 | supply ramped from 0 V in 1 ms at code 255: time from VDD reaching the corner's supply until the output current is within 1% of the live operating point's | at most 50 | 0 | us | ss | 0 | 0 | met on the schematic |
 | current left in the start-up and pre-charge branches at the end of the 1 ms ramp run | at most 50 | 32.952 | nA | ff | 13.476 | 32.952 | met on the schematic |
+| largest full-scale step between neighbouring trim codes over all 32 codes, so that half a step stays within the trim budget | at most 1.3 | 1.2916 | % | ss | 1.2503 | 1.2916 | met on the schematic |
+| smallest full-scale step between neighbouring trim codes: every code raises the full scale | at least 1 | 1.1802 | % | ss | 1.1802 | 1.2497 | met on the schematic |
 
 ## Sign-off
 
