@@ -58,8 +58,9 @@ the README's table names (``make check``, 2026-12-24, commit 8a193f0).
      - ``tests/test_taps.py`` checks the table: -18.0% and +20.5% at the ends, every step between
        1.247% and 1.253%, monotonic. The ``trim_sweep`` bench steps all 32 codes on the whole
        circuit, with the project rows ``trim_step`` (at most 1.3%) and ``trim_monotonic`` (at least
-       1.0%). Every step lies between 1.247% and 1.252% at tt and ff. At ss the first two steps are
-       1.18% and 1.29%, which is not explained yet; the range is -18.0% to +20.5% at every corner.
+       1.0%). Every step lies between 1.247% and 1.252% at tt and ff. At ss the steps from code 0 to
+       code 3 are 1.18%, 1.29% and 1.27%, which is not explained yet, and the rest lie between
+       1.245% and 1.258%. The range is -18.0% to +20.5% at every corner.
    * - R5
      - Start-up charges every unit gate on VBN from the reference current alone, about 37 us at ss
        against the 50 us row, and a MIM on VBN makes it longer.
