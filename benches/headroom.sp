@@ -1,13 +1,6 @@
 headroom: least Vds - Vdsat of the pass device, the reference mirror and its cascodes and the OTA tail, code 255
 .include benches/harness.inc
-VD7 d7_s vdd_n 0
-VD6 d6_s vdd_n 0
-VD5 d5_s vdd_n 0
-VD4 d4_s vdd_n 0
-VD3 d3_s vdd_n 0
-VD2 d2_s vdd_n 0
-VD1 d1_s vdd_n 0
-VD0 d0_s vdd_n 0
+.include benches/code_255.inc
 
 .include benches/production_trim.inc
 .control

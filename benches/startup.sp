@@ -1,13 +1,6 @@
 startup: supply ramped from 0 V in 10 us at code 255, every node discharged at the start
 .include benches/harness.inc
-VD7 d7_s vdd_n 0
-VD6 d6_s vdd_n 0
-VD5 d5_s vdd_n 0
-VD4 d4_s vdd_n 0
-VD3 d3_s vdd_n 0
-VD2 d2_s vdd_n 0
-VD1 d1_s vdd_n 0
-VD0 d0_s vdd_n 0
+.include benches/code_255.inc
 
 .include benches/production_trim.inc
 .control

@@ -22,57 +22,46 @@ class MeasureError(Exception):
 
 # reading ngspice output
 
-def read_wrdata(path, vectors):
-    """Reads a wrdata file of `vectors` vectors over one scale: returns (scale, [columns])."""
+def _rows(path, columns):
+    """Rows of finite numbers, `columns` to a line, from a wrdata file of two or more points."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
-    scale, columns = [], [[] for _ in range(vectors)]
+    rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 * vectors:
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {2 * vectors}")
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
         if any(not math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: not finite: {line!r}")
+        rows.append((number, values))
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    return rows
+
+
+def read_wrdata(path, vectors):
+    """Reads a wrdata file of `vectors` vectors over one scale: returns (scale, [columns])."""
+    scale, columns = [], [[] for _ in range(vectors)]
+    for number, values in _rows(path, 2 * vectors):
         if any(values[2 * k] != values[0] for k in range(vectors)):
             raise MeasureError(f"{path}:{number}: the vectors do not share one scale")
         scale.append(values[0])
         for k in range(vectors):
             columns[k].append(values[2 * k + 1])
-    if len(scale) < 2:
-        raise MeasureError(f"{path} holds fewer than two points")
     return scale, columns
 
 
 def read_complex(path):
     """Reads a wrdata file of one complex vector: returns (scale, [values])."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    scale, values = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 3:
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected 3")
-        try:
-            point, real, imag = (float(field) for field in fields)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
-        if not all(math.isfinite(value) for value in (point, real, imag)):
-            raise MeasureError(f"{path}:{number}: not finite: {line!r}")
-        scale.append(point)
-        values.append(complex(real, imag))
-    if len(scale) < 2:
-        raise MeasureError(f"{path} holds fewer than two points")
-    return scale, values
+    rows = _rows(path, 3)
+    return [values[0] for _, values in rows], [complex(values[1], values[2]) for _, values in rows]
 
 
 def _increasing(values, what):
@@ -207,10 +196,15 @@ def startup_time(time, current, live, start=0.0, band=0.01, expected=FULL_SCALE,
     if abs(final - live) > band * live:
         raise MeasureError(f"the output settles at {final:.4g} A, not at the live current "
                            f"{live:.4g} A: the part did not start")
-    # wrdata drops the point at t = 0, so a count from the record's start begins at its first sample
-    if time[0] - 1e-9 <= start < time[0]:
-        start = time[0]
-    return settling_time(time, current, start, band * final)
+    return settling_time(time, current, record_start(time, start), band * final)
+
+
+def record_start(time, start):
+    """`start`, moved to the first sample when it lies less than 1 ns before it.
+
+    wrdata drops the point at t = 0, so a count from the record's start begins at its first sample.
+    """
+    return time[0] if time[0] - 1e-9 <= start < time[0] else start
 
 
 # compliance
@@ -338,7 +332,7 @@ def cmd_startup(args):
     time, (current, bias) = read_wrdata(folder / "startup.dat", 2)
     live = _read_figure(folder / "live.txt")
     _print("t_start_us", startup_time(time, current, live, args.start) * 1e6)
-    start = max(args.start, time[0])
+    start = record_start(time, args.start)
     _print("t_vbn_us", settling_time(time, bias, start, 0.01 * bias[-1]) * 1e6)
 
 
