@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
-Figures name the run that gave them. All of them come from the schematic; nothing is drawn yet.
+All figures come from the schematic; nothing is drawn yet. Unless an entry names another run, a
+figure comes from ``signoff sim signoff/apaphasedac.toml BENCH --corner CORNER`` with the bench and
+corner named beside it, run on the design as it stood at the failure.
 
 OTA bias ratios
 ---------------
@@ -26,17 +28,20 @@ Miller capacitor
 The first compensation, 1.46 pF, was larger than the loop needs. It lowers the unity-gain
 frequency, and with it the recovery of the V-to-I loop after a kick, and it costs area. The
 capacitor is now 0.88 pF of the kit's MIM with a 100 kOhm res_high_po nulling resistor, which is
-above 1/gm of the second stage (82 kOhm at tt), so the zero stays in the left half plane. ``ota_loop`` gives 87.0 deg at tt,
-86.4 deg at ss and 87.4 deg at ff, with the unity-gain frequency between 322 kHz and 674 kHz.
+above 1/gm of the second stage (82 kOhm at tt, from scratch runs of the OTA alone), so the zero stays in the left half plane.
+``ota_loop`` gives 87.0 deg at tt, 86.4 deg at ss and 87.4 deg at ff, with the unity-gain frequency
+between 322 kHz and 674 kHz.
 
 Unit source width
 -----------------
 
-The first unit used W = 3 um, L = 20 um. The kit's whole mismatch expression gives sigma(I)/I of
-0.97% at tt but 1.04% at ss, where gm/ID is highest, which is too close to the 1.1% that the
+The first unit used W = 3 um, L = 20 um. The kit's whole mismatch expression
+(``python/apaphasedac/sizing.py`` with gm/ID from ``gmid.py``) gives sigma(I)/I of 0.97% at tt but
+1.04% at ss, where gm/ID is highest, which is too close to the 1.1% that the
 linearity budget rests on once a 30-sample estimate is taken. The unit is now W = 4 um. The
-``unit_mismatch`` bench with 30 samples gives 0.95% at tt and 1.02% at ss. The cost is gate area on
-VBN: 287 gates of W = 4 um, L = 20 um load VBN with roughly 110 pF, far above the 12 to 35 pF of
+``unit_mismatch`` bench with 30 samples gives 0.95% at tt and 1.02% at ss (the whole run of the
+README). The cost is gate area on VBN: 287 gates of W = 4 um, L = 20 um load VBN with roughly
+110 pF (287 times the gate capacitance that ``gmid.py`` reports at tt), far above the 12 to 35 pF of
 the plan, so the start-up circuit's pre-charge of VBN and VBC is essential, not a refinement.
 
 Production trim in the deck
@@ -54,7 +59,7 @@ Trim settling inside the function bench
 The function bench first switched the trim pins from code 16 to the production code at 2 us and
 stepped the data codes right after. At ss the trim moves the reference current by 10%, and VBN,
 loaded by about 110 pF and driven by 32 weak-inversion replica units, recovers with a time
-constant of roughly 3 us. The code-255 level was still rising when it was read, so the errors
+constant of roughly 3 us (estimated from the replica's gm, not measured). The code-255 level was still rising when it was read, so the errors
 against the endpoint line reached 5.4 LSB (``function`` at ss). The bench now measures the mid-trim
 full scale in one transient and runs the trimmed part in a second one that starts from its own
 operating point, as a tester leaves the trim pins set before it applies data.
@@ -63,7 +68,7 @@ Loop-gain measurement
 ---------------------
 
 The first ``ota_loop`` bench used a single voltage injection at the pass device's gate. With the
-Miller capacitor returned to VSS (the planted fault), the ratio of the OTA's output impedance to
+Miller capacitor returned to VSS (the planted fault, run at tt on a patched copy), the ratio of the OTA's output impedance to
 the gate's input impedance became a floor of about +5 dB above 10 MHz, so the gain never crossed
 unity up to 1 GHz and no margin could be read. The bench now makes both of Middlebrook's
 injections, a series voltage and a shunt current at the same point, and ``measure.middlebrook``
@@ -77,8 +82,9 @@ Convergence of the whole circuit's DC sweep
 -------------------------------------------
 
 The linearity sweep needed dynamic gmin stepping at every code, even at a point where nothing
-changed, so each of the 256 points cost 3 to 4 s with Sparse 1.3, about 17 minutes a sample. Three
-findings brought it to about 40 s.
+changed, so each of the 256 points cost 3 to 4 s with Sparse 1.3 (``linearity`` at tt), about
+17 minutes a sample. Three findings brought it to about 40 s (``linearity --samples 0`` at tt, ss
+and ff).
 
 - Once the first point of a sweep has needed gmin stepping, nearly every later point needs it
   too. When the first point converges directly, the later ones mostly do. The harness therefore

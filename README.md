@@ -3,7 +3,8 @@
 apaphasedac is a SKY130 hard macro: an 8-bit binary-weighted current-steering DAC that sinks 0 to
 10 uA (one LSB is 39.2 nA) from its output. It sets the weights of the phase shifters in a wearable
 zero-IF diversity receiver. Every phase shifter has its own DACs, so the macro is built for the
-least supply current that meets its linearity, about 15 uA in all at the typical corner. A bench
+least supply current that meets its linearity: 14.9 uA in all at the typical corner (the
+supply_current row of the table below). A bench
 reference of 0.400 V across a trimmed res_high_po string sets the full scale, and a 5-bit
 production trim, set by a tester procedure in Python, takes out the resistor's process spread.
 
@@ -37,7 +38,8 @@ The trim switches sit in the OTA's sense path, not in the current path. The whol
 IREF from TOP to VSS, and the transmission-gate tree only connects the chosen tap to the OTA's
 input, which draws no current. No switch resistance enters the full scale, so every trim step is
 an exact ratio of two parts of one resistor string, 1.25% a code from -18.0% at code 0 to +20.5%
-at code 31.
+at code 31 (the tap table in `tests/test_taps.py`; the trim rows of the table below measure the
+steps on the schematic).
 
 ## Pins
 
