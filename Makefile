@@ -1,5 +1,10 @@
 # apaphasedac: sign-off, tests and generated netlists
-PYTHON ?= python3
+# Everything Python runs in a virtual environment under build/, so a system Python that refuses
+# pip installs (externally managed) is never touched.
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -7,11 +12,17 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: check
 
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+$(PYTHON):
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 
-# the generated array netlist must equal its generator's output
-netlists:
+$(VENV)/installed: requirements.txt | $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/installed
+
+# the generated netlists must equal their generators' output
+netlists: setup
 	$(PYTHON) spice/dac_array.py
 	$(PYTHON) spice/dac_trim.py
 	git diff --exit-code -- spice/dac_array.spice spice/dac_trim.spice
@@ -21,8 +32,8 @@ test: setup
 
 signoff: setup netlists
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  echo "== signoff run -j $(JOBS) $$config"; \
+	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
