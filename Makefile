@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup check test signoff netlists gmid clean
+.PHONY: all setup check test signoff netlists layout gmid clean
 
 all: check
 
@@ -30,7 +30,11 @@ netlists: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
+# the drawn array, written under build/ and never committed
+layout: setup
+	$(PYTHON) layout/dac_array.py --gds build/layout/dac_array.gds
+
+signoff: setup netlists layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run -j $(JOBS) $$config"; \
 	  signoff run -j $(JOBS) $$config || status=1; \
