@@ -11,15 +11,14 @@ def full_scale_pct(table):
 def test_range():
     scale = full_scale_pct(taps.table())
     assert len(scale) == 32
-    assert scale[0] == pytest.approx(-18.0, abs=0.1)
-    assert scale[31] == pytest.approx(20.4, abs=0.1)
+    assert scale[0] == pytest.approx(-18.0, abs=0.05)
+    assert scale[31] == pytest.approx(20.5, abs=0.05)
 
 
-def test_steps_monotonic_and_small():
+def test_every_step_near_nominal():
     drawn = taps.drawn_taps(taps.table())
     steps = [(drawn[k] / drawn[k + 1] - 1) * 100 for k in range(31)]
-    assert all(step > 0 for step in steps)
-    assert max(steps) <= 1.3
+    assert all(1.247 <= step <= 1.253 for step in steps)
 
 
 def test_centre_tap():

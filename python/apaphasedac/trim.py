@@ -37,7 +37,8 @@ def checked(current, code):
 
 
 def nominal_code(centre_current):
-    code = CENTRE + round(math.log(TARGET / centre_current) / math.log(RATIO))
+    # half a step rounds up, as floor(x + 0.5) does in the benches' copy of this rule
+    code = CENTRE + math.floor(math.log(TARGET / centre_current) / math.log(RATIO) + 0.5)
     return min(max(code, CODES[0]), CODES[-1])
 
 
