@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup check test signoff netlists layout gmid clean
+.PHONY: all setup check test signoff netlists layout crossings gmid clean
 
 all: check
 
@@ -42,6 +42,10 @@ signoff: setup netlists layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup netlists layout
+	$(PYTHON) crossings/run.py -j $(JOBS)
 
 # gm/ID tables of the devices as sized: DEVICE:W:L:ID
 GMID_POINTS := nfet_01v8:4:20:39.2e-9 nfet_01v8:1:4:39.2e-9 nfet_01v8:1:4:125e-9 nfet_01v8:8:0.5:1.255e-6 \

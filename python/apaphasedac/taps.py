@@ -12,6 +12,10 @@ HEAD_OHM_UM = 345.8312
 HEAD_DW = 0.1558
 LENGTH_ADD = 0.247
 MIN_WIDTH = 0.35
+# The kit widens every poly body by twice the FET corner's poly CD shift (5.5 nm at ss and ff),
+# which moves a 0.35 um string by 3.4% against its heads and the array. At 1 um it is 1.1%, so
+# the process corners take fewer trim codes.
+WIDTH = 1.0
 MIN_LENGTH = 0.5
 GRID = 0.005
 
@@ -74,7 +78,7 @@ def tap_ohms(r_centre=R_CENTRE, step=STEP, codes=CODES, centre=CENTRE):
 
 
 def table(r_centre=R_CENTRE, step=STEP, codes=CODES, centre=CENTRE,
-          width=MIN_WIDTH, max_length=30.0, temp=27.0):
+          width=WIDTH, max_length=30.0, temp=27.0):
     """Segments from the top tap down to VSS, lengths snapped to the manufacturing grid.
 
     Segment k runs from tap k to tap k + 1; the last one, from the bottom tap to VSS,
@@ -112,7 +116,7 @@ def drawn_taps(segments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--width", type=float, default=MIN_WIDTH, help="res_high_po width, um")
+    parser.add_argument("--width", type=float, default=WIDTH, help="res_high_po width, um")
     parser.add_argument("--temp", type=float, default=27.0, help="temperature, C")
     args = parser.parse_args(argv)
 
