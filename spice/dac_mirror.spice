@@ -5,9 +5,11 @@
 * pass device, weak inversion: vdsat 46 mV at ss, Cgg 16 fF on the OTA
 XM1 DRAIN G TOP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* mirror pair: WL = 200 um^2 at gm/ID 6.3 gives sigma(ratio) 0.7%, VSG 0.91 V at ss
-XMP1 HIGH DRAIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP2 OUTHIGH DRAIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror pair: W/L = 1 keeps the diode's VSG low enough that the pass device stays saturated at
+* trim code 31 in the cold crossings (W=10 L=20 left it -4 mV at sf, 1.62 V, 0 C); WL = 400 um^2
+* at gm/ID near 8.5 gives sigma(ratio) near 0.65%
+XMP1 HIGH DRAIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP2 OUTHIGH DRAIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascodes, five W=2 fingers each, so the bias stack can copy one finger
 XMC1A DRAIN VBCP HIGH VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
