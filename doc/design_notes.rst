@@ -115,3 +115,57 @@ of the same trimmed part's live operating-point current at that supply and tempe
 operating point to lie within 10% of 10 uA. The transient starts with every node discharged
 (``uic``). The first version also refused every record, because ``wrdata`` drops the point at
 t = 0 and the count started before the record's first sample.
+
+Pass device headroom in the cold crossings
+------------------------------------------
+
+The first runs at the crossings (``signoff sim crossings/crossings.toml headroom`` at every
+crossing, schematic) left the pass device M1 without drain voltage at trim code 31 when cold:
+-4.5 mV at sf, 1.62 V, 0 C, 8.0 mV at ss with res low, 0 C, and 37 mV at ss, 0 C. At code 31 the
+string puts V(TOP) at 0.588 V, and the reference diode (W = 10 um, L = 20 um, gm/ID near 6) needed
+0.99 V of VSG there, so its gate, which is M1's drain, sat only 46 mV above TOP.
+
+Four attempts, each run at all thirteen corners and crossings:
+
+- The mirror pair at W = 20 um, L = 20 um. W/L = 1 lowers the diode's VSG by about 0.1 V, and the
+  doubled area keeps the ratio's sigma near 0.65% by the lvt Pelgrom constant. Every cold case then had 93 mV or more, but
+  the mirror cascode lost its room when hot: -24 mV at fs, 70 C and 24 mV at ff. The cascode's
+  source sits at the triode drop of the bias block's W = 1 um, L = 20 um device below VBCP, and
+  that drop grew from 0.32 V (sf, 0 C) to 0.45 V (fs, 70 C) while the diode's VSG fell.
+- The same mirror with that triode device at L = 15 um: 27.6 mV at fs, 70 C.
+- L = 12 um: 46.6 mV at ff, 1.62 V, 0 C and 47.7 mV at sf, 0 C (the diode itself).
+- L = 13 um: every corner and crossing at 52 mV or more (52.1 mV at fs, 70 C, 53.9 mV at ff,
+  1.62 V, 0 C). This is what went in. The window is narrow because the triode drop rises with
+  temperature. A drop taken from a resistor of the bias loop's own kind would rise only as
+  absolute temperature does, and is the next step if the margin is needed.
+
+Trim range and the poly CD of the FET corners
+---------------------------------------------
+
+At nominal resistors the full scale before trim still moved +3.3% at ss and -3.3% at ff, so the
+trim landed on code 1 at ss with res low and on code 29 at ff with res high, one code from the
+end of its range. The kit widens every poly body by twice the FET corner's poly CD shift
+(``sw_polycd``, 5.5 nm at ss and ff), and on the 0.326 um effective width of a 0.35 um string that
+is 3.4%. The string is now 1 um wide, which cuts the shift to 1.1%. The crossings then trim to
+codes 2 to 27 (``headroom`` at every crossing), so at least two codes stay spare at both ends.
+The string is about eight times larger in area, and still small beside the array.
+
+Two production trims
+--------------------
+
+The decks' trim (``benches/production_trim.inc``) and the tester's (``python/apaphasedac/trim.py``)
+were written apart and differed in three ways: the deck measured code 16 twice when the nominal
+pick was code 16, and so took one step fewer, it compared errors kept to six digits, and it accepted
+any positive reading. A part reading 4.9 uA at code 16 shipped code 31 with a 41% error, where the
+tester stops. The deck now follows the tester step for step, with the same plausible span of 5 to
+20 uA, and writes its readings to ``trim.txt``. Every trimmed bench's post replays the tester's rule
+on those readings (``measure --trimmed``) and fails unless it measures the same codes and picks the
+same one. Half a step now rounds up in both, as ``floor(x + 0.5)`` does in the deck.
+
+Loop measurement with a gain that comes back
+--------------------------------------------
+
+The loop measurement judged only the first downward 0 dB crossing, so a loop gain that rose above
+unity again and crossed a second time with less phase would pass. Every downward crossing is now
+judged and the least margin is printed, and a record whose gain ends above unity is refused,
+because its last crossing lies outside the sweep.
