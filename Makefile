@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup check test signoff netlists layout crossings gmid clean
+.PHONY: all setup check test signoff netlists layout layout-plot crossings gmid clean
 
 all: check
 
@@ -33,6 +33,10 @@ test: setup
 # the drawn array, written under build/ and never committed
 layout: setup
 	$(PYTHON) layout/dac_array.py --gds build/layout/dac_array.gds
+
+# the committed picture of the array; KLayout's Python module draws it
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py --gds build/layout/dac_array.gds --png doc/dac_array_layout.png
 
 signoff: setup netlists layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \

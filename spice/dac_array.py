@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out spice/dac_array.spice: 255 dac_unit cells, a 32-unit replica and a dummy."""
+"""Type out spice/dac_array.spice: 255 dac_unit cells, a 32-unit replica and the drawn dummies."""
 
 from pathlib import Path
 
@@ -9,13 +9,8 @@ OUTPUT = HERE / "dac_array.spice"
 
 BITS = 8
 REPLICA_UNITS = 32
-DUMMY_UNITS = 1
-
-# estimated wire loads, in fF, for a 16 x 16 grid about 320 um on a side
-OUTPUT_LOAD = 150
-BIAS_LOAD = 200
-SWITCH_LOAD_BASE = 20
-SWITCH_LOAD_PER_UNIT = 1.2
+# the drawn array is 19 x 19: a ring of 72 dummies around a 17 x 17 core that holds two more
+DUMMY_UNITS = 74
 
 
 def ports():
@@ -34,19 +29,9 @@ def array_lines():
     for index in range(REPLICA_UNITS):
         lines.append(f"Xref{index} VSS VBN VBN VBC dac_unit_ref")
 
-    lines += ["", "* dummy, every terminal at VSS"]
+    lines += ["", "* dummies, every terminal at VSS"]
     for index in range(DUMMY_UNITS):
         lines.append(f"Xdummy{index} VSS VSS VSS VSS VSS VSS VSS dac_unit")
-
-    lines += ["", "* estimated wire loads"]
-    for net in ("IOUT", "IOUTB"):
-        lines.append(f"C{net.lower()} {net} VSS {OUTPUT_LOAD}f")
-    for net in ("VBN", "VBC"):
-        lines.append(f"C{net.lower()} {net} VSS {BIAS_LOAD}f")
-    for bit in reversed(range(BITS)):
-        load = SWITCH_LOAD_BASE + SWITCH_LOAD_PER_UNIT * 2**bit
-        for net in (f"SW{bit}", f"SWB{bit}"):
-            lines.append(f"C{net.lower()} {net} VSS {load:g}f")
 
     lines.append(".ends dac_array")
     return lines
