@@ -1,18 +1,28 @@
 * dac_drive: rail-to-rail switch gate drivers, one per bit
 
 .subckt dac_drive_bit VDD VSS D SW SWB
-* true path, two stages
+* Each switch gate is a NOR of the data and the other gate, so a gate rises only once the other
+* has fallen, on both edges. Never let both gates be high together: IOUTB sits at VDD, and two
+* conducting switches of a unit short it into IOUT (a 150 LSB jump and 3.5 mA from VDD at ff).
 * Every pfet has L=0.25 because at L=0.15 it leaks 29 nA/um at ff and 70 C.
-XP1 on D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN1 on D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5/0.25 and 2/0.15: edges near 1 ns into the 128 gates and wire of bit 7 at ss
-XP2 SW on VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN2 SW on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* complement path
-* One stage only, so SWB leads SW by the small first stage's delay and both edges have the same slope.
-XP3 SWB D VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN3 SWB D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* data complement, minimum: it drives one NOR input only
+XP1 DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SW = NOR(DB, SWB)
+* Two 10/0.25 pfets in series pull up as one 5/0.25; with 2/0.15 down, 0.4 ns edges into bit 7 at ss.
+XP2 upper DB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP3 SW SWB upper VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN2 SW DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum: SWB is high only after SW has fallen, so this one only holds SW low
+XN3 SW SWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SWB = NOR(D, SW), sized as SW
+XP4 upperb D VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP5 SWB SW upperb VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN4 SWB D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN5 SWB SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac_drive_bit
 
 .subckt dac_drive VDD VSS D7 D6 D5 D4 D3 D2 D1 D0 SW7 SW6 SW5 SW4 SW3 SW2 SW1 SW0 SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 SWB1 SWB0
