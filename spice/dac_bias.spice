@@ -33,9 +33,11 @@ XMB VBCMID VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 
 * PMOS cascode gate, the same scheme for the mirror
 XMNC VBCP NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W=2 L=1 is one finger of the mirror cascode at 0.25 uA; W=1 L=20 below it runs in triode
+* W=2 L=1 is one finger of the mirror cascode at 0.25 uA; W=1 L=13 below it runs in triode
+* Its drop, the mirror diode's Vds, was 0.32 V at sf, 0 C and 0.45 V at fs, 70 C with L=20. L=13 balances the diode's margin
+* at sf, 0 C against the cascode's at fs, 70 C (both crossings at 1.62 V): L=12 and L=15 each miss 50 mV at one of them.
 XPT VBCP VBCP VBCPMID VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB VBCPMID VBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB VBCPMID VBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
 * The pull-up hangs from PGATE, so it is cut off once the loop runs.
@@ -52,5 +54,18 @@ XPC1 VDD SENSE VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 XRP RELEASE PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRN RELEASE SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPC2 VBC RELEASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VBC reservoir, 8 x 1.8 pF, about twice the cascodes' own gate load
+* A full-scale edge kicks VBC through the cascodes' gate-drain overlap, and the units' sources pass
+* the kick on to VBN. At ff and 0 C the reservoir cuts the VBC kick from 25 to 4 mV and the VBN kick
+* from 1.2 to 0.3 mV. XPC2 charges it at start-up, so VBC no longer overshoots.
+XCB0 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB1 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB2 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB3 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB4 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB5 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB6 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB7 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends dac_bias

@@ -94,6 +94,119 @@ def test_settling_rejects_bad_input():
         measure.settling_time(time, value, 0.1e-6, 0)
 
 
+# settling against the operating point at code 255
+
+def test_step_settles_against_a_given_final_value():
+    time, value = exponential_step()
+    assert measure.settling_time(time, value, 0.1e-6, 0.98e-3, final=0.5) == pytest.approx(0.405e-6, rel=0.02)
+    # judged against a final value 0.5 mV lower, the same record settles later
+    later = measure.settling_time(time, value, 0.1e-6, 0.98e-3, final=0.4995)
+    assert later == pytest.approx(65e-9 * math.log(0.5 / 0.48e-3), rel=0.02)
+    measure.check_record_end(time, value, 0.5, 0.98e-3, 0.5e-6)
+
+
+def test_record_whose_end_is_still_moving_fails():
+    time, value = exponential_step(tau=1e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.check_record_end(time, value, 0.5, 0.98e-3, 0.5e-6)
+
+
+def test_record_drifting_out_of_the_band_fails():
+    # inside the band at the end (0.9 mV), but 0.45 mV/us carries it out within another 0.5 us
+    time, value = exponential_step()
+    value = [v + (450 * (t - 1e-6) if t > 1e-6 else 0.0) for t, v in zip(time, value)]
+    with pytest.raises(MeasureError, match="still moving"):
+        measure.check_record_end(time, value, 0.5, 0.98e-3, 0.5e-6)
+    # the same drift downward fails as well
+    value = [1.0 - v for v in value]
+    with pytest.raises(MeasureError, match="still moving"):
+        measure.check_record_end(time, value, 0.5, 0.98e-3, 0.5e-6)
+
+
+def test_record_that_settles_off_the_operating_point_fails():
+    time, value = exponential_step()
+    measure.check_record_end(time, value, 0.5005, 0.98e-3, 0.5e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.check_record_end(time, value, 0.502, 0.98e-3, 0.5e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.check_record_end(time, value, 0.498, 0.98e-3, 0.5e-6)
+
+
+def wrong_way_step(edge=0.1e-6, height=0.1, dt=0.1e-9):
+    """1.0 V, then up by `height` over 1 ns, back through 1.0 V at 2 ns and on down to 0.5 V."""
+    time, value = [], []
+    for k in range(int(round(1e-6 / dt)) + 1):
+        t = k * dt
+        s = t - edge
+        if s <= 0:
+            v = 1.0
+        elif s <= 1e-9:
+            v = 1.0 + height * s / 1e-9
+        else:
+            v = max(0.5, 1.0 + height - height * (s - 1e-9) / 1e-9)
+        time.append(t)
+        value.append(v)
+    return time, value
+
+
+def test_glitch_of_a_triangle():
+    time, value = wrong_way_step()
+    peak, area = measure.glitch(time, value, 0.1e-6, 0.5)
+    assert peak == pytest.approx(0.1, rel=1e-3)
+    # a triangle 0.1 V high and 2 ns wide
+    assert area == pytest.approx(100e-12, rel=1e-3)
+    # the mirrored rising step has the same wrong-way glitch
+    peak, area = measure.glitch(time, [2.0 - v for v in value], 0.1e-6, 1.5)
+    assert peak == pytest.approx(0.1, rel=1e-3) and area == pytest.approx(100e-12, rel=1e-3)
+
+
+def test_glitch_follows_the_step_direction():
+    time, value = wrong_way_step()
+    peak, area = measure.glitch(time, [2.0 - v for v in value], 0.1e-6, 0.5)
+    assert peak == pytest.approx(0.5, rel=1e-3)
+    peak, area = measure.glitch(*exponential_step(), 0.1e-6, 0.5)
+    assert peak == 0.0 and area == 0.0
+
+
+@pytest.mark.parametrize("first,second", [(0.1, 0.03), (0.03, 0.1)])
+def test_glitch_takes_the_larger_of_two_bumps(first, second):
+    points = [(0, 1.0), (0.1e-6, 1.0), (0.101e-6, 1.0 + first), (0.102e-6, 1.0), (0.2e-6, 0.9),
+              (0.3e-6, 1.0), (0.301e-6, 1.0 + second), (0.302e-6, 1.0), (0.4e-6, 0.5), (1e-6, 0.5)]
+    peak, area = measure.glitch([p[0] for p in points], [p[1] for p in points], 0.1e-6, 0.5)
+    assert peak == pytest.approx(0.1, rel=1e-6)
+    assert area == pytest.approx(1e-9 * (first + second), rel=1e-6)
+
+
+def settle_record(folder, final="0.5\n"):
+    time, value = exponential_step(edge=2e-6, stop=12e-6, dt=5e-9)
+    (folder / "settle.dat").write_text("".join(f"{t} {v}\n" for t, v in zip(time, value) if t > 0))
+    if final is not None:
+        (folder / "settle_op.txt").write_text(final)
+
+
+def test_settle_command_prints_time_and_glitch(tmp_path, capsys):
+    settle_record(tmp_path)
+    assert measure.main(["--dir", str(tmp_path), "settle", "--edge", "2e-6"]) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["t_settle_us"]) == pytest.approx(0.405, rel=0.03)
+    assert float(figures["glitch_peak_lsb"]) == 0.0 and float(figures["glitch_area_pvs"]) == 0.0
+
+
+@pytest.mark.parametrize("final", [None, "garbage\n", "0.503\n", "1.2\n"])
+def test_settle_command_fails_without_a_good_operating_point(tmp_path, final):
+    settle_record(tmp_path, final)
+    assert measure.main(["--dir", str(tmp_path), "settle", "--edge", "2e-6"]) == 1
+
+
+def test_settle_command_fails_on_a_garbled_record(tmp_path):
+    settle_record(tmp_path)
+    (tmp_path / "settle.dat").write_text("0 1.0\n1e-9 x\n")
+    assert measure.main(["--dir", str(tmp_path), "settle", "--edge", "2e-6"]) == 1
+    (tmp_path / "settle.dat").unlink()
+    assert measure.main(["--dir", str(tmp_path), "settle", "--edge", "2e-6"]) == 1
+
+
 # windows, start-up, compliance, codes
 
 def test_window_mean_of_a_ramp():
@@ -179,8 +292,21 @@ def test_linearity_command_prints_figures(tmp_path, capsys):
     assert "dnl_lsb = 0.596" in out and "inl_lsb = 0.298" in out
 
 
+def write_startup(folder, time, current, bias, first=0.0, inner=None):
+    """startup.dat with VBN, VBC, NGATE and VDD - PGATE all following `bias` after `first`, and
+    startup_inner.dat with a 1.8 V supply and `inner` (one node at 0.1 V by default)."""
+    rows = []
+    for k, (t, i, v) in enumerate(zip(time, current, bias)):
+        level = first if k == 0 else v
+        rows.append(f"{t} {i}" + "".join(f" {t} {level}" for _ in range(4)) + "\n")
+    (folder / "startup.dat").write_text("".join(rows))
+    inner = inner or [[0.1] * len(time)]
+    rows = [f"{t} 1.8" + "".join(f" {t} {node[k]}" for node in inner) + "\n" for k, t in enumerate(time)]
+    (folder / "startup_inner.dat").write_text("".join(rows))
+
+
 def test_startup_command_needs_the_live_current(tmp_path):
-    (tmp_path / "startup.dat").write_text("0 0 0 0\n1e-6 1e-5 1e-6 0.5\n2e-6 1e-5 2e-6 0.5\n")
+    write_startup(tmp_path, [0, 1e-6, 2e-6], [0, 1e-5, 1e-5], [0, 0.5, 0.5])
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
     (tmp_path / "live.txt").write_text("garbage\n")
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
@@ -241,6 +367,33 @@ def test_loop_whose_phase_leads_past_a_half_turn_fails():
     leading = [-p for p in phase_deg]
     with pytest.raises(MeasureError, match="undecided"):
         measure.loop_figures(freq, gain_db, [p + 100 if f > 1e4 else p for f, p in zip(freq, leading)])
+
+
+def recrossing_record(first_phase, second_phase):
+    # 40 dB falling to -10 dB, back up to +6 dB and down to -20 dB, each crossing at its own phase
+    freq = [1e3, 1e4, 1e5, 2e5, 1e6, 2e6]
+    gain_db = [40.0, 10.0, -10.0, 6.0, -20.0, -30.0]
+    phase_deg = [-10.0, first_phase, first_phase, second_phase, second_phase, -200.0]
+    return freq, gain_db, phase_deg
+
+
+def test_loop_judges_every_downward_crossing():
+    # first crossing at 10^4.5 Hz with 100 deg, the second with 20 deg
+    margin, ugf, _ = measure.loop_figures(*recrossing_record(-80.0, -160.0))
+    assert margin == pytest.approx(20.0, abs=1e-6)
+    assert ugf == pytest.approx(10**4.5, rel=1e-6)
+
+
+def test_loop_keeps_the_first_crossing_when_it_is_the_worst():
+    margin, ugf, _ = measure.loop_figures(*recrossing_record(-160.0, -80.0))
+    assert margin == pytest.approx(20.0, abs=1e-6)
+    assert ugf == pytest.approx(10**4.5, rel=1e-6)
+
+
+def test_loop_that_ends_above_unity_fails():
+    freq, gain_db, phase_deg = recrossing_record(-80.0, -160.0)
+    with pytest.raises(MeasureError, match="ends above 1"):
+        measure.loop_figures(freq[:4], gain_db[:4], phase_deg[:4])
 
 
 def test_loop_that_never_crosses_fails():
@@ -389,22 +542,78 @@ def test_load_line_offset_picks_the_worst_in_either_order():
 
 def test_startup_command_times_the_output_and_vbn(tmp_path, capsys):
     # IOUT settles with tau = 5 us (23.0 us to 1%), VBN with tau = 2 us (9.2 us to 1%)
-    rows = []
-    for k in range(1001):
-        t = k * 1e-7
-        rows.append(f"{t} {10e-6 * (1 - math.exp(-t / 5e-6))} {t} {0.53 * (1 - math.exp(-t / 2e-6))}\n")
-    (tmp_path / "startup.dat").write_text("".join(rows))
+    time = [k * 1e-7 for k in range(1001)]
+    current = [10e-6 * (1 - math.exp(-t / 5e-6)) for t in time]
+    bias = [0.53 * (1 - math.exp(-t / 2e-6)) for t in time]
+    # one unit node peaks 0.25 V above the 1.8 V supply, another 0.12 V below ground
+    high = [1.8 + 0.25 * math.exp(-((t - 5e-6) / 1e-6) ** 2) for t in time]
+    low = [-0.12 * math.exp(-((t - 8e-6) / 1e-6) ** 2) for t in time]
+    write_startup(tmp_path, time, current, bias, inner=[high, low])
     (tmp_path / "live.txt").write_text(f"{10e-6 * (1 - math.exp(-1e-4 / 5e-6))}\n")
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["t_start_us"]) == pytest.approx(23.03, rel=0.02)
     assert float(figures["t_vbn_us"]) == pytest.approx(9.21, rel=0.02)
+    assert float(figures["excursion_mv"]) == pytest.approx(250, rel=1e-3)
 
 
 def test_startup_command_refuses_a_record_without_vbn(tmp_path):
     (tmp_path / "startup.dat").write_text("0 0\n1e-6 1e-5\n2e-6 1e-5\n")
     (tmp_path / "live.txt").write_text("1e-05\n")
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+
+
+def test_startup_command_refuses_a_record_that_starts_biased(tmp_path):
+    time = [k * 1e-7 for k in range(101)]
+    write_startup(tmp_path, time, [10e-6] * len(time), [0.53] * len(time), first=0.53)
+    (tmp_path / "live.txt").write_text("1e-05\n")
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+    write_startup(tmp_path, time, [10e-6] * len(time), [0.53] * len(time), first=0.0)
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 0
+
+
+def test_startup_command_needs_the_inner_nodes(tmp_path):
+    time = [k * 1e-7 for k in range(101)]
+    write_startup(tmp_path, time, [10e-6] * len(time), [0.53] * len(time))
+    (tmp_path / "live.txt").write_text("1e-05\n")
+    (tmp_path / "startup_inner.dat").unlink()
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+    # the supply alone
+    (tmp_path / "startup_inner.dat").write_text("".join(f"{t} 1.8\n" for t in time))
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+    # another time scale than the output's
+    (tmp_path / "startup_inner.dat").write_text("".join(f"{2 * t} 1.8 {2 * t} 0.1\n" for t in time))
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+    (tmp_path / "startup_inner.dat").write_text("".join(f"{t} 1.8 {t} nan\n" for t in time))
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+
+
+def test_check_from_zero_names_every_late_node():
+    measure.check_from_zero({"VBN": 0.0, "VBC": -0.049, "NGATE": 0.049})
+    with pytest.raises(MeasureError, match="VBC 760 mV"):
+        measure.check_from_zero({"VBN": 0.0, "VBC": 0.76})
+    with pytest.raises(MeasureError, match="VBN 530 mV, VBC 760 mV"):
+        measure.check_from_zero({"VBN": 0.53, "VBC": 0.76})
+    with pytest.raises(MeasureError, match="VDD - PGATE"):
+        measure.check_from_zero({"VBN": 0.0, "VDD - PGATE": 0.06})
+    with pytest.raises(MeasureError):
+        measure.check_from_zero({})
+
+
+def test_excursion_takes_the_worst_side_and_node_in_either_order():
+    supply = [0.0, 1.0, 1.62, 1.62]
+    above = [0.0, 0.2, 4.9, 0.2]
+    below = [0.0, -0.3, 0.1, 0.1]
+    inside = [0.0, 0.5, 1.6, 0.15]
+    assert measure.excursion(supply, [above, below]) == pytest.approx(3.28)
+    assert measure.excursion(supply, [below, above]) == pytest.approx(3.28)
+    assert measure.excursion(supply, [below, inside]) == pytest.approx(0.3)
+    assert measure.excursion(supply, [inside, below]) == pytest.approx(0.3)
+    assert measure.excursion(supply, [inside]) == 0.0
+    with pytest.raises(MeasureError):
+        measure.excursion(supply, [])
+    with pytest.raises(MeasureError):
+        measure.excursion(supply, [[0.0, 0.1]])
 
 
 # trim sweep
@@ -434,3 +643,60 @@ def test_trim_sweep_command_finds_the_widest_and_a_reversed_step(tmp_path, capsy
 def test_trim_sweep_command_refuses_bad_records(tmp_path, text):
     (tmp_path / "trim_sweep.txt").write_text(text)
     assert measure.main(["--dir", str(tmp_path), "trim_sweep"]) == 1
+
+
+# the benches' production trim against the tester's rule
+
+def write_trim(path, chosen, readings):
+    path.write_text(" ".join([str(chosen)] + [f"{code} {current:.5E}" for code, current in readings]) + "\n")
+    return path
+
+
+def test_trim_replay_agrees_with_the_deck(tmp_path):
+    # 9.0 uA at code 16 points at code 24 (8.5 steps of 1.25%); 24 reads 9.95 uA, 25 reads 10.07 uA
+    path = write_trim(tmp_path / "trim.txt", 24, [(16, 9.0e-6), (24, 9.95e-6), (25, 10.07e-6)])
+    assert measure.check_trim(*measure.read_trim(path)) == 24
+
+
+def test_trim_replay_refuses_another_code(tmp_path):
+    path = write_trim(tmp_path / "trim.txt", 25, [(16, 9.0e-6), (24, 9.95e-6), (25, 10.07e-6)])
+    with pytest.raises(MeasureError, match="deck chose trim code 25"):
+        measure.check_trim(*measure.read_trim(path))
+
+
+def test_trim_replay_from_the_centre_takes_its_full_count(tmp_path):
+    # 10.02 uA at code 16 keeps code 16 as the first pick; both steps down improve, the third
+    # reading is the last of four measurements
+    readings = [(16, 10.02e-6), (15, 10.01e-6), (14, 10.005e-6), (13, 9.99e-6)]
+    path = write_trim(tmp_path / "trim.txt", 14, readings)
+    assert measure.check_trim(*measure.read_trim(path)) == 14
+    with pytest.raises(MeasureError, match="did not"):
+        measure.check_trim(14, dict(readings[:3]))
+
+
+def test_trim_replay_refuses_an_extra_reading(tmp_path):
+    path = write_trim(tmp_path / "trim.txt", 24, [(16, 9.0e-6), (24, 9.95e-6), (25, 10.07e-6), (23, 9.8e-6)])
+    with pytest.raises(MeasureError, match="measured trim codes"):
+        measure.check_trim(*measure.read_trim(path))
+
+
+def test_trim_replay_refuses_an_implausible_reading(tmp_path):
+    # 4.9 uA at code 16 would send the deck to code 31 with a 41% error; the tester stops
+    path = write_trim(tmp_path / "trim.txt", 31, [(16, 4.9e-6), (31, 5.9e-6)])
+    with pytest.raises(MeasureError, match="refuses"):
+        measure.check_trim(*measure.read_trim(path))
+
+
+@pytest.mark.parametrize("text", ["", "24\n", "24 16\n", "24 16 x\n", "24 16 9e-6 16 9e-6\n"])
+def test_trim_record_garbled(tmp_path, text):
+    (tmp_path / "trim.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_trim(tmp_path / "trim.txt")
+
+
+def test_trimmed_flag_needs_the_record(tmp_path, capsys):
+    assert measure.main(["--dir", str(tmp_path), "--trimmed", "trim"]) == 1
+    write_trim(tmp_path / "trim.txt", 24, [(16, 9.0e-6), (24, 9.95e-6), (25, 10.07e-6)])
+    assert measure.main(["--dir", str(tmp_path), "--trimmed", "trim"]) == 0
+    assert "trim_code_checked = 24" in capsys.readouterr().out
+    assert measure.main(["--dir", str(tmp_path), "trim"]) == 1

@@ -12,6 +12,8 @@ import os
 import sys
 from pathlib import Path
 
+from apaphasedac import trim
+
 FULL_SCALE = 10e-6
 CODES = 255
 
@@ -127,14 +129,15 @@ def trim_steps(currents):
 
 # settling
 
-def settling_time(time, value, edge, tolerance):
-    """Time from `edge` until `value` stays within `tolerance` of its last sample."""
+def settling_time(time, value, edge, tolerance, final=None):
+    """Time from `edge` until `value` stays within `tolerance` of `final` (default: its last sample)."""
     _increasing(time, "time")
     if not tolerance > 0:
         raise MeasureError("the settling tolerance must be positive")
     if not time[0] <= edge < time[-1]:
         raise MeasureError("the edge lies outside the record")
-    final = value[-1]
+    if final is None:
+        final = value[-1]
     last_out = None
     for t, v in zip(time, value):
         if t >= edge and abs(v - final) > tolerance:
@@ -150,6 +153,57 @@ def settling_time(time, value, edge, tolerance):
     if settle_at > edge + 0.8 * (time[-1] - edge):
         raise MeasureError("the record ends before the output has stayed settled for a fifth of it")
     return settle_at - edge
+
+
+def check_record_end(time, value, final, tolerance, stretch):
+    """Refuses a record whose last `stretch` (s) leaves the band, or whose slope would carry it out.
+
+    The slope is a least-squares line over the stretch, carried on for one more stretch.
+    """
+    _increasing(time, "time")
+    if not tolerance > 0:
+        raise MeasureError("the settling tolerance must be positive")
+    if not 0 < stretch < time[-1] - time[0]:
+        raise MeasureError("the end stretch does not fit in the record")
+    tail = [(t, v) for t, v in zip(time, value) if t >= time[-1] - stretch]
+    if len(tail) < 3:
+        raise MeasureError("the end stretch holds fewer than three samples")
+    worst_error = max(abs(v - final) for _, v in tail)
+    if worst_error > tolerance:
+        raise MeasureError(f"the record's end lies {worst_error * 1e3:.3g} mV from the operating point, "
+                           f"outside the {tolerance * 1e3:.3g} mV band")
+    mean_t = sum(t for t, _ in tail) / len(tail)
+    mean_v = sum(v for _, v in tail) / len(tail)
+    slope = (sum((t - mean_t) * (v - mean_v) for t, v in tail)
+             / sum((t - mean_t) ** 2 for t, _ in tail))
+    projected = mean_v + slope * (time[-1] + stretch - mean_t)
+    if abs(projected - final) > tolerance:
+        raise MeasureError(f"the record's end is still moving ({slope * 1e-3:.3g} mV/us) and leaves "
+                           f"the band within {stretch * 1e6:.3g} us")
+    return slope
+
+
+def glitch(time, value, edge, final):
+    """Wrong-way peak (V) and area (V s) of a step after `edge`.
+
+    Wrong-way is any excursion beyond the level at the edge, away from `final`.
+    """
+    before = value_at(time, value, edge)
+    if final == before:
+        raise MeasureError("the step has no direction")
+    direction = 1.0 if final > before else -1.0
+    points = [(edge, 0.0)]
+    points += [(t, -direction * (v - before)) for t, v in zip(time, value) if t > edge]
+    peak, area = 0.0, 0.0
+    for (t0, e0), (t1, e1) in zip(points, points[1:]):
+        peak = max(peak, e1)
+        if e0 >= 0 and e1 >= 0:
+            area += 0.5 * (e0 + e1) * (t1 - t0)
+        elif e0 > 0 or e1 > 0:
+            # only the part of the segment beyond the starting level
+            high = max(e0, e1)
+            area += 0.5 * high * (t1 - t0) * high / abs(e1 - e0)
+    return peak, area
 
 
 # windows of a transient
@@ -205,6 +259,37 @@ def record_start(time, start):
     wrdata drops the point at t = 0, so a count from the record's start begins at its first sample.
     """
     return time[0] if time[0] - 1e-9 <= start < time[0] else start
+
+
+def check_from_zero(first_samples, limit=0.05):
+    """Refuses a start-up record whose bias nodes do not begin within `limit` (V) of zero.
+
+    `first_samples` maps a node's name to its first sample. A nodeset that leaks into a uic run
+    starts its nodes at the guess, and the record then times a part that was already running.
+    """
+    if not first_samples:
+        raise MeasureError("no bias node to check the starting state on")
+    late = {name: value for name, value in first_samples.items() if abs(value) > limit}
+    if late:
+        named = ", ".join(f"{name} {value * 1e3:.0f} mV" for name, value in late.items())
+        raise MeasureError(f"the record does not start from zero: {named} at the first sample")
+
+
+def excursion(supply, nodes):
+    """Largest distance (V) by which any of `nodes` leaves the rails, above `supply` or below 0.
+
+    Every node is sampled on the same scale as `supply`. A record that stays within the rails
+    gives 0.
+    """
+    if not nodes:
+        raise MeasureError("no inner node to judge")
+    worst_excursion = 0.0
+    for node in nodes:
+        if len(node) != len(supply):
+            raise MeasureError("an inner node and the supply have different lengths")
+        for vdd, value in zip(supply, node):
+            worst_excursion = max(worst_excursion, value - vdd, -value)
+    return worst_excursion
 
 
 # compliance
@@ -263,13 +348,16 @@ def middlebrook(voltage_ratios, current_ratios):
 def loop_figures(freq, gain_db, phase_deg):
     """Phase margin (deg), unity-gain frequency (Hz) and low-frequency gain (dB) of a loop gain.
 
-    The phase is unwrapped and starts near 0 degrees for negative feedback.
+    The phase is unwrapped and starts near 0 degrees for negative feedback. A gain that comes back
+    above 0 dB crosses down again, so every downward crossing is judged: the margin is the least
+    of them, and the unity-gain frequency is the first.
     """
     _increasing(freq, "frequency")
     if not abs(phase_deg[0]) < 45:
         raise MeasureError(f"the loop gain starts at {phase_deg[0]:.1f} deg: not negative feedback")
     if not gain_db[0] > 0:
         raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    margins, crossings = [], []
     for k in range(len(freq) - 1):
         if gain_db[k] >= 0 > gain_db[k + 1]:
             share = gain_db[k] / (gain_db[k] - gain_db[k + 1])
@@ -277,10 +365,60 @@ def loop_figures(freq, gain_db, phase_deg):
             phase = phase_deg[k] + share * (phase_deg[k + 1] - phase_deg[k])
             margin = 180 + phase
             if not -180 < margin <= 180:
-                raise MeasureError(f"the phase at the crossing is {phase:.1f} deg, more than half a "
-                                   "turn from the start: the margin is undecided")
-            return margin, ugf, gain_db[0]
-    raise MeasureError("the loop gain never crosses 1 in the swept range")
+                raise MeasureError(f"the phase at the crossing near {ugf:.4g} Hz is {phase:.1f} deg, "
+                                   "more than half a turn from the start: the margin is undecided")
+            margins.append(margin)
+            crossings.append(ugf)
+    if not margins:
+        raise MeasureError("the loop gain never crosses 1 in the swept range")
+    if gain_db[-1] >= 0:
+        raise MeasureError("the loop gain ends above 1: a later crossing lies outside the swept range")
+    return min(margins), crossings[0], gain_db[0]
+
+
+# the benches' production trim
+
+def read_trim(path):
+    """The deck's trim record: (chosen code, {code: reading in A}) from `CODE CODE1 I1 CODE2 I2 ...`."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    fields = path.read_text().split()
+    if len(fields) < 3 or len(fields) % 2 != 1:
+        raise MeasureError(f"{path}: expected a code and pairs of code and reading")
+    try:
+        chosen = int(fields[0])
+        pairs = [(int(fields[k]), float(fields[k + 1])) for k in range(1, len(fields), 2)]
+    except ValueError:
+        raise MeasureError(f"{path}: not codes and readings: {' '.join(fields)!r}") from None
+    readings = {}
+    for code, current in pairs:
+        if code in readings:
+            raise MeasureError(f"{path}: trim code {code} was measured twice")
+        readings[code] = current
+    return chosen, readings
+
+
+def check_trim(chosen, readings):
+    """Replays the tester's rule on the deck's readings; raises unless it picks the deck's code."""
+    asked = []
+
+    def measure(code):
+        asked.append(code)
+        if code not in readings:
+            raise MeasureError(f"the tester's rule measures trim code {code}, which the deck did not")
+        return readings[code]
+
+    try:
+        code, _, _ = trim.choose(measure)
+    except trim.TrimError as error:
+        raise MeasureError(f"the tester's rule refuses the deck's readings: {error}") from None
+    if sorted(asked) != sorted(readings):
+        raise MeasureError(f"the deck measured trim codes {sorted(readings)}, the tester's rule "
+                           f"{sorted(asked)}")
+    if code != chosen:
+        raise MeasureError(f"the deck chose trim code {chosen}, the tester's rule {code}")
+    return code
 
 
 # command line, one subcommand a bench
@@ -312,10 +450,21 @@ def cmd_linearity(args):
 
 
 def cmd_settle(args):
-    time, (vout,) = read_wrdata(_run_folder(args) / "settle.dat", 1)
-    step = abs(vout[-1] - value_at(time, vout, args.edge))
-    tolerance = 0.5 * step / CODES
-    _print("t_settle_us", settling_time(time, vout, args.edge, tolerance) * 1e6)
+    folder = _run_folder(args)
+    time, (vout,) = read_wrdata(folder / "settle.dat", 1)
+    final = _read_figure(folder / "settle_op.txt")
+    step = abs(final - value_at(time, vout, args.edge))
+    expected = args.rload * FULL_SCALE
+    if abs(step - expected) > 0.1 * expected:
+        raise MeasureError(f"the operating point at code 255 lies {step:.4g} V from the code-0 level, "
+                           f"not near {expected:.4g} V")
+    lsb = step / CODES
+    stretch = args.stretch or 0.2 * (time[-1] - args.edge)
+    check_record_end(time, vout, final, 0.5 * lsb, stretch)
+    _print("t_settle_us", settling_time(time, vout, args.edge, 0.5 * lsb, final) * 1e6)
+    peak, area = glitch(time, vout, args.edge, final)
+    _print("glitch_peak_lsb", peak / lsb)
+    _print("glitch_area_pvs", area * 1e12)
 
 
 def cmd_supply(args):
@@ -329,11 +478,25 @@ def cmd_supply(args):
 
 def cmd_startup(args):
     folder = _run_folder(args)
-    time, (current, bias) = read_wrdata(folder / "startup.dat", 2)
+    time, (current, bias, cascode, ngate, pgate_drop) = read_wrdata(folder / "startup.dat", 5)
+    check_from_zero({"VBN": bias[0], "VBC": cascode[0], "NGATE": ngate[0], "VDD - PGATE": pgate_drop[0]})
     live = _read_figure(folder / "live.txt")
+
+    # inner nodes: the supply, then any number of unit nodes
+    inner_path = folder / "startup_inner.dat"
+    if not inner_path.exists():
+        raise MeasureError(f"{inner_path} is missing")
+    first_line = inner_path.read_text().split("\n", 1)[0].split()
+    if len(first_line) < 4 or len(first_line) % 2:
+        raise MeasureError(f"{inner_path}: expected the supply and at least one inner node")
+    inner_time, (supply, *nodes) = read_wrdata(inner_path, len(first_line) // 2)
+    if inner_time != time:
+        raise MeasureError("the inner nodes and the output are not on the same time points")
+
     _print("t_start_us", startup_time(time, current, live, args.start) * 1e6)
     start = record_start(time, args.start)
     _print("t_vbn_us", settling_time(time, bias, start, 0.01 * bias[-1]) * 1e6)
+    _print("excursion_mv", excursion(supply, nodes) * 1e3)
 
 
 def cmd_trim_sweep(args):
@@ -410,6 +573,8 @@ def _read_figure(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the apaphasedac benches")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--trimmed", action="store_true",
+                        help="the deck ran the production trim: check its code against the tester's rule")
     sub = parser.add_subparsers(dest="bench", required=True)
     lin = sub.add_parser("linearity")
     lin.add_argument("--rload", type=float, help="the sweep forces the output onto this load's line, ohm")
@@ -417,6 +582,9 @@ def main(argv=None):
     lin.add_argument("--off-line", type=float, default=25e-3, help="largest distance from the load line, V")
     settle = sub.add_parser("settle")
     settle.add_argument("--edge", type=float, required=True, help="time of the code edge, s")
+    settle.add_argument("--rload", type=float, default=50e3, help="the load, ohm, for the expected step")
+    settle.add_argument("--stretch", type=float, help="end of the record that must stay settled, s "
+                        "(default: a fifth of the record after the edge)")
     supply = sub.add_parser("supply")
     supply.add_argument("--period", type=float, required=True, help="time a code is held, s")
     supply.add_argument("--windows", type=int, required=True)
@@ -424,6 +592,7 @@ def main(argv=None):
     startup = sub.add_parser("startup")
     startup.add_argument("--start", type=float, default=0.0, help="time the count starts, s")
     sub.add_parser("compliance")
+    sub.add_parser("trim", help="only the check of --trimmed")
     sub.add_parser("trim_sweep")
     loop = sub.add_parser("loop")
     loop.add_argument("--codes", required=True, help="trim codes, files loop_v_CODE.dat and loop_i_CODE.dat each")
@@ -434,7 +603,12 @@ def main(argv=None):
     function.add_argument("--share", type=float, default=0.2, help="averaged end share of each hold")
     args = parser.parse_args(argv)
     try:
-        globals()["cmd_" + args.bench](args)
+        if args.trimmed:
+            _print("trim_code_checked", check_trim(*read_trim(_run_folder(args) / "trim.txt")))
+        elif args.bench == "trim":
+            raise MeasureError("the trim subcommand needs --trimmed")
+        if args.bench != "trim":
+            globals()["cmd_" + args.bench](args)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
