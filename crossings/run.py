@@ -59,9 +59,9 @@ def parse(bench, output):
     return results, rows, views
 
 
-def run(bench, names, jobs):
+def run(bench, names, jobs, schematic):
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(names), "--samples", "0",
-               "-j", str(jobs), "--out", f"build/crossings/{bench}"]
+               "-j", str(jobs), "--out", f"build/crossings/{bench}"] + (["--schematic"] if schematic else [])
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / "build" / "crossings").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "crossings" / f"{bench}.log").write_text(done.stdout + done.stderr)
@@ -80,6 +80,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--output", default="doc/crossings.rst")
+    parser.add_argument("--schematic", action="store_true", help="the schematics even where a layout exists")
     args = parser.parse_args(argv)
 
     corners = crossings()
@@ -92,7 +93,7 @@ def main(argv=None):
 
     records, verdicts, commands, failures, view = [], [], [], 0, ""
     for block, bench in BENCHES:
-        command, done = run(bench, names, args.jobs)
+        command, done = run(bench, names, args.jobs, args.schematic)
         commands.append(command)
         results, rows, views = parse(bench, done.stdout)
         view = view or " ".join(views)

@@ -169,3 +169,97 @@ The loop measurement judged only the first downward 0 dB crossing, so a loop gai
 unity again and crossed a second time with less phase would pass. Every downward crossing is now
 judged and the least margin is printed, and a record whose gain ends above unity is refused,
 because its last crossing lies outside the sweep.
+
+Start-up benches that did not start from zero
+---------------------------------------------
+
+Under ``uic`` ngspice loads every ``.nodeset`` value as the node's starting voltage, and the
+harness carried the 22-node starting guess, so ``startup`` began at ss with VBN at 0.53 V, VBC at
+0.76 V and 66 nA already in the beta multiplier. The guess now lives in ``benches/harness.inc``
+alone, which includes ``benches/harness_from_zero.inc``. The start-up decks include the latter,
+and the post refuses a record whose first sample of VBN, VBC, NGATE or VDD - PGATE is above 50 mV.
+From 0 V the old circuit took 28.8 us at ss.
+
+VBC overshoot at power-up
+-------------------------
+
+From 0 V at ss, VBC rose to 1.32 V against its final 0.77 V and the supply peaked at 30.6 uA. The
+pre-charge pulled the bare cascode gate line, about 7 pF of gates, up against its own stack. The
+14.6 pF reservoir on VBC (below) takes the pre-charge's current, and VBC now peaks at 0.80 V at ss
+(``startup`` with VBC saved, schematic).
+
+Inner node of the units above the supply at power-up
+----------------------------------------------------
+
+In ``startup`` from 0 V the node mid of every unit (the source device's drain) rose 3.0 to 3.9 V
+above VDD, and 4.9 V in the first runs at ss, with a 100 ns and a 5 ns step limit alike. Scratch
+runs at ss with only the source device changed gave 0.70 V with all channel charge to the source
+(xpart = 1), 4.88 V with the kit's 40/60 split and 6.28 V with 50/50; the non-quasi-static model
+changed nothing. At the peak the cascode carried 0.2 pA and was reverse-biased, because steer sat at
+IOUT's 1.0 V. So the model hands the drain its share of the channel charge as VBN rises, and mid,
+with about 3 fF and no path out, takes it. A slower VBN would need about 50 us at ss. We gave mid a
+load instead: an nfet of W = 2 um, L = 3 um with its gate on mid, about 50 fF once mid is above
+threshold. ``startup --schematic`` then gave an excursion of 0.75, 0.35 and 1.5 mV at tt, ss and
+ff, and the replica unit has the same load.
+
+Settling hung on the bias lines
+-------------------------------
+
+A full-scale edge kicked VBC by 25 mV at ff, 0 C (1.98 V) through the cascodes' gate-drain overlap,
+and the units' sources passed the kick on to VBN. VBN then overshot and recovered with a time
+constant of about 4.6 us, and IOUT followed it, so settling against the code-255 operating point
+took 6.10 us there and 4.79 us at tt. Eight cap_mim_m3_1 of 30 um x 30 um on VBC (14.6 pF, about
+twice the cascodes' own gate load) cut the VBC kick to 4.2 mV and the VBN kick to 0.29 mV at ff,
+0 C, and settling to 3.64 us there (``settle``, schematic). Sixteen and 24 capacitors gave 3.68 and
+3.52 us, so eight are enough. VBC keeps a slow tail of about 1 mV, which the replica takes out
+before it reaches IOUT. Doubling the VBC branch current was not tried: it costs 0.23 uA.
+
+Settle measurement against the record's end
+-------------------------------------------
+
+The settle figure took its final value from the record's last sample, which hid the slow tail: on
+one tt record it gave 1.67 us where the output took 4.79 us against the code-255 operating point.
+The bench now solves that operating point first, and the measurement fails when the last fifth of
+the record leaves the 0.5 LSB band around it or its slope would take it out within another fifth.
+
+Bit drivers: break before make on both edges
+--------------------------------------------
+
+We first tried a high crossing, so that the switch turning on rises before its partner falls, by
+slowing both final pull-downs. At ff the 0 to 255 glitch grew from 63.4 to 73.3 LSB, and on a 255
+to 0 edge IOUT jumped from 0.51 V to 1.13 V in 1.9 ns. IOUTB is returned to VDD, so two conducting
+switches of a unit short it into IOUT. The old driver already did this on every 1 to 0 data edge
+(SWB, one stage, rose before SW, two stages, fell): a 150 LSB jump in 0.5 ns and 3.5 mA from VDD
+at ff. Each switch gate is now a NOR of the data and the other gate, so a gate rises only after the
+other has fallen. Both gates are low for 0.1 to 0.5 ns, and the floating steer node does not move
+in that time.
+
+Wrong-way glitch on the 0 to 255 edge
+-------------------------------------
+
+With the NOR drivers the output still jumped the wrong way by 24 LSB at tt, 19 LSB at ss and
+63 LSB at ff (1048 pV.s, ``settle``, schematic). At ss steer sits below IOUT, yet IOUT rose 37 mV
+before XM3 conducted, so most of it is SW's edge coupled through XM3's gate-drain overlap, and the
+steer node emptying into IOUT adds the rest at ff. A half-switch on IOUT driven by SWB (XM5, drain
+and source on IOUT) cancels the coupling: 0.39, 0.42 and 13.0 LSB at tt, ss and ff (scratch copy of
+the cells, ``settle --schematic``). The 13 LSB left at ff is the steer node, which only a switch-gate
+level below VDD would bound, and that needs a biased rail with standing current.
+
+Array wiring: switch lines over the unit gates
+----------------------------------------------
+
+The first drawn array ran all 21 tracks in every row, with SW7 to SW3 over the source devices'
+gates. DRC and LVS were clean and the array's own DNL was 0.32 LSB, but the SW lines coupled 640 fF
+into VBN against 80 fF for the SWB lines. On every code step the SW lines rise over the gates while
+the SWB lines fall away from them, so the difference lands on VBN: in the whole circuit at ss the
+output undershot by 24 mV and recovered with VBN's 4.5 us. The bias tracks now lie over the sources,
+every signal track above the devices with SWk beside SWBk, and each row's tracks stop at the last
+unit that uses them.
+
+Array wiring: IOUT to VBN through fringe capacitance
+----------------------------------------------------
+
+With the signal tracks off the gates, IOUT still coupled 91 to 141 fF into VBN. Magic's fringe
+capacitance reaches 8 um sideways, and only a neighbour on the same layer shields it, so the lowest
+signal track reached the gates. A VSS shield on metal 2 under the signal tracks, with IOUT 0.8 um
+from it, brought IOUT to VBN down to 3.6 fF.
