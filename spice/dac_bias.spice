@@ -53,7 +53,9 @@ XDET SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 
 XPC1 VDD SENSE VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP RELEASE PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRN RELEASE SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPC2 VBC RELEASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W=0.42 L=2: at L=4 VBC was left at 0.48 V when the pre-charge let go at sf, 0 C, and then slewed
+* on its 0.25 uA branch into the reservoir (51 us start-up); W=1 L=1 overshoots and costs tt and ss
+XPC2 VBC RELEASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VBC reservoir, 8 x 1.8 pF, about twice the cascodes' own gate load
 * A full-scale edge kicks VBC through the cascodes' gate-drain overlap, and the units' sources pass
