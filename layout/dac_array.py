@@ -30,7 +30,7 @@ MET3_PIN = (70, 16)
 GRID_STEP = 0.005
 
 # unit cell pitch, um
-CELL_WIDTH = 22.0
+CELL_WIDTH = 25.2
 CELL_HEIGHT = 18.1
 
 # contact and via sizes, um
@@ -249,30 +249,47 @@ def draw_core(cell, switches=True):
     draw.rect(LI, drain_x - CONTACT / 2, 1.5, drain_x + CONTACT / 2, 6.95)
     draw.rect(LI, m2_source - CONTACT / 2, 6.7, drain_x + CONTACT / 2, 6.95)
 
+    # XCM mid load: W=2 L=3 right of XM1's drain, gate pad above it, both ends down to the tap strip
+    load_source, load_drain, load_gate0, load_gate1 = draw.nfet(21.47, 1.0, 2.0, 3.0)
+    draw.rect(POLY, load_gate0, 3.13, load_gate1, 3.3)
+    draw.poly_contacts(load_gate0 + 0.05, load_gate1 - 0.05, 3.45)
+    draw.rect(LI, drain_x - CONTACT / 2, 3.325, load_gate0 + 0.5, 3.575)
+    for x in (load_source, load_drain):
+        draw.rect(LI, x - CONTACT / 2, 0.25, x + CONTACT / 2, 1.5)
+    draw.rect(LI, load_source - CONTACT / 2, 0.225, load_drain + CONTACT / 2, 0.475)
+
     if not switches:
         return
 
     # steer bridge over the top of the switches
     draw.rect(LI, m2_drain - CONTACT / 2, 6.5, m2_drain + CONTACT / 2, 8.1)
 
-    # XM3 and XM4: one strip IOUT | SW | steer | SWB | IOUTB
+    # XM5, XM3 and XM4: one strip IOUT | SWB | IOUT | SW | steer | SWB | IOUTB
     x0, y0, width = 12.5, 7.09, 0.42
     gate_length, middle = 0.15, 0.85
     x1 = x0 + 2 * SOURCE_DRAIN + 2 * gate_length + middle
-    draw.rect(DIFF, x0, y0, x1, y0 + width)
+    half_gate = x0 - 0.16 - gate_length
+    draw.rect(DIFF, half_gate - SOURCE_DRAIN, y0, x1, y0 + width)
     sw_gate = x0 + SOURCE_DRAIN
     swb_gate = sw_gate + gate_length + middle
     steer_x = sw_gate + gate_length + middle / 2
     iout_x = x0 + 0.06 + CONTACT / 2
     ioutb_x = x1 - 0.06 - CONTACT / 2
+    half_x = half_gate - SOURCE_DRAIN + 0.06 + CONTACT / 2
     for gate in (sw_gate, swb_gate):
         draw.rect(POLY, gate, y0 - 0.3, gate + gate_length, y0 + width + ENDCAP)
-    for x in (iout_x, ioutb_x):
+    for x in (half_x, iout_x, ioutb_x, steer_x):
         draw.rect(LICON, x - CONTACT / 2, 7.215, x + CONTACT / 2, 7.385)
-        draw.rect(LI, x - CONTACT / 2, 7.1, x + CONTACT / 2, 7.6)
-    draw.rect(LICON, steer_x - CONTACT / 2, 7.215, steer_x + CONTACT / 2, 7.385)
+    draw.rect(LI, half_x - CONTACT / 2, 7.1, iout_x + CONTACT / 2, 7.6)
+    draw.rect(LI, ioutb_x - CONTACT / 2, 7.1, ioutb_x + CONTACT / 2, 7.6)
     draw.rect(LI, steer_x - CONTACT / 2, 7.1, steer_x + CONTACT / 2, 8.1)
     draw.rect(LI, steer_x - CONTACT / 2, 7.85, m2_drain + CONTACT / 2, 8.1)
+
+    # XM5's gate: up over the SW gate's end and across to the SWB gate, in poly
+    bridge = y0 + width + ENDCAP + 0.22
+    draw.rect(POLY, half_gate, y0 - ENDCAP, half_gate + gate_length, bridge + 0.15)
+    draw.rect(POLY, swb_gate, y0, swb_gate + gate_length, bridge + 0.15)
+    draw.rect(POLY, half_gate, bridge, swb_gate + gate_length, bridge + 0.15)
 
     # switch gates: pads under the strip, li out to the stubs
     for gate, stub_x in ((sw_gate, TERMINALS["SW"][0]), (swb_gate, TERMINALS["SWB"][0])):

@@ -111,3 +111,28 @@ def test_rows_draw_only_the_tracks_they_use(roles):
                    if place[0] == row and net in layout.connections(role).values()]
         assert columns
         assert max(columns) * layout.CELL_WIDTH < end <= (max(columns) + 1) * layout.CELL_WIDTH
+
+
+@pytest.mark.parametrize("name, gates", [("dac_array_core", 6), ("dac_array_core_ref", 3)])
+def test_unit_draws_every_device(name, gates):
+    # one channel where poly crosses diffusion: XM1, XM2, XCM, and in the unit XM3, XM4, XM5
+    import gdstk
+    cells = {cell.name: cell for cell in layout.build_library().cells}
+    shapes = cells[name].polygons
+    poly = [shape for shape in shapes if (shape.layer, shape.datatype) == layout.POLY]
+    diffusion = [shape for shape in shapes if (shape.layer, shape.datatype) == layout.DIFF]
+    channels = gdstk.boolean(gdstk.boolean(poly, [], "or"), diffusion, "and")
+    assert len(channels) == gates
+
+
+def test_unit_fits_its_pitch():
+    import gdstk
+    cells = {cell.name: cell for cell in layout.build_library().cells}
+    for name in ("dac_array_core", "dac_array_core_ref"):
+        diffusion = [shape for shape in cells[name].polygons
+                     if (shape.layer, shape.datatype) == layout.DIFF]
+        (x0, y0), (x1, y1) = gdstk.Cell("probe").add(*diffusion).bounding_box()
+        # diffusion apart by 0.27 from the next unit's, and inside the implant of its own unit by 0.125
+        assert layout.CELL_WIDTH + x0 - x1 >= 0.27
+        assert x0 >= 0.125 and x1 <= layout.CELL_WIDTH - 0.125
+        assert y1 <= layout.CELL_HEIGHT - 0.125
