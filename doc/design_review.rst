@@ -100,7 +100,100 @@ the README's table names (``make check``, 2026-12-24, commit 8a193f0).
      - high
      - The measurement requires the final current to lie within 1% of the same trimmed part's live
        operating-point current at that supply and temperature, and that current to lie within 10%
-       of 10 uA. Both start-up benches start with every node discharged.
+       of 10 uA. The start-up benches were meant to start with every node discharged, but did not
+       (C1).
      - ``tests/test_measure.py`` fails a record that settles at 0.39 uA and one whose operating
        point is dead too. ``startup`` and ``startup_slow`` print the live current they compare
        against (10.16 uA at ss).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed as built: its netlists, benches and measurements were read, and its
+benches were run with inner nodes saved, at further seeds and at corners inside the specification's
+ranges. The faults below came out of it. Figures come from the runs named beside them, on the
+schematic unless the extracted array is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - The start-up benches did not start from zero. Under ``uic`` ngspice loads every
+       ``.nodeset`` value as a starting voltage, so ``startup`` began at ss with VBN at 0.53 V and
+       66 nA in the beta multiplier. From 0 V the part took 28.7 us at ss, VBC overshot to 1.32 V,
+       and the node mid of the units rose to 4.9 V, above the supply.
+     - high
+     - The starting guess lives in ``benches/harness.inc`` only, and the start-up decks include
+       ``benches/harness_from_zero.inc``. The 4.9 V is the kit model's drain share of the source
+       device's channel charge, pumped into a node of about 3 fF with no way out. Each unit now
+       loads mid with about 50 fF (an nfet of W = 2 um, L = 3 um), and the VBC reservoir of C2
+       ends the VBC overshoot.
+     - The post refuses a record whose first sample of VBN, VBC, NGATE or VDD - PGATE is above
+       50 mV (``tests/test_measure.py``). The project row ``startup_excursion`` (at most 0.3 V)
+       judges mid and steer of units of bits 7 and 0 and the replica's mid at every corner.
+       ``startup``, ``startup_slow`` and ``startup_branch`` run from 0 V in the whole sign-off run.
+   * - C2
+     - Settling hung on the bias lines. The full-scale edge kicked VBC by 25 mV at ff, 0 C and
+       1.98 V, VBN overshot and recovered in about 4.6 us, and ``settle`` printed 6.6 us from a
+       record whose end was still moving (9.1 us against a 30 us record).
+     - high
+     - 14.6 pF of MIM on VBC in ``dac_bias``, charged by the pre-charge at power-up. The settle
+       measurement takes its final value from the same trimmed part's operating point at code 255
+       and fails a record that ends still moving.
+     - ``tests/test_measure.py`` covers a known step, a record still moving, one that settles off
+       the operating point, and missing or garbled input. At ff, 0 C, 1.98 V the VBC kick fell to
+       4.2 mV and settling to 3.64 us (``settle --corner ff --at temp=0``, schematic). The
+       crossing ``ff_cold_high`` runs ``settle`` in ``doc/crossings.rst``.
+   * - C3
+     - The switches broke before they made on a 0 to 1 data edge, and at ff the code-0 steering
+       nodes emptied into IOUT: a 54 LSB wrong-way glitch.
+     - medium
+     - A high crossing was tried and made it worse: IOUTB is returned to VDD, so two conducting
+       switches of a unit short it into IOUT (IOUT reached 1.13 V on a 255 to 0 edge). The old
+       drivers did that on every 1 to 0 edge. The drivers are now cross-coupled NORs, so both
+       gates are never high together, and they are low together for under 0.5 ns. Most of the
+       glitch was SW's edge coupled through the switch's overlap, so each unit has a half-switch
+       on IOUT driven by SWB, which cancels it.
+     - ``settle`` prints ``glitch_peak_lsb`` and ``glitch_area_pvs`` with project rows
+       ``glitch_peak`` and ``glitch_area``. On the schematic the glitch fell from 24, 19 and
+       63 LSB to 0.39, 0.42 and 13.0 LSB at tt, ss and ff. ``tests/test_measure.py`` covers the
+       glitch's peak and area in both directions.
+   * - C4
+     - At trim code 31 in the cold crossings the pass device had 8 mV (ss, res low, 0 C), and the
+       trim landed one code from either end of its range at some crossings.
+     - medium
+     - The reference mirror is W = 20 um, L = 20 um (W/L = 1), and the PMOS cascode bias was
+       rebalanced for the hot crossings. The trim string is 1 um wide, so the FET corners' poly
+       CD moves it 1.1% instead of 3.4%.
+     - ``headroom`` at every crossing (52 mV or more, schematic) and the crossings record,
+       ``doc/crossings.rst``, with the trim code of every run. Every crossing keeps at least two
+       codes spare at both ends.
+   * - C5
+     - The decks' trim and the tester's could pick different codes on the same readings, and the
+       deck shipped code 31 with a 41% error on a 4.9 uA reading.
+     - low
+     - One rule in both, with the same plausible span of 5 to 20 uA. The deck records its readings
+       in ``trim.txt``.
+     - Every trimmed bench's post replays the tester's rule on the deck's readings and fails unless
+       it picks the same code (``measure --trimmed``). ``tests/test_measure.py`` covers agreement,
+       a different code, a missing or extra reading, the 4.9 uA case and garbled records.
+   * - C6
+     - The loop measurement judged only the first downward 0 dB crossing.
+     - low
+     - Every downward crossing is judged, and a gain that ends above unity is refused.
+     - ``tests/test_measure.py`` runs a record that crosses twice, with the worse crossing first
+       and last.
+   * - C7
+     - The review table claimed a tap-step test tighter than the test, and ``make setup``
+       pip-installed into whichever Python came first, which Debian's own refuses.
+     - low
+     - ``tests/test_taps.py`` checks -18.0% and +20.5% within 0.05% and every step between 1.247%
+       and 1.253%. The Makefile keeps its packages in a virtual environment under ``build/`` for
+       the tests and for every post and command in ``signoff/``, and ``make signoff`` takes JOBS.
+     - ``tests/test_taps.py``; ``.ci/run`` on a clean clone.
