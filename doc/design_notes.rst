@@ -263,3 +263,16 @@ With the signal tracks off the gates, IOUT still coupled 91 to 141 fF into VBN. 
 capacitance reaches 8 um sideways, and only a neighbour on the same layer shields it, so the lowest
 signal track reached the gates. A VSS shield on metal 2 under the signal tracks, with IOUT 0.8 um
 from it, brought IOUT to VBN down to 3.6 fF.
+
+Settling with the extracted array
+---------------------------------
+
+With the array extracted, ``settle`` took 4.23 us at tt, 4.02 us at ss and 3.71 us at ff, against
+2.96 us, 2.56 us and 2.13 us on the schematic array, and 5.09 us at the crossing ff, 1.98 V, 0 C
+(``signoff sim crossings/crossings.toml settle``). With VBN, VBC, G and TOP saved at tt, the error
+follows VBN: the full-scale edge pulls VBN down by 0.28 mV within 0.5 us, and VBN recovers with a
+time constant near 3 us, which is its 110 pF of unit gates against the replica's gm. G and TOP do
+not move. VBC drops by 3.8 mV as the output falls, through the cascodes' gate-drain overlap, and
+recovers more slowly still. Doubling the VBC reservoir to 29 pF gave 4.24 us at tt and 5.51 us at
+the crossing, so VBC is not the lever. The crossing stays listed as unmet. A faster VBN needs more
+replica current or fewer gate picofarads on VBN, and both change the array.

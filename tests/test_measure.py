@@ -1,5 +1,6 @@
 import cmath
 import math
+import struct
 
 import pytest
 
@@ -292,17 +293,32 @@ def test_linearity_command_prints_figures(tmp_path, capsys):
     assert "dnl_lsb = 0.596" in out and "inl_lsb = 0.298" in out
 
 
+def write_raw(path, time, vectors, flags="real"):
+    """A binary ngspice raw file of `vectors` {name: values} over `time`."""
+    names = ["time"] + list(vectors)
+    lines = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    values = []
+    for k, t in enumerate(time):
+        values += [t] + [vector[k] for vector in vectors.values()]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
+
+
 def write_startup(folder, time, current, bias, first=0.0, inner=None):
     """startup.dat with VBN, VBC, NGATE and VDD - PGATE all following `bias` after `first`, and
-    startup_inner.dat with a 1.8 V supply and `inner` (one node at 0.1 V by default)."""
+    startup_nodes.raw with a 1.8 V supply, `inner` as array nodes (one at 0.1 V by default) and a
+    bias-block node 0.5 V above the supply, which the excursion must leave out."""
     rows = []
     for k, (t, i, v) in enumerate(zip(time, current, bias)):
         level = first if k == 0 else v
         rows.append(f"{t} {i}" + "".join(f" {t} {level}" for _ in range(4)) + "\n")
     (folder / "startup.dat").write_text("".join(rows))
     inner = inner or [[0.1] * len(time)]
-    rows = [f"{t} 1.8" + "".join(f" {t} {node[k]}" for node in inner) + "\n" for k, t in enumerate(time)]
-    (folder / "startup_inner.dat").write_text("".join(rows))
+    vectors = {"v(vdd_n)": [1.8] * len(time), "v(xdut.xbias.start)": [2.3] * len(time)}
+    for k, node in enumerate(inner):
+        vectors[f"v(xdut.xarray.net_{k})"] = node
+    write_raw(folder / "startup_nodes.raw", time, vectors)
 
 
 def test_startup_command_needs_the_live_current(tmp_path):
@@ -576,16 +592,34 @@ def test_startup_command_needs_the_inner_nodes(tmp_path):
     time = [k * 1e-7 for k in range(101)]
     write_startup(tmp_path, time, [10e-6] * len(time), [0.53] * len(time))
     (tmp_path / "live.txt").write_text("1e-05\n")
-    (tmp_path / "startup_inner.dat").unlink()
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 0
+    raw = tmp_path / "startup_nodes.raw"
+    # the supply alone, no array node
+    write_raw(raw, time, {"v(vdd_n)": [1.8] * len(time)})
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
-    # the supply alone
-    (tmp_path / "startup_inner.dat").write_text("".join(f"{t} 1.8\n" for t in time))
+    # no supply
+    write_raw(raw, time, {"v(xdut.xarray.net_0)": [0.1] * len(time)})
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
-    # another time scale than the output's
-    (tmp_path / "startup_inner.dat").write_text("".join(f"{2 * t} 1.8 {2 * t} 0.1\n" for t in time))
+    # a complex record, a cut record, a value that is not finite, no file
+    write_raw(raw, time, {"v(vdd_n)": [1.8] * len(time), "v(xdut.xarray.net_0)": [0.1] * len(time)},
+              flags="complex")
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
-    (tmp_path / "startup_inner.dat").write_text("".join(f"{t} 1.8 {t} nan\n" for t in time))
+    write_raw(raw, time, {"v(vdd_n)": [1.8] * len(time), "v(xdut.xarray.net_0)": [0.1] * len(time)})
+    raw.write_bytes(raw.read_bytes()[:-8])
     assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+    write_raw(raw, time, {"v(vdd_n)": [1.8] * len(time), "v(xdut.xarray.net_0)": [math.nan] * len(time)})
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+    raw.unlink()
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+
+
+def test_raw_reader_known_answer(tmp_path):
+    write_raw(tmp_path / "r.raw", [0.0, 1e-6, 2e-6], {"V(A)": [0.0, 0.5, 1.0], "v(x1.mid)": [1.0, 2.0, 3.0]})
+    vectors = measure.read_raw(tmp_path / "r.raw")
+    assert vectors == {"time": [0.0, 1e-6, 2e-6], "v(a)": [0.0, 0.5, 1.0], "v(x1.mid)": [1.0, 2.0, 3.0]}
+    (tmp_path / "g.raw").write_text("Title: x\nNo. Variables: 2\n")
+    with pytest.raises(MeasureError, match="not a binary raw"):
+        measure.read_raw(tmp_path / "g.raw")
 
 
 def test_check_from_zero_names_every_late_node():

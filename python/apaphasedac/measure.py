@@ -9,6 +9,7 @@ import argparse
 import cmath
 import math
 import os
+import struct
 import sys
 from pathlib import Path
 
@@ -64,6 +65,47 @@ def read_complex(path):
     """Reads a wrdata file of one complex vector: returns (scale, [values])."""
     rows = _rows(path, 3)
     return [values[0] for _, values in rows], [complex(values[1], values[2]) for _, values in rows]
+
+
+def read_raw(path):
+    """Reads a real binary ngspice raw file: returns {vector name: [values]}, names lowercased."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(len(names)):
+                raise MeasureError(f"{path}: garbled variable line {line!r}")
+            names.append(parts[1].lower())
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: only real records are read, not {fields.get('Flags')!r}")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if count != len(names) or count < 2 or points < 2:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} declared, {points} points")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} bytes of values, expected {8 * count * points}")
+    values = struct.unpack(f"<{count * points}d", body)
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: list(values[k::count]) for k, name in enumerate(names)}
 
 
 def _increasing(values, what):
@@ -482,21 +524,16 @@ def cmd_startup(args):
     check_from_zero({"VBN": bias[0], "VBC": cascode[0], "NGATE": ngate[0], "VDD - PGATE": pgate_drop[0]})
     live = _read_figure(folder / "live.txt")
 
-    # inner nodes: the supply, then any number of unit nodes
-    inner_path = folder / "startup_inner.dat"
-    if not inner_path.exists():
-        raise MeasureError(f"{inner_path} is missing")
-    first_line = inner_path.read_text().split("\n", 1)[0].split()
-    if len(first_line) < 4 or len(first_line) % 2:
-        raise MeasureError(f"{inner_path}: expected the supply and at least one inner node")
-    inner_time, (supply, *nodes) = read_wrdata(inner_path, len(first_line) // 2)
-    if inner_time != time:
-        raise MeasureError("the inner nodes and the output are not on the same time points")
+    # every inner node of the array, schematic or extracted, against the supply
+    vectors = read_raw(folder / "startup_nodes.raw")
+    if "v(vdd_n)" not in vectors:
+        raise MeasureError("the record holds no supply vector v(vdd_n)")
+    nodes = [vector for name, vector in vectors.items() if name.startswith("v(xdut.xarray.")]
 
     _print("t_start_us", startup_time(time, current, live, args.start) * 1e6)
     start = record_start(time, args.start)
     _print("t_vbn_us", settling_time(time, bias, start, 0.01 * bias[-1]) * 1e6)
-    _print("excursion_mv", excursion(supply, nodes) * 1e3)
+    _print("excursion_mv", excursion(vectors["v(vdd_n)"], nodes) * 1e3)
 
 
 def cmd_trim_sweep(args):
