@@ -59,13 +59,30 @@ def parse(bench, output):
     return results, rows, views
 
 
-def run(bench, names, jobs, schematic):
+def run(bench, names, jobs, schematic, again):
+    """Runs one bench at every crossing, or reads the log of its last run when `again` is false."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(names), "--samples", "0",
                "-j", str(jobs), "--out", f"build/crossings/{bench}"] + (["--schematic"] if schematic else [])
+    log = ROOT / "build" / "crossings" / f"{bench}.log"
+    if not again:
+        if not log.exists():
+            raise SystemExit(f"no earlier run of {bench}: {log} is missing")
+        return " ".join(command), subprocess.CompletedProcess(command, 0, log.read_text(), "")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / "build" / "crossings").mkdir(parents=True, exist_ok=True)
-    (ROOT / "build" / "crossings" / f"{bench}.log").write_text(done.stdout + done.stderr)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(done.stdout + done.stderr)
     return " ".join(command), done
+
+
+def netlists(view):
+    """The views named by signoff's last line, as a sentence."""
+    match = re.search(r"Schematic of ([^;]*);", view)
+    if not match:
+        return "not stated by the run."
+    schematic = match[1].strip()
+    if "dac_array" in schematic:
+        return f"schematics of {schematic}."
+    return f"schematics of {schematic}, and the drawn array (dac_array) extracted with capacitance only."
 
 
 def table(headers, rows):
@@ -81,6 +98,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--output", default="doc/crossings.rst")
     parser.add_argument("--schematic", action="store_true", help="the schematics even where a layout exists")
+    parser.add_argument("--only", help="benches to run again, with commas; the rest come from their last logs")
     args = parser.parse_args(argv)
 
     corners = crossings()
@@ -93,8 +111,10 @@ def main(argv=None):
 
     records, verdicts, commands, failures, view = [], [], [], 0, ""
     for block, bench in BENCHES:
-        command, done = run(bench, names, args.jobs, args.schematic)
-        commands.append(command)
+        again = args.only is None or bench in args.only.split(",")
+        command, done = run(bench, names, args.jobs, args.schematic, again)
+        finished = datetime.datetime.fromtimestamp((ROOT / "build" / "crossings" / f"{bench}.log").stat().st_mtime)
+        commands.append(f"{command}    # finished {finished:%Y-%m-%d %H:%M}")
         results, rows, views = parse(bench, done.stdout)
         view = view or " ".join(views)
         seen = {corner for corner, _, _, _ in results}
@@ -119,8 +139,10 @@ def main(argv=None):
         "Each block's shortest bench was run once at every crossing of the specification's ranges",
         "that the three locked corners do not hold. These runs are outside CI. The table is written by",
         f"``crossings/run.py`` (``make crossings``) on {date} at commit {commit}"
-        + (" with uncommitted changes" if dirty else "") + ".",
-        f"Netlists: {view or 'not stated by the run'}.",
+        + (" with uncommitted changes" if dirty else "") + ". Each bench's run ends at the time",
+        "given beside its command below; a bench that was not run again comes from the log of its",
+        "last run, on the circuits of that time.",
+        f"Netlists: {netlists(view)}",
         "",
     ]
     lines += table(["Crossing", "Conditions"], [(c["name"], describe(c)) for c in corners]) + [""]
