@@ -149,6 +149,13 @@ def cell_origin(row, column):
 
 # drawing
 
+def contact_run(low, high):
+    """Start, span and count of the most licons at the minimum pitch that fit, centred in low..high."""
+    count = int((high - low - CONTACT) / CONTACT_PITCH + 1e-9) + 1
+    span = (count - 1) * CONTACT_PITCH + CONTACT
+    return (low + high - span) / 2, span, count
+
+
 def snap(value):
     return round(round(value / GRID_STEP) * GRID_STEP, 4)
 
@@ -167,9 +174,7 @@ class Drawing:
 
     def contacts_column(self, x, y0, y1):
         """Licons centred on x between y0 and y1 at the minimum pitch, with li over them."""
-        count = int((y1 - y0 - CONTACT) / CONTACT_PITCH + 1e-9) + 1
-        span = (count - 1) * CONTACT_PITCH + CONTACT
-        start = (y0 + y1 - span) / 2
+        start, span, count = contact_run(y0, y1)
         for index in range(count):
             y = start + index * CONTACT_PITCH
             self.rect(LICON, x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
@@ -178,9 +183,7 @@ class Drawing:
 
     def contacts_row(self, x0, x1, y):
         """Licons centred on y between x0 and x1, with li over them."""
-        count = int((x1 - x0 - CONTACT) / CONTACT_PITCH + 1e-9) + 1
-        span = (count - 1) * CONTACT_PITCH + CONTACT
-        start = (x0 + x1 - span) / 2
+        start, span, count = contact_run(x0, x1)
         for index in range(count):
             x = start + index * CONTACT_PITCH
             self.rect(LICON, x, y - CONTACT / 2, x + CONTACT, y + CONTACT / 2)
