@@ -276,3 +276,14 @@ not move. VBC drops by 3.8 mV as the output falls, through the cascodes' gate-dr
 recovers more slowly still. Doubling the VBC reservoir to 29 pF gave 4.24 us at tt and 5.51 us at
 the crossing, so VBC is not the lever. The crossing stays listed as unmet. A faster VBN needs more
 replica current or fewer gate picofarads on VBN, and both change the array.
+
+Unit mismatch on 30 samples
+---------------------------
+
+The project row ``unit_sigma`` took sigma over mean from 30 samples of one unit. With the array
+extracted it gave 1.16% at tt and 1.25% at ss (the whole sign-off run), while the same row on the
+schematic array with the new unit gave 0.66% and 0.71%. Every device was the same W = 4 um,
+L = 20 um in both netlists, but the extracted netlist numbers its devices differently, so each
+sample's mismatch draws land on other devices. For a true sigma of 0.9%, which the kit's
+expression gives, 30 samples spread the estimate from 0.67% to 1.13% (chi-square, 95%), so the row
+decided on the draw. It now takes 100 samples, which spread it from 0.77% to 1.03%.

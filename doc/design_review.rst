@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work began by reviewers who had only the requirements and the
 plan, and who worked concrete cases through it by reading. A second reading of the plan and the
 specification added one case on start-up. This table keeps each fault, its severity, the fix and
-the test or run that covers it. Figures come from the schematic, in the runs named beside them
-(``signoff sim signoff/apaphasedac.toml BENCH --corner CORNER``) or from the whole sign-off run that
-the README's table names (``make check``, 2026-12-24, commit 8a193f0).
+the test or run that covers it. Unless a row names another run, its figures come from the whole
+sign-off run that the README's table names, with the array extracted and the other blocks as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +25,8 @@ the README's table names (``make check``, 2026-12-24, commit 8a193f0).
      - The unit is sized with the kit's whole expression (``python/apaphasedac/sizing.py``) within
        L <= 20 um. It is W = 4 um, L = 20 um.
      - ``tests/test_sizing.py`` checks the factor of 1.548 at W = 0.42 um. The ``unit_mismatch``
-       bench and the project row ``unit_sigma`` (30 samples, at most 1.1%) give 0.95% at tt and
-       1.02% at ss. ``linearity`` runs 10 samples at every corner; the largest DNL of the 30 runs is
-       0.26 LSB.
+       bench and the project row ``unit_sigma`` (100 samples, at most 1.1%) judge the unit.
+       ``linearity`` runs 10 samples at every corner; the largest DNL of the 30 runs is 0.27 LSB.
    * - R2
      - A pfet_01v8 reference mirror needs 1.05 to 1.13 V of VSG at ss, 1.62 V and 0 C, which leaves
        the pass device no drain voltage with V(TOP) up to 0.59 V. A pfet_01v8 OTA input pair at
@@ -35,10 +34,9 @@ the README's table names (``make check``, 2026-12-24, commit 8a193f0).
      - high
      - The mirror, its cascodes and the OTA input pair are pfet_01v8_lvt.
      - The ``headroom`` bench and the project row ``headroom`` (at least 50 mV at trim code 31 and at
-       the trimmed code) give 54.5 mV at ss, 1.62 V, 0 C and 82.4 mV at ff, 1.62 V, 70 C. The least
-       margin is the mirror's diode at code 31. The ff corner carries res low. At code 31 V(TOP) is
-       a resistor ratio (0.588 V at every corner), and the larger current of res low leaves the
-       stacks less room than res high would. The ff, res-high combination itself was not run.
+       the trimmed code) give 63.5 mV at ss, 1.62 V, 0 C and 85.7 mV at ff, 1.62 V, 70 C. At the
+       ten crossings of ``doc/crossings.rst`` the least is 52.1 mV (fs, 1.62 V, 70 C), after the
+       mirror was widened and its cascode bias rebalanced (C4).
    * - R3
      - Benches at ss and ff ran at trim code 16, a state that never ships. The untrimmed ff part
        pulls IOUT below 0.5 V at code 255.
@@ -46,10 +44,10 @@ the README's table names (``make check``, 2026-12-24, commit 8a193f0).
      - Every bench that judges the shipped part runs the production trim of its own corner and
        sample first (``benches/production_trim.inc``). ``function_fs`` stays at code 16 and
        ``ota_loop`` runs at codes 0, 16 and 31.
-     - ``compliance`` and ``settle`` print the trim code and V(IOUT) at code 255. At ss the code is 24
-       and IOUT sits at 0.492 V. At ff the code is 6 and IOUT sits at 0.511 V. Run once outside CI
-       with the part left at code 16, ``settle`` put IOUT at 0.540 V at ss (48 mV more room than
-       the shipped part) and at 0.446 V at ff, below the 0.5 V that the load allows.
+     - ``compliance`` and ``settle`` print the trim code and V(IOUT) at code 255. At ss the code is 25
+       and IOUT sits at 0.497 V. At ff the code is 4 and IOUT sits at 0.511 V. Run once outside CI
+       with the first circuit left at code 16, ``settle`` put IOUT at 0.540 V at ss and at 0.446 V
+       at ff, below the 0.5 V that the load allows.
    * - R4
      - Equal string segments cannot give both -18% at code 0 and steps of at most 1.3%.
      - medium
@@ -58,17 +56,18 @@ the README's table names (``make check``, 2026-12-24, commit 8a193f0).
      - ``tests/test_taps.py`` checks the table: -18.0% and +20.5% at the ends, every step between
        1.247% and 1.253%, monotonic. The ``trim_sweep`` bench steps all 32 codes on the whole
        circuit, with the project rows ``trim_step`` (at most 1.3%) and ``trim_monotonic`` (at least
-       1.0%). Every step lies between 1.247% and 1.252% at tt and ff. At ss the steps from code 0 to
-       code 3 are 1.18%, 1.29% and 1.27%, which is not explained yet, and the rest lie between
-       1.245% and 1.258%. The range is -18.0% to +20.5% at every corner.
+       1.0%). Every step lies between 1.2497% and 1.2522% at tt, ss and ff. The 0.35 um string of
+       the first circuit had steps of 1.18% to 1.29% from code 0 to code 3 at ss. Those went away
+       with the 1 um string, and their cause was not isolated.
    * - R5
      - Start-up charges every unit gate on VBN from the reference current alone, about 37 us at ss
        against the 50 us row, and a MIM on VBN makes it longer.
      - medium
      - No MIM on VBN. The start-up circuit pre-charges VBN and VBC and lets go once the replica
        conducts. With W = 4 um units VBN carries about 110 pF, far more than the plan assumed.
-     - ``startup`` gives 12.9 us at tt, 26.1 us at ss and 23.2 us at ff. It also prints the time
-       until VBN stays within 1% of its final value: 5.6 us at tt, 16.1 us at ss and 13.4 us at ff.
+     - ``startup``, from 0 V on every node since C1, gives 36.0 us at tt, 41.4 us at ss and 20.4 us
+       at ff, and at most 40.3 us at the crossings. VBN stays within 1% of its final value from
+       14.9 us at tt, 13.4 us at ss and 15.1 us at ff.
    * - R6
      - A 1 ms supply ramp timed from the ramp's start can never meet 50 us, and a start-up branch
        that stays on was never checked.
@@ -77,7 +76,7 @@ the README's table names (``make check``, 2026-12-24, commit 8a193f0).
        bounds the current left in the start-up and pre-charge branches.
      - ``startup_slow`` with the project rows ``startup_slow`` (at most 50 us) and
        ``startup_branch`` (at most 50 nA), at ss and ff. The part is within 1% of its live current
-       when VDD reaches the supply (0 us at both corners), and 13.5 nA (ss) and 33.0 nA (ff) stay in
+       when VDD reaches the supply (0 us at both corners), and 13.5 nA (ss) and 33.1 nA (ff) stay in
        the branches.
    * - R7
      - 0.5 LSB is about 1 mV on a 0.5 V node, close to ngspice's default tolerance, so the settling
@@ -148,8 +147,10 @@ schematic unless the extracted array is named.
        and fails a record that ends still moving.
      - ``tests/test_measure.py`` covers a known step, a record still moving, one that settles off
        the operating point, and missing or garbled input. At ff, 0 C, 1.98 V the VBC kick fell to
-       4.2 mV and settling to 3.64 us (``settle --corner ff --at temp=0``, schematic). The
-       crossing ``ff_cold_high`` runs ``settle`` in ``doc/crossings.rst``.
+       4.2 mV and settling to 3.64 us (``settle --corner ff --at temp=0``, schematic). With the
+       array extracted, ``settle`` gives 4.23 us at tt, 4.02 us at ss and 3.71 us at ff, and
+       5.09 us at the crossing ff, 1.98 V, 0 C, which stays open in ``signoff/pending`` (the
+       design notes give the cause).
    * - C3
      - The switches broke before they made on a 0 to 1 data edge, and at ff the code-0 steering
        nodes emptied into IOUT: a 54 LSB wrong-way glitch.
@@ -161,9 +162,11 @@ schematic unless the extracted array is named.
        glitch was SW's edge coupled through the switch's overlap, so each unit has a half-switch
        on IOUT driven by SWB, which cancels it.
      - ``settle`` prints ``glitch_peak_lsb`` and ``glitch_area_pvs`` with project rows
-       ``glitch_peak`` and ``glitch_area``. On the schematic the glitch fell from 24, 19 and
-       63 LSB to 0.39, 0.42 and 13.0 LSB at tt, ss and ff. ``tests/test_measure.py`` covers the
-       glitch's peak and area in both directions.
+       ``glitch_peak`` and ``glitch_area`` (at most 1 LSB and 1 pV.s). On the schematic array
+       the glitch fell from 24, 19 and 63 LSB to 0.39, 0.42 and 13.0 LSB at tt, ss and ff, and
+       with the array extracted it is at most 0.096 LSB and 0.104 pV.s at tt, ss and ff and at
+       every crossing. ``tests/test_measure.py`` covers the glitch's peak and area in both
+       directions.
    * - C4
      - At trim code 31 in the cold crossings the pass device had 8 mV (ss, res low, 0 C), and the
        trim landed one code from either end of its range at some crossings.
