@@ -4,12 +4,15 @@ apaphasedac is a SKY130 hard macro: an 8-bit binary-weighted current-steering DA
 10 uA (one LSB is 39.2 nA) from its output. It sets the weights of the phase shifters in a wearable
 zero-IF diversity receiver. Every phase shifter has its own DACs, so the macro is built for the
 least supply current that meets its linearity: 14.9 uA in all at the typical corner (the
-supply_current row of the table below). A bench
-reference of 0.400 V across a trimmed res_high_po string sets the full scale, and a 5-bit
-production trim, set by a tester procedure in Python, takes out the resistor's process spread.
+supply_current row of the table below). A bench reference of 0.400 V across a trimmed res_high_po
+string sets the full scale, and a 5-bit production trim, set by a tester procedure in Python
+(`python/apaphasedac/trim.py`), takes out the resistor's process spread.
 
-This is the first cut. Every block is on transistors and every bench runs, but the array is not
-drawn yet, so every figure below comes from the schematic.
+Every block is on transistors and every bench runs. The current-source array is drawn
+(`layout/dac_array.py`), passes DRC and LVS, and every row of the sign-off simulates its netlist
+extracted with capacitance; the other blocks are schematics, and only the OTA's sense node carries
+an estimated wire load (10 fF). The Verilog-A model of the macro is not built yet, so the
+verdict is `SIGNOFF OPEN` with the model's items listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -19,14 +22,16 @@ drawn yet, so every figure below comes from the schematic.
      +--------- dac_mirror: M1 and a 1:1 cascoded lvt PMOS mirror ---+
      |            ^ G                                                 | IREF
      |            |                                                   v
-VREF -+-> (+) dac_ota (-) <-- SENSE --+                         VBN, VBC
+VREF -+-> (+) dac_ota (-) <-- SENSE --+                         VBN (replica diode)
           two-stage Miller            |                             |
                                  dac_trim: res_high_po string     dac_array: 255 cascoded
      TOP (source of M1) -------> with 32 geometric taps,          39.2 nA units, steering
-                                 5-level tap tree <-- T4..T0      pairs, 32-unit replica
-                                                                    |        |
- dac_bias: beta multiplier, start-up,             D7..D0 -> dac_drive -> SW/SWB
- IB for the OTA, VBC and VBCP, VBN pre-charge                    IOUT      IOUTB
+                                 5-level tap tree <-- T4..T0      pairs, 32-unit replica,
+                                                                  dummy ring (drawn)
+ dac_bias: beta multiplier, start-up,                               |        |
+ IB for the OTA, VBC and VBCP,          D7..D0 -> dac_drive -> SW/SWB       |
+ VBN and VBC pre-charge,                                           IOUT     IOUTB
+ 14.6 pF MIM reservoir on VBC
 ```
 
 The OTA forces the selected tap of the string to VREF, so the pass device M1 carries
@@ -38,8 +43,27 @@ The trim switches sit in the OTA's sense path, not in the current path. The whol
 IREF from TOP to VSS, and the transmission-gate tree only connects the chosen tap to the OTA's
 input, which draws no current. No switch resistance enters the full scale, so every trim step is
 an exact ratio of two parts of one resistor string, 1.25% a code from -18.0% at code 0 to +20.5%
-at code 31 (the tap table in `tests/test_taps.py`; the trim rows of the table below measure the
-steps on the schematic).
+at code 31 (the tap table, which `tests/test_taps.py` holds to within 0.05% at both ends and
+every step to 1.247..1.253%). The string is 1 um wide: the kit widens every poly body by the FET
+corner's poly CD shift, which moved a 0.35 um string by 3.4% at ss and ff and left the trim one
+code from the end of its range at some crossings; at 1 um the shift is 1.1% (design notes, "Trim
+range and the poly CD of the FET corners").
+
+A few parts of the circuit answer faults found by running it:
+
+- Each unit has, beside its source (W = 4 um, L = 20 um), cascode and steering pair, a small
+  gate capacitor on the cascode's source, which keeps that node below the supply while VBN comes
+  up at power-up, and a half-switch on IOUT driven by the complement line, which cancels the charge
+  that the switch's own edge couples into the output.
+- The bit drivers are cross-coupled NOR pairs, so SW and SWB never both fall low together; the
+  steering node is never left floating on a data edge.
+- VBC, the cascode gate line, has a 14.6 pF MIM reservoir (eight 30 x 30 um cap_mim_m3_1) that the
+  pre-charge fills at start-up, so a full-scale edge moves it by millivolts only.
+- The start-up benches begin with every node at 0 V.
+
+The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the
+design review (`doc/design_review.rst`) keeps the faults found in the plan and in the first circuit,
+each with the test or run that covers it.
 
 ## Pins
 
@@ -57,62 +81,109 @@ The SPICE port order of `spice/apaphasedac.spice` is
 
 ## Results
 
-The table is `spec/table.md` of `make check` (which runs `signoff run signoff/apaphasedac.toml`)
-on a clean clone at commit 8a193f0, 2026-12-24. Every figure comes from the schematic, at the
-corners tt (1.80 V, 27 C), ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low),
-with 10 fixed-seed mismatch samples where the row asks for them. The verdict was `SIGNOFF OPEN`:
-every row is met except `model_inl`, whose model is not built yet, and the planted fault in the
-OTA's compensation was caught. The whole run took 8.6 minutes on 8 cores. The last six rows are
+The table is `spec/table.md` of the whole `make check` (which runs
+`signoff run -j 8 signoff/apaphasedac.toml`) by `.ci/run` on a clean clone at commit ad3e22c,
+2026-12-24, on 8 cores; `make check` took 25.3 minutes in all. Every row simulates the drawn
+array as extracted with capacitance (`build/layout/dac_array.gds`) and the other blocks as
+schematics; signoff's status column says "on the schematic" for that reason. The corners are
+tt (1.80 V, 27 C), ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low),
+with 10 fixed-seed mismatch samples where the row asks for them (100 for `unit_sigma`). The
+verdict was `SIGNOFF OPEN`: every row is met except `model_inl`, whose model is not built yet,
+and the planted fault in the OTA's compensation was caught. The rows from `unit_sigma` on are
 the project's own, from the design review.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| full scale after the production trim against 10 uA, at 27 C and 1.80 V, at every process corner (array extracted once drawn) | at least -1.5, at most 1.5 | 0.35 | % | ss temp=27 vdd=1.8 | 0.058 | 0.35 | met on the schematic |
-| full scale against its trimmed 27 C, 1.80 V value, over supply 1.62 to 1.98 V and temperature 0 to 70 C (array extracted once drawn) | at least -4, at most 4 | -2.2835 | % | ss temp=70 vdd=1.62 | -2.2835 | 1.2785 | met on the schematic |
-| largest \|DNL\| over all codes (array extracted once drawn) | at most 0.8 | 0.26339 | LSB | ss sample 10 | 0.047302 | 0.26339 | met on the schematic |
-| stretch: largest \|DNL\| over all codes | at most 0.5 | 0.26339 | LSB | ss sample 10 | 0.047302 | 0.26339 | met on the schematic (stretch) |
-| largest \|INL\| against the line through codes 0 and 255, on the same runs as DNL (array extracted once drawn) | at most 1.5 | 0.21457 | LSB | ss sample 10 | 0.061356 | 0.21457 | met on the schematic |
-| change of the output current at code 255 as the output is held anywhere from 0.5 V to 1.0 V | at most 0.5 | 0.085122 | LSB | tt | 0.06641 | 0.085122 | met on the schematic |
-| code 0 to 255, real edges, into 50 kOhm to 1.0 V in parallel with 1 pF: time from the code edge until the output stays within 0.5 LSB of its final value | at most 5 | 1.986 | us | ss | 1.473 | 1.986 | met on the schematic |
-| largest current from the supply over the codes, IOUTB returned to VDD, taken from a transient | at most 30 | 14.897 | uA | tt | 14.897 | 14.897 | met on the schematic |
-| phase margin of the OTA in its V-to-I loop, the least over trim codes 0, 16 and 31 | at least 55 | 86.448 | deg | ss | 86.448 | 87.356 | met on the schematic |
-| supply ramped from 0 V in 10 us at code 255: time from the ramp's start until the output current is within 1% of its final value | at most 50 | 26.137 | us | ss | 12.891 | 26.137 | met on the schematic |
-| whole circuit, transient: output current at code 255 with the mid trim code 16 | at least 9.7, at most 10.3 | 10.006 | uA | tt | 10.006 | 10.006 | met on the schematic |
-| whole circuit, transient: largest error of the settled output at the stepped codes against the line through codes 0 and 255 | at most 1 | 0.17011 | LSB | ss | 0.055166 | 0.17011 | met on the schematic |
+| full scale after the production trim against 10 uA, at 27 C and 1.80 V, at every process corner (array extracted once drawn) | at least -1.5, at most 1.5 | -0.568 | % | ss temp=27 vdd=1.8 | -0.568 | 0.087 | met on the schematic |
+| full scale against its trimmed 27 C, 1.80 V value, over supply 1.62 to 1.98 V and temperature 0 to 70 C (array extracted once drawn) | at least -4, at most 4 | -2.2992 | % | ss temp=70 vdd=1.62 | -2.2992 | 1.2933 | met on the schematic |
+| largest \|DNL\| over all codes (array extracted once drawn) | at most 0.8 | 0.27469 | LSB | ss sample 1 | 0.057152 | 0.27469 | met on the schematic |
+| stretch: largest \|DNL\| over all codes | at most 0.5 | 0.27469 | LSB | ss sample 1 | 0.057152 | 0.27469 | met on the schematic (stretch) |
+| largest \|INL\| against the line through codes 0 and 255, on the same runs as DNL (array extracted once drawn) | at most 1.5 | 0.17078 | LSB | ss sample 1 | 0.066914 | 0.17078 | met on the schematic |
+| change of the output current at code 255 as the output is held anywhere from 0.5 V to 1.0 V | at most 0.5 | 0.09195 | LSB | tt | 0.073469 | 0.09195 | met on the schematic |
+| code 0 to 255, real edges, into 50 kOhm to 1.0 V in parallel with 1 pF: time from the code edge until the output stays within 0.5 LSB of its final value | at most 5 | 4.2345 | us | tt | 3.7065 | 4.2345 | met on the schematic |
+| largest current from the supply over the codes, IOUTB returned to VDD, taken from a transient | at most 30 | 14.906 | uA | tt | 14.906 | 14.906 | met on the schematic |
+| phase margin of the OTA in its V-to-I loop, the least over trim codes 0, 16 and 31 | at least 55 | 85.57 | deg | ss | 85.57 | 86.522 | met on the schematic |
+| supply ramped from 0 V in 10 us at code 255: time from the ramp's start until the output current is within 1% of its final value | at most 50 | 41.379 | us | ss | 20.437 | 41.379 | met on the schematic |
+| whole circuit, transient: output current at code 255 with the mid trim code 16 | at least 9.7, at most 10.3 | 10.009 | uA | tt | 10.009 | 10.009 | met on the schematic |
+| whole circuit, transient: largest error of the settled output at the stepped codes against the line through codes 0 and 255 | at most 1 | 0.52002 | LSB | tt | 0.40709 | 0.52002 | met on the schematic |
 | largest code-by-code difference between the model's INL and the transistors' INL (array extracted once drawn) | at most 0.3 |  | LSB |  |  |  | not measured |
-| one LSB unit of the array at code 1: sigma over mean of its current, 30 samples | at most 0.011 | 0.010168 |  | ss, sigma/mean of 30 samples | 0.0094507 | 0.010168 | met on the schematic |
-| least Vds - Vdsat over the pass device, the reference mirror, its cascodes and the OTA tail, at trim code 31 and at the trimmed code | at least 50 | 54.485 | mV | ss vdd=1.62 | 54.485 | 82.405 | met on the schematic |
+| one LSB unit of the array at code 1: sigma over mean of its current, 100 samples | at most 0.011 | 0.01065 |  | ss, sigma/mean of 100 samples | 0.0098995 | 0.01065 | met |
+| least Vds - Vdsat over the pass device, the reference mirror, its cascodes and the OTA tail, at trim code 31 and at the trimmed code | at least 50 | 63.496 | mV | ss vdd=1.62 | 63.496 | 85.684 | met on the schematic |
 | supply ramped from 0 V in 1 ms at code 255: time from VDD reaching the corner's supply until the output current is within 1% of the live operating point's | at most 50 | 0 | us | ss | 0 | 0 | met on the schematic |
-| current left in the start-up and pre-charge branches at the end of the 1 ms ramp run | at most 50 | 32.952 | nA | ff | 13.476 | 32.952 | met on the schematic |
-| largest full-scale step between neighbouring trim codes over all 32 codes, so that half a step stays within the trim budget | at most 1.3 | 1.2916 | % | ss | 1.2503 | 1.2916 | met on the schematic |
-| smallest full-scale step between neighbouring trim codes: every code raises the full scale | at least 1 | 1.1802 | % | ss | 1.1802 | 1.2497 | met on the schematic |
+| current left in the start-up and pre-charge branches at the end of the 1 ms ramp run | at most 50 | 33.143 | nA | ff | 13.476 | 33.143 | met on the schematic |
+| largest full-scale step between neighbouring trim codes over all 32 codes, so that half a step stays within the trim budget | at most 1.3 | 1.2522 | % | tt | 1.2509 | 1.2522 | met on the schematic |
+| smallest full-scale step between neighbouring trim codes: every code raises the full scale | at least 1 | 1.2497 | % | ff | 1.2497 | 1.2502 | met on the schematic |
+| supply ramped from 0 V in 10 us at code 255, every node from 0 V: largest excursion of any inner node of the array (every unit's mid and steer, the replica's mid) above VDD or below VSS | at most 300 | 1.0454 | mV | ff | 0.20464 | 1.0454 | met on the schematic |
+| code 0 to 255 into the stated load: largest excursion of the output past its code-0 level, against the step | at most 1 | 0.096302 | LSB | tt | 0.087248 | 0.096302 | met on the schematic |
+| code 0 to 255 into the stated load: area of the output's excursion past its code-0 level, against the step | at most 1 | 0.10416 | pV.s | ss | 0.087473 | 0.10416 | met on the schematic |
+
+## The drawn array
+
+![dac_array layout](doc/dac_array_layout.png)
+
+`layout/dac_array.py` draws the array with gdstk from the kit's layer numbers and design rules:
+a 19 x 19 grid of unit cells, 25.2 x 18.1 um each (about 497 x 346 um with the trunks), where the
+17 x 17 centre holds the 255 units and the 32-unit replica, placed so that every bit's centroid
+and the replica's lie at the array's centre, and a ring of dummies surrounds them. Each row has a
+fixed plan of metal 2 tracks (VSS, VBC and VBN over the source devices, then a VSS shield and
+IOUT, IOUTB and the sixteen switch lines above them), and each net has one metal 3 trunk at the
+left edge. Every port is labelled on metal 3 in the top cell. `make layout` writes
+`build/layout/dac_array.gds` (never committed), and `make layout-plot` draws the picture above.
+
+`signoff/dac_array.toml` signs off the array alone: Magic's full DRC rules and the kit's KLayout
+deck, LVS with Magic and netgen against `spice/dac_array.spice`, extraction with capacitance only,
+and one row, the array's own DNL over all 256 codes with the replica fed 1.255 uA through 50 MOhm,
+which stands for the reference mirror's output resistance, on 10 fixed-seed samples at tt, ss
+and ff. Its planted layout fault (`tests/faults/replica_vbc_open.patch`)
+leaves the replica's VBC strap open, and the LVS stage catches it.
+
+The same run gave `SIGNOFF PASS` for `signoff/dac_array.toml` (DRC, LVS, extraction, the row
+and the fault; area 0.172 mm2):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| the array alone, extracted: largest \|DNL\| over all 256 codes, replica fed with 1.255 uA through 50 MOhm | at most 0.8 | 0.37635 | LSB | ss sample 8 | 0.062294 | 0.37635 | met |
+
+## Crossings
+
+Each block's shortest bench has run once, outside CI, at the ten crossings of the specification's
+ranges that the three locked corners do not hold (`make crossings`, configuration
+`crossings/crossings.toml`). `doc/crossings.rst` records every run with its trim code, figures and
+command. Every row is met there except settling at ff, 1.98 V, 0 C, which takes 5.09 us against
+5 us and is listed in `signoff/pending` with its cause. The trim picks codes 2 to 27 over the
+crossings, so at least two codes of range stay spare at each end.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice
-and the sky130A PDK under `$PDK_ROOT`. It is not part of this repository. Only a last line of
-`SIGNOFF PASS` means signed off. Until the model and the drawn array exist the verdict is
-`SIGNOFF OPEN`, and `signoff/pending` lists everything that is still open, each with its figure or
-its reason.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice,
+Magic, netgen and KLayout and the sky130A PDK under `$PDK_ROOT`. It is not part of this repository.
+Only a last line of `SIGNOFF PASS` means signed off. Until the model exists the verdict of
+`signoff/apaphasedac.toml` is `SIGNOFF OPEN`, and `signoff/pending` lists everything that is
+still open, each with its figure or its reason.
 
 On a fresh machine, these two commands do all the set-up that they need:
 
 ```
 make signoff    # the main job: every configuration in signoff/ signed off whole, then signoff/pending
-make test       # the tests of the measurements, the trim procedure, the tap table and the sizing
+make test       # the tests of the measurements, the trim procedure, the tap table, the sizing and the layout
 ```
 
-`make check` runs both, and `.ci/run` installs what CI needs and calls `make check`.
+`make check` runs both, and `.ci/run` installs what CI needs and calls `make check`. The Python
+packages (pytest, gdstk) go into a virtual environment under `build/venv`, which the posts of
+`signoff/` use too. `make signoff JOBS=n` runs n simulations at a time (the default is the
+number of cores).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, the top `apaphasedac.spice` with instances only; `dac_array.spice` and `dac_trim.spice` are generated by the scripts beside them |
+| `layout/` | `dac_array.py`, which draws the array, and `plot.py`, which draws its picture |
 | `benches/` | ngspice decks, one for each bench of the specification, and the production trim that each deck runs first |
 | `python/apaphasedac/` | gm/ID tables (`gmid.py`), sizing, the tap table, the measurements behind every figure and the tester's trim procedure (`trim.py`) |
-| `tests/` | pytest cases, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `tests/` | pytest cases, with their inputs written in the tests, and planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the crossings' configuration and the runner that writes `doc/crossings.rst` |
+| `doc/` | the design review table, the design notes, the crossings record and the layout picture |
 
 `make gmid` writes gm/ID tables of every sized device to `build/gmid/` at tt, ss and ff.
