@@ -11,8 +11,8 @@ Vsup vdd_n 0 {vdd}
 Iref vdd_n vbn {1.255u - (vdd - 0.53) / 50Meg}
 Rmirror vdd_n vbn 50Meg
 
-* cascode gate as dac_bias makes it, 0.22 to 0.26 V over VBN at the corners, through its diode stack
-BVBC vbc_s 0 V = v(vbn) + 0.23
+* cascode gate as dac_bias makes it, 0.34 to 0.48 V over VBN at the corners, through its diode stack
+BVBC vbc_s 0 V = v(vbn) + 0.40
 Rvbc vbc_s vbc 200k
 
 * switch lines from the code that the forced output stands for
@@ -56,7 +56,7 @@ Xdut 0 iout vdd_n vbn vbc sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 swb7 swb6 swb5 swb4 sw
 * output held at 1.0 V - 50 kOhm x code x 10 uA / 255; IOUTB returns to the supply
 Vload iout 0 1.0
 
-.nodeset v(vbn)=0.53 v(vbc)=0.76
+.nodeset v(vbn)=0.53 v(vbc)=0.92
 .control
 set num_threads=1
 dc Vload 1.0 0.499019607843 -0.00196078431373

@@ -6,8 +6,8 @@
 * too. benches/guess_here.inc replaces the values with an operating point of the run itself.
 * The start-up benches include benches/harness_from_zero.inc instead, because under uic ngspice
 * loads every nodeset as a starting voltage.
-.param guess1={vsup-0.46} guess2=1.14 guess3=0.4 guess4=0.49 guess5=0.76 guess6={vsup-0.92}
-+ guess7=0.53 guess8=0.05 guess9=0.51 guess10={vsup-0.66} guess11=0.18 guess12={vsup-0.38}
+.param guess1={vsup-0.46} guess2=1.14 guess3=0.4 guess4=0.49 guess5=0.92 guess6={vsup-0.92}
++ guess7=0.53 guess8=0.05 guess9=0.51 guess10={vsup-0.66} guess11=0.31 guess12={vsup-0.38}
 + guess13=0.02 guess14={vsup} guess15=0 guess16={vsup-0.81} guess17={vsup-0.38}
 + guess18={vsup-0.38} guess19={vsup-0.8} guess20=0.6 guess21=0.6 guess22=0.6
 .nodeset v(xdut.ib)={guess1} v(xdut.g)={guess2} v(xdut.sense)={guess3} v(xdut.top)={guess4}

@@ -28,8 +28,13 @@ XMTC VBC VBC VBCMID VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMTD VBC VBC VBCMID VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTE VBC VBC VBCMID VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTF VBC VBC VBCMID VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W=1 L=20 in triode: about 0.18 V across it, so the unit source keeps Vds - Vdsat near 0.12 V
-XMB VBCMID VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* three W=1 L=20 in series, in triode (L=20 is the kit's longest bin): about 0.27 V across them,
+* which sets the unit sources' drains (mid) there. With one device mid sat at 0.15 V, barely
+* saturated, and its gate-drain charge carried each full-scale edge's mid step into VBN
+* (settling 5.09 us at ff, 1.98 V, 0 C; 2.55 us with three).
+XMB VBCMID VBC XB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 XB1 VBC XB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB3 XB2 VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode gate, the same scheme for the mirror
 XMNC VBCP NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
