@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench was run once at every crossing of the specification's ranges
 that the three locked corners do not hold. These runs are outside CI. The table is written by
-``crossings/run.py`` (``make crossings``) on 2026-12-24 at commit 0cef6d7. Each bench's run ends at the time
+``crossings/run.py`` (``make crossings``) on 2026-12-24 at commit ce757bb with uncommitted changes. Each bench's run ends at the time
 given beside its command below; a bench that was not run again comes from the log of its
 last run, on the circuits of that time.
 Netlists: schematics of dac_bias, dac_ota, dac_trim, dac_mirror, dac_drive, and the drawn array (dac_array) extracted with capacitance only.
@@ -29,16 +29,16 @@ Results
 ==========  ==========  ===============  ================  =========  =======================================================================================================================================================
 Block       Bench       Crossing         At                Trim code  Figures                                                                                                                                                
 ==========  ==========  ===============  ================  =========  =======================================================================================================================================================
-dac_bias    startup     ss_cold          -                 15         trim_error_abs_pct = 0.0871, i_live_ua = 10.113, t_start_us = 38.45, t_vbn_us = 12.921, excursion_mv = 0.20306                                         
-dac_bias    startup     ff_hot           -                 17         trim_error_abs_pct = 0.255, i_live_ua = 9.7972, t_start_us = 35.377, t_vbn_us = 14.641, excursion_mv = 1.0471                                          
-dac_bias    startup     ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3904, i_live_ua = 10.083, t_start_us = 35.292, t_vbn_us = 12.361, excursion_mv = 0.20128                                        
-dac_bias    startup     ss_res_low_hot   -                 2          trim_error_abs_pct = 0.3904, i_live_ua = 9.736, t_start_us = 30.524, t_vbn_us = 12.69, excursion_mv = 0.85743                                          
-dac_bias    startup     ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2133, i_live_ua = 9.7489, t_start_us = 38.341, t_vbn_us = 14.567, excursion_mv = 1.0557                                         
-dac_bias    startup     sf_cold          -                 16         trim_error_abs_pct = 0.083, i_live_ua = 10.13, t_start_us = 35.422, t_vbn_us = 12.682, excursion_mv = 0.36236                                          
-dac_bias    startup     sf_hot           -                 16         trim_error_abs_pct = 0.083, i_live_ua = 9.7796, t_start_us = 23.538, t_vbn_us = 16.31, excursion_mv = 1.2163                                           
-dac_bias    startup     fs_cold          -                 16         trim_error_abs_pct = 0.096, i_live_ua = 10.133, t_start_us = 40.31, t_vbn_us = 15.109, excursion_mv = 0.17139                                          
-dac_bias    startup     fs_hot           -                 16         trim_error_abs_pct = 0.096, i_live_ua = 9.7833, t_start_us = 37.173, t_vbn_us = 10.615, excursion_mv = 0.63915                                         
-dac_bias    startup     ff_cold_high     -                 17         trim_error_abs_pct = 0.255, i_live_ua = 10.154, t_start_us = 36.742, t_vbn_us = 13.465, excursion_mv = 0.30897                                         
+dac_bias    startup     ss_cold          -                 15         trim_error_abs_pct = 0.0866, i_live_ua = 10.114, t_start_us = 28.644, t_vbn_us = 12.483, excursion_mv = 0.20314                                        
+dac_bias    startup     ff_hot           -                 17         trim_error_abs_pct = 0.255, i_live_ua = 9.7973, t_start_us = 24.156, t_vbn_us = 15.461, excursion_mv = 1.0474                                          
+dac_bias    startup     ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3908, i_live_ua = 10.083, t_start_us = 29.065, t_vbn_us = 12.155, excursion_mv = 0.20136                                        
+dac_bias    startup     ss_res_low_hot   -                 2          trim_error_abs_pct = 0.3908, i_live_ua = 9.7361, t_start_us = 22.869, t_vbn_us = 13.264, excursion_mv = 0.85774                                        
+dac_bias    startup     ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2127, i_live_ua = 9.7489, t_start_us = 23.594, t_vbn_us = 15.293, excursion_mv = 1.056                                          
+dac_bias    startup     sf_cold          -                 16         trim_error_abs_pct = 0.083, i_live_ua = 10.13, t_start_us = 21.299, t_vbn_us = 13.27, excursion_mv = 0.36248                                           
+dac_bias    startup     sf_hot           -                 16         trim_error_abs_pct = 0.083, i_live_ua = 9.7799, t_start_us = 27.939, t_vbn_us = 17.173, excursion_mv = 1.2167                                          
+dac_bias    startup     fs_cold          -                 16         trim_error_abs_pct = 0.097, i_live_ua = 10.133, t_start_us = 33.465, t_vbn_us = 12.484, excursion_mv = 0.17145                                         
+dac_bias    startup     fs_hot           -                 16         trim_error_abs_pct = 0.097, i_live_ua = 9.7833, t_start_us = 20.064, t_vbn_us = 10.599, excursion_mv = 0.63941                                         
+dac_bias    startup     ff_cold_high     -                 17         trim_error_abs_pct = 0.255, i_live_ua = 10.154, t_start_us = 21.384, t_vbn_us = 13.676, excursion_mv = 0.30908                                         
 dac_ota     ota_loop    ss_cold          -                 -          pm_t0_deg = 85.701, pm_t16_deg = 84.697, pm_t31_deg = 84.702, pm_deg = 84.697, ugf_hz = 4.1966e+05, gain_db = 67.171                                   
 dac_ota     ota_loop    ff_hot           -                 -          pm_t0_deg = 88.343, pm_t16_deg = 86.81, pm_t31_deg = 86.446, pm_deg = 86.446, ugf_hz = 4.6389e+05, gain_db = 67.669                                    
 dac_ota     ota_loop    ss_res_low_cold  -                 -          pm_t0_deg = 84.192, pm_t16_deg = 83.352, pm_t31_deg = 83.598, pm_deg = 83.352, ugf_hz = 5.5054e+05, gain_db = 67.007                                   
@@ -49,106 +49,106 @@ dac_ota     ota_loop    sf_hot           -                 -          pm_t0_deg 
 dac_ota     ota_loop    fs_cold          -                 -          pm_t0_deg = 87.147, pm_t16_deg = 85.811, pm_t31_deg = 85.58, pm_deg = 85.58, ugf_hz = 4.4715e+05, gain_db = 64.951                                     
 dac_ota     ota_loop    fs_hot           -                 -          pm_t0_deg = 87.877, pm_t16_deg = 86.321, pm_t31_deg = 85.997, pm_deg = 85.997, ugf_hz = 4.7485e+05, gain_db = 60.774                                   
 dac_ota     ota_loop    ff_cold_high     -                 -          pm_t0_deg = 89.777, pm_t16_deg = 88.027, pm_t31_deg = 87.501, pm_deg = 87.501, ugf_hz = 4.839e+05, gain_db = 71.386                                    
-dac_trim    trim        ss_cold          temp=27 vdd=1.8   15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0872, fs_here_ua = 9.9913, fs_drift_pct = 0, trim_measurements = 2                                             
+dac_trim    trim        ss_cold          temp=27 vdd=1.8   15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0866, fs_here_ua = 9.9913, fs_drift_pct = 0, trim_measurements = 2                                             
 dac_trim    trim        ff_hot           temp=27 vdd=1.8   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.025, fs_drift_pct = 0, trim_measurements = 2                                               
-dac_trim    trim        ss_res_low_cold  temp=27 vdd=1.8   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.9609, fs_drift_pct = 0, trim_measurements = 3                                             
-dac_trim    trim        ss_res_low_hot   temp=27 vdd=1.8   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.9609, fs_drift_pct = 0, trim_measurements = 3                                             
-dac_trim    trim        ff_res_high_hot  temp=27 vdd=1.8   27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2133, fs_here_ua = 9.9787, fs_drift_pct = 0, trim_measurements = 3                                             
+dac_trim    trim        ss_res_low_cold  temp=27 vdd=1.8   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.9609, fs_drift_pct = 0, trim_measurements = 3                                             
+dac_trim    trim        ss_res_low_hot   temp=27 vdd=1.8   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.9609, fs_drift_pct = 0, trim_measurements = 3                                             
+dac_trim    trim        ff_res_high_hot  temp=27 vdd=1.8   27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2127, fs_here_ua = 9.9787, fs_drift_pct = 0, trim_measurements = 3                                             
 dac_trim    trim        sf_cold          temp=27 vdd=1.8   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.008, fs_drift_pct = 0, trim_measurements = 2                                               
 dac_trim    trim        sf_hot           temp=27 vdd=1.8   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.008, fs_drift_pct = 0, trim_measurements = 2                                               
-dac_trim    trim        fs_cold          temp=27 vdd=1.8   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.01, fs_drift_pct = 0, trim_measurements = 2                                                 
-dac_trim    trim        fs_hot           temp=27 vdd=1.8   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.01, fs_drift_pct = 0, trim_measurements = 2                                                 
+dac_trim    trim        fs_cold          temp=27 vdd=1.8   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.01, fs_drift_pct = 0, trim_measurements = 2                                                 
+dac_trim    trim        fs_hot           temp=27 vdd=1.8   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.01, fs_drift_pct = 0, trim_measurements = 2                                                 
 dac_trim    trim        ff_cold_high     temp=27 vdd=1.8   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.025, fs_drift_pct = 0, trim_measurements = 2                                               
-dac_trim    trim        ss_cold          temp=0 vdd=1.62   15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0872, fs_here_ua = 10.113, fs_drift_pct = 1.2223, trim_measurements = 2                                        
-dac_trim    trim        ss_cold          temp=0 vdd=1.98   15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0872, fs_here_ua = 10.118, fs_drift_pct = 1.2733, trim_measurements = 2                                        
-dac_trim    trim        ss_cold          temp=27 vdd=1.62  15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0872, fs_here_ua = 9.9891, fs_drift_pct = -0.021819, trim_measurements = 2                                     
-dac_trim    trim        ss_cold          temp=27 vdd=1.98  15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0872, fs_here_ua = 9.9928, fs_drift_pct = 0.015213, trim_measurements = 2                                      
-dac_trim    trim        ss_cold          temp=70 vdd=1.62  15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0872, fs_here_ua = 9.7636, fs_drift_pct = -2.2787, trim_measurements = 2                                       
-dac_trim    trim        ss_cold          temp=70 vdd=1.98  15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0872, fs_here_ua = 9.7659, fs_drift_pct = -2.2556, trim_measurements = 2                                       
-dac_trim    trim        ff_hot           temp=0 vdd=1.62   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.149, fs_drift_pct = 1.2309, trim_measurements = 2                                          
-dac_trim    trim        ff_hot           temp=0 vdd=1.98   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.154, fs_drift_pct = 1.2797, trim_measurements = 2                                          
+dac_trim    trim        ss_cold          temp=0 vdd=1.62   15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0866, fs_here_ua = 10.114, fs_drift_pct = 1.2237, trim_measurements = 2                                        
+dac_trim    trim        ss_cold          temp=0 vdd=1.98   15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0866, fs_here_ua = 10.119, fs_drift_pct = 1.2747, trim_measurements = 2                                        
+dac_trim    trim        ss_cold          temp=27 vdd=1.62  15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0866, fs_here_ua = 9.9892, fs_drift_pct = -0.021819, trim_measurements = 2                                     
+dac_trim    trim        ss_cold          temp=27 vdd=1.98  15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0866, fs_here_ua = 9.9928, fs_drift_pct = 0.015013, trim_measurements = 2                                      
+dac_trim    trim        ss_cold          temp=70 vdd=1.62  15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0866, fs_here_ua = 9.7636, fs_drift_pct = -2.2791, trim_measurements = 2                                       
+dac_trim    trim        ss_cold          temp=70 vdd=1.98  15         fs_trimmed_ua = 9.9913, fs_err_pct = -0.0866, fs_here_ua = 9.7659, fs_drift_pct = -2.2569, trim_measurements = 2                                       
+dac_trim    trim        ff_hot           temp=0 vdd=1.62   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.149, fs_drift_pct = 1.2329, trim_measurements = 2                                          
+dac_trim    trim        ff_hot           temp=0 vdd=1.98   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.154, fs_drift_pct = 1.2817, trim_measurements = 2                                          
 dac_trim    trim        ff_hot           temp=27 vdd=1.62  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.023, fs_drift_pct = -0.020947, trim_measurements = 2                                       
 dac_trim    trim        ff_hot           temp=27 vdd=1.98  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.027, fs_drift_pct = 0.013964, trim_measurements = 2                                        
-dac_trim    trim        ff_hot           temp=70 vdd=1.62  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 9.7971, fs_drift_pct = -2.2782, trim_measurements = 2                                         
-dac_trim    trim        ff_hot           temp=70 vdd=1.98  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 9.7988, fs_drift_pct = -2.2607, trim_measurements = 2                                         
-dac_trim    trim        ss_res_low_cold  temp=0 vdd=1.62   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 10.083, fs_drift_pct = 1.2215, trim_measurements = 3                                        
-dac_trim    trim        ss_res_low_cold  temp=0 vdd=1.98   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 10.086, fs_drift_pct = 1.2566, trim_measurements = 3                                        
-dac_trim    trim        ss_res_low_cold  temp=27 vdd=1.62  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.9594, fs_drift_pct = -0.014958, trim_measurements = 3                                     
-dac_trim    trim        ss_res_low_cold  temp=27 vdd=1.98  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.9619, fs_drift_pct = 0.01024, trim_measurements = 3                                       
-dac_trim    trim        ss_res_low_cold  temp=70 vdd=1.62  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.736, fs_drift_pct = -2.2583, trim_measurements = 3                                        
-dac_trim    trim        ss_res_low_cold  temp=70 vdd=1.98  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.7375, fs_drift_pct = -2.2427, trim_measurements = 3                                       
-dac_trim    trim        ss_res_low_hot   temp=0 vdd=1.62   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 10.083, fs_drift_pct = 1.2215, trim_measurements = 3                                        
-dac_trim    trim        ss_res_low_hot   temp=0 vdd=1.98   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 10.086, fs_drift_pct = 1.2566, trim_measurements = 3                                        
-dac_trim    trim        ss_res_low_hot   temp=27 vdd=1.62  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.9594, fs_drift_pct = -0.014958, trim_measurements = 3                                     
-dac_trim    trim        ss_res_low_hot   temp=27 vdd=1.98  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.9619, fs_drift_pct = 0.01024, trim_measurements = 3                                       
-dac_trim    trim        ss_res_low_hot   temp=70 vdd=1.62  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.736, fs_drift_pct = -2.2583, trim_measurements = 3                                        
-dac_trim    trim        ss_res_low_hot   temp=70 vdd=1.98  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3907, fs_here_ua = 9.7375, fs_drift_pct = -2.2427, trim_measurements = 3                                       
-dac_trim    trim        ff_res_high_hot  temp=0 vdd=1.62   27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2133, fs_here_ua = 10.102, fs_drift_pct = 1.2359, trim_measurements = 3                                        
-dac_trim    trim        ff_res_high_hot  temp=0 vdd=1.98   27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2133, fs_here_ua = 10.108, fs_drift_pct = 1.3011, trim_measurements = 3                                        
-dac_trim    trim        ff_res_high_hot  temp=27 vdd=1.62  27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2133, fs_here_ua = 9.9759, fs_drift_pct = -0.02796, trim_measurements = 3                                      
-dac_trim    trim        ff_res_high_hot  temp=27 vdd=1.98  27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2133, fs_here_ua = 9.9805, fs_drift_pct = 0.018139, trim_measurements = 3                                      
-dac_trim    trim        ff_res_high_hot  temp=70 vdd=1.62  27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2133, fs_here_ua = 9.7489, fs_drift_pct = -2.3028, trim_measurements = 3                                       
-dac_trim    trim        ff_res_high_hot  temp=70 vdd=1.98  27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2133, fs_here_ua = 9.7505, fs_drift_pct = -2.2871, trim_measurements = 3                                       
-dac_trim    trim        sf_cold          temp=0 vdd=1.62   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.13, fs_drift_pct = 1.219, trim_measurements = 2                                            
-dac_trim    trim        sf_cold          temp=0 vdd=1.98   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.136, fs_drift_pct = 1.2809, trim_measurements = 2                                          
+dac_trim    trim        ff_hot           temp=70 vdd=1.62  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 9.7972, fs_drift_pct = -2.277, trim_measurements = 2                                          
+dac_trim    trim        ff_hot           temp=70 vdd=1.98  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 9.799, fs_drift_pct = -2.2591, trim_measurements = 2                                          
+dac_trim    trim        ss_res_low_cold  temp=0 vdd=1.62   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 10.083, fs_drift_pct = 1.2226, trim_measurements = 3                                        
+dac_trim    trim        ss_res_low_cold  temp=0 vdd=1.98   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 10.086, fs_drift_pct = 1.2577, trim_measurements = 3                                        
+dac_trim    trim        ss_res_low_cold  temp=27 vdd=1.62  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.9594, fs_drift_pct = -0.015059, trim_measurements = 3                                     
+dac_trim    trim        ss_res_low_cold  temp=27 vdd=1.98  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.9619, fs_drift_pct = 0.0099388, trim_measurements = 3                                     
+dac_trim    trim        ss_res_low_cold  temp=70 vdd=1.62  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.7361, fs_drift_pct = -2.2573, trim_measurements = 3                                       
+dac_trim    trim        ss_res_low_cold  temp=70 vdd=1.98  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.7374, fs_drift_pct = -2.2438, trim_measurements = 3                                       
+dac_trim    trim        ss_res_low_hot   temp=0 vdd=1.62   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 10.083, fs_drift_pct = 1.2226, trim_measurements = 3                                        
+dac_trim    trim        ss_res_low_hot   temp=0 vdd=1.98   2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 10.086, fs_drift_pct = 1.2577, trim_measurements = 3                                        
+dac_trim    trim        ss_res_low_hot   temp=27 vdd=1.62  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.9594, fs_drift_pct = -0.015059, trim_measurements = 3                                     
+dac_trim    trim        ss_res_low_hot   temp=27 vdd=1.98  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.9619, fs_drift_pct = 0.0099388, trim_measurements = 3                                     
+dac_trim    trim        ss_res_low_hot   temp=70 vdd=1.62  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.7361, fs_drift_pct = -2.2573, trim_measurements = 3                                       
+dac_trim    trim        ss_res_low_hot   temp=70 vdd=1.98  2          fs_trimmed_ua = 9.9609, fs_err_pct = -0.3908, fs_here_ua = 9.7374, fs_drift_pct = -2.2438, trim_measurements = 3                                       
+dac_trim    trim        ff_res_high_hot  temp=0 vdd=1.62   27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2127, fs_here_ua = 10.102, fs_drift_pct = 1.2373, trim_measurements = 3                                        
+dac_trim    trim        ff_res_high_hot  temp=0 vdd=1.98   27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2127, fs_here_ua = 10.109, fs_drift_pct = 1.3025, trim_measurements = 3                                        
+dac_trim    trim        ff_res_high_hot  temp=27 vdd=1.62  27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2127, fs_here_ua = 9.9759, fs_drift_pct = -0.027859, trim_measurements = 3                                     
+dac_trim    trim        ff_res_high_hot  temp=27 vdd=1.98  27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2127, fs_here_ua = 9.9805, fs_drift_pct = 0.017638, trim_measurements = 3                                      
+dac_trim    trim        ff_res_high_hot  temp=70 vdd=1.62  27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2127, fs_here_ua = 9.7488, fs_drift_pct = -2.3045, trim_measurements = 3                                       
+dac_trim    trim        ff_res_high_hot  temp=70 vdd=1.98  27         fs_trimmed_ua = 9.9787, fs_err_pct = -0.2127, fs_here_ua = 9.7505, fs_drift_pct = -2.2868, trim_measurements = 3                                       
+dac_trim    trim        sf_cold          temp=0 vdd=1.62   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.13, fs_drift_pct = 1.22, trim_measurements = 2                                             
+dac_trim    trim        sf_cold          temp=0 vdd=1.98   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.137, fs_drift_pct = 1.2819, trim_measurements = 2                                          
 dac_trim    trim        sf_cold          temp=27 vdd=1.62  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.006, fs_drift_pct = -0.025978, trim_measurements = 2                                       
 dac_trim    trim        sf_cold          temp=27 vdd=1.98  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.01, fs_drift_pct = 0.018984, trim_measurements = 2                                         
-dac_trim    trim        sf_cold          temp=70 vdd=1.62  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 9.7796, fs_drift_pct = -2.2856, trim_measurements = 2                                         
-dac_trim    trim        sf_cold          temp=70 vdd=1.98  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 9.7824, fs_drift_pct = -2.2575, trim_measurements = 2                                         
-dac_trim    trim        sf_hot           temp=0 vdd=1.62   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.13, fs_drift_pct = 1.219, trim_measurements = 2                                            
-dac_trim    trim        sf_hot           temp=0 vdd=1.98   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.136, fs_drift_pct = 1.2809, trim_measurements = 2                                          
+dac_trim    trim        sf_cold          temp=70 vdd=1.62  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 9.7799, fs_drift_pct = -2.282, trim_measurements = 2                                          
+dac_trim    trim        sf_cold          temp=70 vdd=1.98  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 9.7826, fs_drift_pct = -2.2549, trim_measurements = 2                                         
+dac_trim    trim        sf_hot           temp=0 vdd=1.62   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.13, fs_drift_pct = 1.22, trim_measurements = 2                                             
+dac_trim    trim        sf_hot           temp=0 vdd=1.98   16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.137, fs_drift_pct = 1.2819, trim_measurements = 2                                          
 dac_trim    trim        sf_hot           temp=27 vdd=1.62  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.006, fs_drift_pct = -0.025978, trim_measurements = 2                                       
 dac_trim    trim        sf_hot           temp=27 vdd=1.98  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 10.01, fs_drift_pct = 0.018984, trim_measurements = 2                                         
-dac_trim    trim        sf_hot           temp=70 vdd=1.62  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 9.7796, fs_drift_pct = -2.2856, trim_measurements = 2                                         
-dac_trim    trim        sf_hot           temp=70 vdd=1.98  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 9.7824, fs_drift_pct = -2.2575, trim_measurements = 2                                         
-dac_trim    trim        fs_cold          temp=0 vdd=1.62   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.132, fs_drift_pct = 1.2268, trim_measurements = 2                                           
-dac_trim    trim        fs_cold          temp=0 vdd=1.98   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.137, fs_drift_pct = 1.2688, trim_measurements = 2                                           
-dac_trim    trim        fs_cold          temp=27 vdd=1.62  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.008, fs_drift_pct = -0.019981, trim_measurements = 2                                        
-dac_trim    trim        fs_cold          temp=27 vdd=1.98  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.011, fs_drift_pct = 0.010989, trim_measurements = 2                                         
-dac_trim    trim        fs_cold          temp=70 vdd=1.62  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 9.7833, fs_drift_pct = -2.2606, trim_measurements = 2                                          
-dac_trim    trim        fs_cold          temp=70 vdd=1.98  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 9.7858, fs_drift_pct = -2.2355, trim_measurements = 2                                          
-dac_trim    trim        fs_hot           temp=0 vdd=1.62   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.132, fs_drift_pct = 1.2268, trim_measurements = 2                                           
-dac_trim    trim        fs_hot           temp=0 vdd=1.98   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.137, fs_drift_pct = 1.2688, trim_measurements = 2                                           
-dac_trim    trim        fs_hot           temp=27 vdd=1.62  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.008, fs_drift_pct = -0.019981, trim_measurements = 2                                        
-dac_trim    trim        fs_hot           temp=27 vdd=1.98  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 10.011, fs_drift_pct = 0.010989, trim_measurements = 2                                         
-dac_trim    trim        fs_hot           temp=70 vdd=1.62  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 9.7833, fs_drift_pct = -2.2606, trim_measurements = 2                                          
-dac_trim    trim        fs_hot           temp=70 vdd=1.98  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.096, fs_here_ua = 9.7858, fs_drift_pct = -2.2355, trim_measurements = 2                                          
-dac_trim    trim        ff_cold_high     temp=0 vdd=1.62   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.149, fs_drift_pct = 1.2309, trim_measurements = 2                                          
-dac_trim    trim        ff_cold_high     temp=0 vdd=1.98   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.154, fs_drift_pct = 1.2797, trim_measurements = 2                                          
+dac_trim    trim        sf_hot           temp=70 vdd=1.62  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 9.7799, fs_drift_pct = -2.282, trim_measurements = 2                                          
+dac_trim    trim        sf_hot           temp=70 vdd=1.98  16         fs_trimmed_ua = 10.008, fs_err_pct = 0.083, fs_here_ua = 9.7826, fs_drift_pct = -2.2549, trim_measurements = 2                                         
+dac_trim    trim        fs_cold          temp=0 vdd=1.62   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.133, fs_drift_pct = 1.2298, trim_measurements = 2                                           
+dac_trim    trim        fs_cold          temp=0 vdd=1.98   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.137, fs_drift_pct = 1.2698, trim_measurements = 2                                           
+dac_trim    trim        fs_cold          temp=27 vdd=1.62  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.008, fs_drift_pct = -0.019981, trim_measurements = 2                                        
+dac_trim    trim        fs_cold          temp=27 vdd=1.98  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.011, fs_drift_pct = 0.010989, trim_measurements = 2                                         
+dac_trim    trim        fs_cold          temp=70 vdd=1.62  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 9.7833, fs_drift_pct = -2.2618, trim_measurements = 2                                          
+dac_trim    trim        fs_cold          temp=70 vdd=1.98  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 9.7858, fs_drift_pct = -2.2369, trim_measurements = 2                                          
+dac_trim    trim        fs_hot           temp=0 vdd=1.62   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.133, fs_drift_pct = 1.2298, trim_measurements = 2                                           
+dac_trim    trim        fs_hot           temp=0 vdd=1.98   16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.137, fs_drift_pct = 1.2698, trim_measurements = 2                                           
+dac_trim    trim        fs_hot           temp=27 vdd=1.62  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.008, fs_drift_pct = -0.019981, trim_measurements = 2                                        
+dac_trim    trim        fs_hot           temp=27 vdd=1.98  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 10.011, fs_drift_pct = 0.010989, trim_measurements = 2                                         
+dac_trim    trim        fs_hot           temp=70 vdd=1.62  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 9.7833, fs_drift_pct = -2.2618, trim_measurements = 2                                          
+dac_trim    trim        fs_hot           temp=70 vdd=1.98  16         fs_trimmed_ua = 10.01, fs_err_pct = 0.097, fs_here_ua = 9.7858, fs_drift_pct = -2.2369, trim_measurements = 2                                          
+dac_trim    trim        ff_cold_high     temp=0 vdd=1.62   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.149, fs_drift_pct = 1.2329, trim_measurements = 2                                          
+dac_trim    trim        ff_cold_high     temp=0 vdd=1.98   17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.154, fs_drift_pct = 1.2817, trim_measurements = 2                                          
 dac_trim    trim        ff_cold_high     temp=27 vdd=1.62  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.023, fs_drift_pct = -0.020947, trim_measurements = 2                                       
 dac_trim    trim        ff_cold_high     temp=27 vdd=1.98  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 10.027, fs_drift_pct = 0.013964, trim_measurements = 2                                        
-dac_trim    trim        ff_cold_high     temp=70 vdd=1.62  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 9.7971, fs_drift_pct = -2.2782, trim_measurements = 2                                         
-dac_trim    trim        ff_cold_high     temp=70 vdd=1.98  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 9.7988, fs_drift_pct = -2.2607, trim_measurements = 2                                         
-dac_mirror  headroom    ss_cold          vdd=1.62          15         trim_error_abs_pct = 0.0872, vtop_t15_v = 0.4819, vtop_t31_v = 0.58791, headroom_mv = 63.831                                                           
+dac_trim    trim        ff_cold_high     temp=70 vdd=1.62  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 9.7972, fs_drift_pct = -2.277, trim_measurements = 2                                          
+dac_trim    trim        ff_cold_high     temp=70 vdd=1.98  17         fs_trimmed_ua = 10.025, fs_err_pct = 0.255, fs_here_ua = 9.799, fs_drift_pct = -2.2591, trim_measurements = 2                                          
+dac_mirror  headroom    ss_cold          vdd=1.62          15         trim_error_abs_pct = 0.0866, vtop_t15_v = 0.4819, vtop_t31_v = 0.58791, headroom_mv = 63.831                                                           
 dac_mirror  headroom    ff_hot           vdd=1.62          17         trim_error_abs_pct = 0.255, vtop_t17_v = 0.49389, vtop_t31_v = 0.58755, headroom_mv = 84.272                                                           
-dac_mirror  headroom    ss_res_low_cold  vdd=1.62          2          trim_error_abs_pct = 0.3907, vtop_t2_v = 0.41004, vtop_t31_v = 0.58814, headroom_mv = 64.592                                                           
-dac_mirror  headroom    ss_res_low_hot   vdd=1.62          2          trim_error_abs_pct = 0.3907, vtop_t2_v = 0.41003, vtop_t31_v = 0.58783, headroom_mv = 99.418                                                           
-dac_mirror  headroom    ff_res_high_hot  vdd=1.62          27         trim_error_abs_pct = 0.2133, vtop_t27_v = 0.55905, vtop_t31_v = 0.58745, headroom_mv = 83.336                                                          
+dac_mirror  headroom    ss_res_low_cold  vdd=1.62          2          trim_error_abs_pct = 0.3908, vtop_t2_v = 0.41004, vtop_t31_v = 0.58814, headroom_mv = 64.592                                                           
+dac_mirror  headroom    ss_res_low_hot   vdd=1.62          2          trim_error_abs_pct = 0.3908, vtop_t2_v = 0.41003, vtop_t31_v = 0.58783, headroom_mv = 99.418                                                           
+dac_mirror  headroom    ff_res_high_hot  vdd=1.62          27         trim_error_abs_pct = 0.2127, vtop_t27_v = 0.55905, vtop_t31_v = 0.58745, headroom_mv = 83.336                                                          
 dac_mirror  headroom    sf_cold          vdd=1.62          16         trim_error_abs_pct = 0.083, vtop_t16_v = 0.48794, vtop_t31_v = 0.58791, headroom_mv = 57.533                                                           
 dac_mirror  headroom    sf_hot           vdd=1.62          16         trim_error_abs_pct = 0.083, vtop_t16_v = 0.48784, vtop_t31_v = 0.58761, headroom_mv = 87.648                                                           
-dac_mirror  headroom    fs_cold          vdd=1.62          16         trim_error_abs_pct = 0.096, vtop_t16_v = 0.48789, vtop_t31_v = 0.58784, headroom_mv = 61.237                                                           
-dac_mirror  headroom    fs_hot           vdd=1.62          16         trim_error_abs_pct = 0.096, vtop_t16_v = 0.48771, vtop_t31_v = 0.58741, headroom_mv = 52.141                                                           
+dac_mirror  headroom    fs_cold          vdd=1.62          16         trim_error_abs_pct = 0.097, vtop_t16_v = 0.48789, vtop_t31_v = 0.58784, headroom_mv = 61.237                                                           
+dac_mirror  headroom    fs_hot           vdd=1.62          16         trim_error_abs_pct = 0.097, vtop_t16_v = 0.48771, vtop_t31_v = 0.58741, headroom_mv = 52.141                                                           
 dac_mirror  headroom    ff_cold_high     vdd=1.62          17         trim_error_abs_pct = 0.255, vtop_t17_v = 0.49401, vtop_t31_v = 0.58787, headroom_mv = 53.982                                                           
-dac_drive   settle      ss_cold          -                 15         trim_error_abs_pct = 0.0871, vout_255_op_v = 0.49433, vout_255_v = 0.4942, t_settle_us = 3.5278, glitch_peak_lsb = 0.086836, glitch_area_pvs = 0.10417 
-dac_drive   settle      ff_hot           -                 17         trim_error_abs_pct = 0.255, vout_255_op_v = 0.51014, vout_255_v = 0.51008, t_settle_us = 3.6361, glitch_peak_lsb = 0.081054, glitch_area_pvs = 0.088859
-dac_drive   settle      ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3904, vout_255_op_v = 0.49587, vout_255_v = 0.49573, t_settle_us = 2.9454, glitch_peak_lsb = 0.087098, glitch_area_pvs = 0.10417
-dac_drive   settle      ss_res_low_hot   -                 2          trim_error_abs_pct = 0.3904, vout_255_op_v = 0.5132, vout_255_v = 0.51315, t_settle_us = 1.9817, glitch_peak_lsb = 0.081961, glitch_area_pvs = 0.098614
-dac_drive   settle      ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2133, vout_255_op_v = 0.51256, vout_255_v = 0.51254, t_settle_us = 4.2154, glitch_peak_lsb = 0.08145, glitch_area_pvs = 0.088854
-dac_drive   settle      sf_cold          -                 16         trim_error_abs_pct = 0.083, vout_255_op_v = 0.49349, vout_255_v = 0.49329, t_settle_us = 4.3597, glitch_peak_lsb = 0.095436, glitch_area_pvs = 0.1039  
-dac_drive   settle      sf_hot           -                 16         trim_error_abs_pct = 0.083, vout_255_op_v = 0.51102, vout_255_v = 0.51096, t_settle_us = 3.5533, glitch_peak_lsb = 0.091, glitch_area_pvs = 0.095833   
-dac_drive   settle      fs_cold          -                 16         trim_error_abs_pct = 0.096, vout_255_op_v = 0.49338, vout_255_v = 0.49324, t_settle_us = 3.5487, glitch_peak_lsb = 0.079726, glitch_area_pvs = 0.1012  
-dac_drive   settle      fs_hot           -                 16         trim_error_abs_pct = 0.096, vout_255_op_v = 0.51083, vout_255_v = 0.5108, t_settle_us = 2.6531, glitch_peak_lsb = 0.078199, glitch_area_pvs = 0.09536  
-dac_drive   settle      ff_cold_high     -                 17         trim_error_abs_pct = 0.255, vout_255_op_v = 0.49231, vout_255_v = 0.49199, t_settle_us = 5.0941, glitch_peak_lsb = 0.09583, glitch_area_pvs = 0.094029 
-dac_array   compliance  ss_cold          -                 15         trim_error_abs_pct = 0.0872, vout_255_v = 0.49433, di_lsb = 0.068117                                                                                   
-dac_array   compliance  ff_hot           -                 17         trim_error_abs_pct = 0.255, vout_255_v = 0.51014, di_lsb = 0.077902                                                                                    
-dac_array   compliance  ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3907, vout_255_v = 0.49587, di_lsb = 0.060207                                                                                   
-dac_array   compliance  ss_res_low_hot   -                 2          trim_error_abs_pct = 0.3907, vout_255_v = 0.5132, di_lsb = 0.053626                                                                                    
-dac_array   compliance  ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2133, vout_255_v = 0.51256, di_lsb = 0.08418                                                                                    
-dac_array   compliance  sf_cold          -                 16         trim_error_abs_pct = 0.083, vout_255_v = 0.49349, di_lsb = 0.10171                                                                                     
-dac_array   compliance  sf_hot           -                 16         trim_error_abs_pct = 0.083, vout_255_v = 0.51102, di_lsb = 0.077082                                                                                    
-dac_array   compliance  fs_cold          -                 16         trim_error_abs_pct = 0.096, vout_255_v = 0.49338, di_lsb = 0.064623                                                                                    
-dac_array   compliance  fs_hot           -                 16         trim_error_abs_pct = 0.096, vout_255_v = 0.51083, di_lsb = 0.056334                                                                                    
-dac_array   compliance  ff_cold_high     -                 17         trim_error_abs_pct = 0.255, vout_255_v = 0.49231, di_lsb = 0.11266                                                                                     
+dac_drive   settle      ss_cold          -                 15         trim_error_abs_pct = 0.0866, vout_255_op_v = 0.49432, vout_255_v = 0.49431, t_settle_us = 1.3903, glitch_peak_lsb = 0.086821, glitch_area_pvs = 0.10415
+dac_drive   settle      ff_hot           -                 17         trim_error_abs_pct = 0.255, vout_255_op_v = 0.51014, vout_255_v = 0.51013, t_settle_us = 1.4443, glitch_peak_lsb = 0.081049, glitch_area_pvs = 0.088855
+dac_drive   settle      ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3908, vout_255_op_v = 0.49587, vout_255_v = 0.49584, t_settle_us = 1.3789, glitch_peak_lsb = 0.087084, glitch_area_pvs = 0.10415
+dac_drive   settle      ss_res_low_hot   -                 2          trim_error_abs_pct = 0.3908, vout_255_op_v = 0.5132, vout_255_v = 0.51317, t_settle_us = 1.7114, glitch_peak_lsb = 0.081945, glitch_area_pvs = 0.098598
+dac_drive   settle      ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2127, vout_255_op_v = 0.51255, vout_255_v = 0.51257, t_settle_us = 1.41, glitch_peak_lsb = 0.081445, glitch_area_pvs = 0.088849 
+dac_drive   settle      sf_cold          -                 16         trim_error_abs_pct = 0.083, vout_255_op_v = 0.49348, vout_255_v = 0.49345, t_settle_us = 1.6224, glitch_peak_lsb = 0.095425, glitch_area_pvs = 0.10389 
+dac_drive   settle      sf_hot           -                 16         trim_error_abs_pct = 0.083, vout_255_op_v = 0.51101, vout_255_v = 0.511, t_settle_us = 1.477, glitch_peak_lsb = 0.090993, glitch_area_pvs = 0.095829   
+dac_drive   settle      fs_cold          -                 16         trim_error_abs_pct = 0.097, vout_255_op_v = 0.49336, vout_255_v = 0.49335, t_settle_us = 1.3933, glitch_peak_lsb = 0.079709, glitch_area_pvs = 0.10119 
+dac_drive   settle      fs_hot           -                 16         trim_error_abs_pct = 0.097, vout_255_op_v = 0.51083, vout_255_v = 0.51084, t_settle_us = 1.4501, glitch_peak_lsb = 0.078186, glitch_area_pvs = 0.095346
+dac_drive   settle      ff_cold_high     -                 17         trim_error_abs_pct = 0.255, vout_255_op_v = 0.4923, vout_255_v = 0.49225, t_settle_us = 2.5064, glitch_peak_lsb = 0.095823, glitch_area_pvs = 0.094023 
+dac_array   compliance  ss_cold          -                 15         trim_error_abs_pct = 0.0866, vout_255_v = 0.49432, di_lsb = 0.045259                                                                                   
+dac_array   compliance  ff_hot           -                 17         trim_error_abs_pct = 0.255, vout_255_v = 0.51014, di_lsb = 0.061079                                                                                    
+dac_array   compliance  ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3908, vout_255_v = 0.49587, di_lsb = 0.045511                                                                                   
+dac_array   compliance  ss_res_low_hot   -                 2          trim_error_abs_pct = 0.3908, vout_255_v = 0.5132, di_lsb = 0.071065                                                                                    
+dac_array   compliance  ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2127, vout_255_v = 0.51256, di_lsb = 0.060406                                                                                   
+dac_array   compliance  sf_cold          -                 16         trim_error_abs_pct = 0.083, vout_255_v = 0.49348, di_lsb = 0.062412                                                                                    
+dac_array   compliance  sf_hot           -                 16         trim_error_abs_pct = 0.083, vout_255_v = 0.51101, di_lsb = 0.064026                                                                                    
+dac_array   compliance  fs_cold          -                 16         trim_error_abs_pct = 0.097, vout_255_v = 0.49336, di_lsb = 0.042683                                                                                    
+dac_array   compliance  fs_hot           -                 16         trim_error_abs_pct = 0.097, vout_255_v = 0.51084, di_lsb = 0.050563                                                                                    
+dac_array   compliance  ff_cold_high     -                 17         trim_error_abs_pct = 0.255, vout_255_v = 0.4923, di_lsb = 0.06749                                                                                      
 ==========  ==========  ===============  ================  =========  =======================================================================================================================================================
 
 Rows at the crossings
@@ -157,25 +157,25 @@ Rows at the crossings
 signoff's judgement of each bench's rows against the specification's limits, over the
 crossings only:
 
-- startup: startup, met on the schematic: 40.3097 us (at most 50) at fs_cold; 10 values from 23.538 to 40.31
-- startup: startup_excursion, met on the schematic: 1.21632 mV (at most 300) at sf_hot; 10 values from 0.17139 to 1.2163
+- startup: startup, met on the schematic: 33.4655 us (at most 50) at fs_cold; 10 values from 20.064 to 33.465
+- startup: startup_excursion, met on the schematic: 1.2167 mV (at most 300) at sf_hot; 10 values from 0.17145 to 1.2167
 - ota_loop: ota_phase_margin, met on the schematic: 83.3522 deg (at least 55) at ss_res_low_hot; 10 values from 83.352 to 87.501
-- trim: fs_trimmed, met on the schematic: -0.3907 % (at least -1.5, at most 1.5) at ss_res_low_cold temp=27 vdd=1.8; 10 values from -0.3907 to 0.255
-- trim: fs_drift, met on the schematic: -2.30281 % (at least -4, at most 4) at ff_res_high_hot temp=70 vdd=1.62; 60 values from -2.3028 to 1.3011
+- trim: fs_trimmed, met on the schematic: -0.3908 % (at least -1.5, at most 1.5) at ss_res_low_cold temp=27 vdd=1.8; 10 values from -0.3908 to 0.255
+- trim: fs_drift, met on the schematic: -2.3045 % (at least -4, at most 4) at ff_res_high_hot temp=70 vdd=1.62; 60 values from -2.3045 to 1.3025
 - headroom: headroom, met on the schematic: 52.1407 mV (at least 50) at fs_hot vdd=1.62; 10 values from 52.141 to 99.418
-- settle: settling, missed on the schematic: 5.09413 us (at most 5) at ff_cold_high; 10 values from 1.9817 to 5.0941, 1 outside
-- settle: glitch_peak, met on the schematic: 0.0958297 LSB (at most 1) at ff_cold_high; 10 values from 0.078199 to 0.09583
-- settle: glitch_area, met on the schematic: 0.10417 pV.s (at most 1) at ss_cold; 10 values from 0.088854 to 0.10417
-- compliance: compliance, met on the schematic: 0.112659 LSB (at most 0.5) at ff_cold_high; 10 values from 0.053626 to 0.11266
+- settle: settling, met on the schematic: 2.50642 us (at most 5) at ff_cold_high; 10 values from 1.3789 to 2.5064
+- settle: glitch_peak, met on the schematic: 0.0958229 LSB (at most 1) at ff_cold_high; 10 values from 0.078186 to 0.095823
+- settle: glitch_area, met on the schematic: 0.104154 pV.s (at most 1) at ss_cold; 10 values from 0.088849 to 0.10415
+- compliance: compliance, met on the schematic: 0.0710645 LSB (at most 0.5) at ss_res_low_hot; 10 values from 0.042683 to 0.071065
 
 Commands
 --------
 
 ::
 
-   signoff sim crossings/crossings.toml startup --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 4 --out build/crossings/startup    # finished 2026-12-24 05:12
-   signoff sim crossings/crossings.toml ota_loop --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 4 --out build/crossings/ota_loop    # finished 2026-12-24 04:53
-   signoff sim crossings/crossings.toml trim --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 4 --out build/crossings/trim    # finished 2026-12-24 05:00
-   signoff sim crossings/crossings.toml headroom --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 4 --out build/crossings/headroom    # finished 2026-12-24 05:01
-   signoff sim crossings/crossings.toml settle --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 4 --out build/crossings/settle    # finished 2026-12-24 05:04
-   signoff sim crossings/crossings.toml compliance --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 4 --out build/crossings/compliance    # finished 2026-12-24 05:10
+   signoff sim crossings/crossings.toml startup --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/startup    # finished 2026-12-24 07:04
+   signoff sim crossings/crossings.toml ota_loop --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/ota_loop    # finished 2026-12-24 07:06
+   signoff sim crossings/crossings.toml trim --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/trim    # finished 2026-12-24 07:12
+   signoff sim crossings/crossings.toml headroom --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/headroom    # finished 2026-12-24 07:13
+   signoff sim crossings/crossings.toml settle --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/settle    # finished 2026-12-24 07:16
+   signoff sim crossings/crossings.toml compliance --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/compliance    # finished 2026-12-24 07:21

@@ -185,8 +185,17 @@ VBC overshoot at power-up
 
 From 0 V at ss, VBC rose to 1.32 V against its final 0.77 V and the supply peaked at 30.6 uA. The
 pre-charge pulled the bare cascode gate line, about 7 pF of gates, up against its own stack. The
-14.6 pF reservoir on VBC (below) takes the pre-charge's current, and VBC now peaks at 0.80 V at ss
+14.6 pF reservoir on VBC (below) takes the pre-charge's current, and VBC then peaked at 0.80 V at ss
 (``startup`` with VBC saved, schematic).
+
+That figure did not last. The pre-charge device was then made stronger (W = 0.42 um, L = 2 um) so
+that VBC is not left low at sf, 0 C, and it lets go only when the detector on VBN sees VBN near its
+working level, about 13 us into the ss run. By then VBC has passed its final value. Read from the
+saved nodes of ``make crossings`` (extracted array, current bias), VBC peaks at 1.24 V against
+0.94 V at ss, 1.62 V, 0 C and at 1.40 V against 0.94 V at fs, 1.62 V, 0 C, and comes down on its
+own 0.25 uA branch with a time constant near 13 us. The output is within 1% of its final value by 33.5 us at the
+worst crossing, so no row is missed, but the overshoot stays open. A pre-charge that stops at
+VBC's own level, for example a follower from a node near the target, would end it.
 
 Inner node of the units above the supply at power-up
 ----------------------------------------------------
@@ -274,8 +283,20 @@ follows VBN: the full-scale edge pulls VBN down by 0.28 mV within 0.5 us, and VB
 time constant near 3 us, which is its 110 pF of unit gates against the replica's gm. G and TOP do
 not move. VBC drops by 3.8 mV as the output falls, through the cascodes' gate-drain overlap, and
 recovers more slowly still. Doubling the VBC reservoir to 29 pF gave 4.24 us at tt and 5.51 us at
-the crossing, so VBC is not the lever. The crossing stays listed as unmet. A faster VBN needs more
-replica current or fewer gate picofarads on VBN, and both change the array.
+the crossing, so the size of the reservoir is not the lever.
+
+Runs of the crossing with VBN, VBC, the bias nodes and one unit's mid and steer saved showed where
+the charge comes from. Held by an ideal source, VBC no longer moved, yet VBN still dipped by 0.2 mV
+and settling still took 4.56 us: the output's step moves every unit's mid by about 2.7 mV (the
+cascode's finite gain), and at mid = 0.15 V the source device is barely saturated, so its
+gate-drain charge follows mid into VBN. With the same ideal VBC 0.1 V higher (mid at 0.24 V) the
+dip halved and settling took 1.68 us. In the circuit, mid sits at the drop across the triode device
+below VBC's diode stack; two and three W = 1 um, L = 20 um devices in series (L = 20 um is the
+kit's longest bin) put mid at 0.22 and 0.27 V at the crossing and gave 3.43 and 2.55 us. The bias
+now has three. At the trimmed operating point mid sits at 0.27 V at ss and 0.38 V at ff, leaving the
+cascode 0.12 V at the lowest output of 0.5 V at ff; ``compliance`` fell from 0.092 to 0.073 LSB at
+the locked corners, and ``settle`` gives 1.60 us at tt, 1.41 us at ss, 1.87 us at ff and 2.51 us at
+the crossing (``signoff sim`` runs, extracted array).
 
 Unit mismatch on 30 samples
 ---------------------------

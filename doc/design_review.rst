@@ -131,11 +131,13 @@ schematic unless the extracted array is named.
      - The starting guess lives in ``benches/harness.inc`` only, and the start-up decks include
        ``benches/harness_from_zero.inc``. The 4.9 V is the kit model's drain share of the source
        device's channel charge, pumped into a node of about 3 fF with no way out. Each unit now
-       loads mid with about 50 fF (an nfet of W = 2 um, L = 3 um), and the VBC reservoir of C2
-       ends the VBC overshoot.
+       loads mid with about 50 fF (an nfet of W = 2 um, L = 3 um). The VBC reservoir of C2 takes
+       the pre-charge's current, yet VBC still overshoots (1.24 V against 0.94 V at ss, 1.62 V,
+       0 C in the crossings' run), because the pre-charge lets go only once VBN is up; it comes
+       down within the start-up time and stays open as a finding in the design notes.
      - The post refuses a record whose first sample of VBN, VBC, NGATE or VDD - PGATE is above
        50 mV (``tests/test_measure.py``). The project row ``startup_excursion`` (at most 0.3 V)
-       judges mid and steer of units of bits 7 and 0 and the replica's mid at every corner.
+       judges every inner node of the extracted array at every corner.
        ``startup``, ``startup_slow`` and ``startup_branch`` run from 0 V in the whole sign-off run.
    * - C2
      - Settling hung on the bias lines. The full-scale edge kicked VBC by 25 mV at ff, 0 C and
@@ -148,9 +150,10 @@ schematic unless the extracted array is named.
      - ``tests/test_measure.py`` covers a known step, a record still moving, one that settles off
        the operating point, and missing or garbled input. At ff, 0 C, 1.98 V the VBC kick fell to
        4.2 mV and settling to 3.64 us (``settle --corner ff --at temp=0``, schematic). With the
-       array extracted, ``settle`` gives 4.23 us at tt, 4.02 us at ss and 3.71 us at ff, and
-       5.09 us at the crossing ff, 1.98 V, 0 C, which stays open in ``signoff/pending`` (the
-       design notes give the cause).
+       array extracted it took 5.09 us at the crossing ff, 1.98 V, 0 C: the output's step moved
+       the units' mid nodes, and the barely saturated source devices passed it into VBN. Three
+       triode devices in series below VBC's diode stack now hold mid near 0.27 to 0.38 V, and
+       ``settle`` gives @SETTLE@ and at most 2.51 us at the crossings (``doc/crossings.rst``).
    * - C3
      - The switches broke before they made on a 0 to 1 data edge, and at ff the code-0 steering
        nodes emptied into IOUT: a 54 LSB wrong-way glitch.

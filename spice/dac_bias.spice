@@ -64,8 +64,9 @@ XPC2 VBC RELEASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1
 
 * VBC reservoir, 8 x 1.8 pF, about twice the cascodes' own gate load
 * A full-scale edge kicks VBC through the cascodes' gate-drain overlap, and the units' sources pass
-* the kick on to VBN. At ff and 0 C the reservoir cuts the VBC kick from 25 to 4 mV and the VBN kick
-* from 1.2 to 0.3 mV. XPC2 charges it at start-up, so VBC no longer overshoots.
+* the kick on to VBN. At ff and 0 C the reservoir cuts the VBC kick from 25 to about 5 mV. XPC2
+* charges it at start-up; it lets go only when VBN is up, so VBC still overshoots by 0.3 to 0.5 V
+* and comes down on its own branch within the start-up time.
 XCB0 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB1 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB2 VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
