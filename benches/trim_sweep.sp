@@ -1,4 +1,6 @@
 trim_sweep: full scale at data code 255 over all 32 trim codes, into the stated load
+* reltol 1e-5: at the default 1e-3 the op at code 0, solved from code 16's point, came out 0.012% low
+.option reltol=1e-5
 .include benches/harness.inc
 .include benches/code_255.inc
 

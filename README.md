@@ -58,7 +58,11 @@ A few parts of the circuit answer faults found by running it:
 - The bit drivers are cross-coupled NOR pairs, so SW and SWB never both fall low together; the
   steering node is never left floating on a data edge.
 - VBC, the cascode gate line, has a 14.6 pF MIM reservoir (eight 30 x 30 um cap_mim_m3_1) that the
-  pre-charge fills at start-up, so a full-scale edge moves it by millivolts only.
+  pre-charge fills at start-up, so a full-scale edge moves it by millivolts only. Its diode stack
+  stands on three long triode devices, which hold the unit sources' drains at 0.27 to 0.38 V, well
+  into saturation, so that a full-scale step does not drag VBN through their gate-drain charge.
+- At power-up VBC still overshoots its final value by 0.3 to 0.5 V before it settles; no row is
+  missed, and the design notes keep it open.
 - The start-up benches begin with every node at 0 V.
 
 The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the
@@ -149,9 +153,10 @@ and the fault; area 0.172 mm2):
 Each block's shortest bench has run once, outside CI, at the ten crossings of the specification's
 ranges that the three locked corners do not hold (`make crossings`, configuration
 `crossings/crossings.toml`). `doc/crossings.rst` records every run with its trim code, figures and
-command. Every row is met there except settling at ff, 1.98 V, 0 C, which takes 5.09 us against
-5 us and is listed in `signoff/pending` with its cause. The trim picks codes 2 to 27 over the
-crossings, so at least two codes of range stay spare at each end.
+command. Every row is met at every crossing: settling takes at most 2.51 us (ff, 1.98 V, 0 C),
+start-up at most 33.5 us (fs, 1.62 V, 0 C) and the headroom is at least 52.1 mV (fs, 1.62 V,
+70 C). The trim picks codes 2 to 27 over the crossings, so at least two codes of range stay spare
+at each end.
 
 ## Sign-off
 
