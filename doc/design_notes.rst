@@ -308,3 +308,15 @@ L = 20 um in both netlists, but the extracted netlist numbers its devices differ
 sample's mismatch draws land on other devices. For a true sigma of 0.9%, which the kit's
 expression gives, 30 samples spread the estimate from 0.67% to 1.13% (chi-square, 95%), so the row
 decided on the draw. It now takes 100 samples, which spread it from 0.77% to 1.03%.
+
+Trim sweep at the solver's default tolerance
+--------------------------------------------
+
+After the bias change the whole run gave a largest trim step of 1.2616% at tt, from code 0 to
+code 1, where every other step lay within 1.249% to 1.252%. Only code 0 had moved, by -0.012%
+against the run before. The sweep solves each code from the operating point of code 16, and at
+ngspice's default reltol of 1e-3 the farthest code stopped short. With reltol 1e-5 in the deck the
+step is 1.2520% (``signoff sim ... trim_sweep --corner tt,ff``). At ff the smallest step, 1.2065%
+from code 30 to 31, did not move: the untrimmed ff part reaches 13.6 uA at code 31, which pulls
+IOUT to 0.32 V, below the 0.5 V of the compliance range, and the cascodes, whose sources now sit
+at 0.38 V there, leave saturation. The shipped ff part runs at code 4.

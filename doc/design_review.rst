@@ -56,7 +56,10 @@ schematics.
      - ``tests/test_taps.py`` checks the table: -18.0% and +20.5% at the ends, every step between
        1.247% and 1.253%, monotonic. The ``trim_sweep`` bench steps all 32 codes on the whole
        circuit, with the project rows ``trim_step`` (at most 1.3%) and ``trim_monotonic`` (at least
-       1.0%). Every step lies between 1.2497% and 1.2522% at tt, ss and ff. The 0.35 um string of
+       1.0%). Every step lies between 1.2498% and 1.2520% at tt and ss; at ff the steps shrink to
+       1.2065% towards code 31, where the untrimmed ff part pulls IOUT to 0.32 V, below the
+       compliance range (the design notes, "Trim sweep at the solver's default tolerance"). The
+       0.35 um string of
        the first circuit had steps of 1.18% to 1.29% from code 0 to code 3 at ss. Those went away
        with the 1 um string, and their cause was not isolated.
    * - R5
@@ -65,9 +68,9 @@ schematics.
      - medium
      - No MIM on VBN. The start-up circuit pre-charges VBN and VBC and lets go once the replica
        conducts. With W = 4 um units VBN carries about 110 pF, far more than the plan assumed.
-     - ``startup``, from 0 V on every node since C1, gives 36.0 us at tt, 41.4 us at ss and 20.4 us
-       at ff, and at most 40.3 us at the crossings. VBN stays within 1% of its final value from
-       14.9 us at tt, 13.4 us at ss and 15.1 us at ff.
+     - ``startup``, from 0 V on every node since C1, gives 23.8 us at tt, 27.9 us at ss and 24.9 us
+       at ff, and at most 33.5 us at the crossings. VBN stays within 1% of its final value from
+       15.4 us at tt, 12.8 us at ss and 15.7 us at ff.
    * - R6
      - A 1 ms supply ramp timed from the ramp's start can never meet 50 us, and a start-up branch
        that stays on was never checked.
@@ -153,7 +156,7 @@ schematic unless the extracted array is named.
        array extracted it took 5.09 us at the crossing ff, 1.98 V, 0 C: the output's step moved
        the units' mid nodes, and the barely saturated source devices passed it into VBN. Three
        triode devices in series below VBC's diode stack now hold mid near 0.27 to 0.38 V, and
-       ``settle`` gives @SETTLE@ and at most 2.51 us at the crossings (``doc/crossings.rst``).
+       ``settle`` gives 1.60 us at tt, 1.41 us at ss and 1.87 us at ff, and at most 2.51 us at the crossings (``doc/crossings.rst``).
    * - C3
      - The switches broke before they made on a 0 to 1 data edge, and at ff the code-0 steering
        nodes emptied into IOUT: a 54 LSB wrong-way glitch.

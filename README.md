@@ -86,8 +86,8 @@ The SPICE port order of `spice/apaphasedac.spice` is
 ## Results
 
 The table is `spec/table.md` of the whole `make check` (which runs
-`signoff run -j 8 signoff/apaphasedac.toml`) by `.ci/run` on a clean clone at commit ad3e22c,
-2026-12-24, on 8 cores; `make check` took 25.3 minutes in all. Every row simulates the drawn
+`signoff run -j 8 signoff/apaphasedac.toml`) by `.ci/run` on a clean clone at commit 1316312,
+2026-12-24, on 8 cores; `make check` took 27.9 minutes in all. Every row simulates the drawn
 array as extracted with capacitance (`build/layout/dac_array.gds`) and the other blocks as
 schematics; signoff's status column says "on the schematic" for that reason. The corners are
 tt (1.80 V, 27 C), ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low),
@@ -98,28 +98,28 @@ the project's own, from the design review.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| full scale after the production trim against 10 uA, at 27 C and 1.80 V, at every process corner (array extracted once drawn) | at least -1.5, at most 1.5 | -0.568 | % | ss temp=27 vdd=1.8 | -0.568 | 0.087 | met on the schematic |
-| full scale against its trimmed 27 C, 1.80 V value, over supply 1.62 to 1.98 V and temperature 0 to 70 C (array extracted once drawn) | at least -4, at most 4 | -2.2992 | % | ss temp=70 vdd=1.62 | -2.2992 | 1.2933 | met on the schematic |
-| largest \|DNL\| over all codes (array extracted once drawn) | at most 0.8 | 0.27469 | LSB | ss sample 1 | 0.057152 | 0.27469 | met on the schematic |
-| stretch: largest \|DNL\| over all codes | at most 0.5 | 0.27469 | LSB | ss sample 1 | 0.057152 | 0.27469 | met on the schematic (stretch) |
-| largest \|INL\| against the line through codes 0 and 255, on the same runs as DNL (array extracted once drawn) | at most 1.5 | 0.17078 | LSB | ss sample 1 | 0.066914 | 0.17078 | met on the schematic |
-| change of the output current at code 255 as the output is held anywhere from 0.5 V to 1.0 V | at most 0.5 | 0.09195 | LSB | tt | 0.073469 | 0.09195 | met on the schematic |
-| code 0 to 255, real edges, into 50 kOhm to 1.0 V in parallel with 1 pF: time from the code edge until the output stays within 0.5 LSB of its final value | at most 5 | 4.2345 | us | tt | 3.7065 | 4.2345 | met on the schematic |
-| largest current from the supply over the codes, IOUTB returned to VDD, taken from a transient | at most 30 | 14.906 | uA | tt | 14.906 | 14.906 | met on the schematic |
+| full scale after the production trim against 10 uA, at 27 C and 1.80 V, at every process corner (array extracted once drawn) | at least -1.5, at most 1.5 | -0.5657 | % | ss temp=27 vdd=1.8 | -0.5657 | 0.089 | met on the schematic |
+| full scale against its trimmed 27 C, 1.80 V value, over supply 1.62 to 1.98 V and temperature 0 to 70 C (array extracted once drawn) | at least -4, at most 4 | -2.3012 | % | ss temp=70 vdd=1.62 | -2.3012 | 1.294 | met on the schematic |
+| largest \|DNL\| over all codes (array extracted once drawn) | at most 0.8 | 0.26581 | LSB | ss sample 3 | 0.044888 | 0.26581 | met on the schematic |
+| stretch: largest \|DNL\| over all codes | at most 0.5 | 0.26581 | LSB | ss sample 3 | 0.044888 | 0.26581 | met on the schematic (stretch) |
+| largest \|INL\| against the line through codes 0 and 255, on the same runs as DNL (array extracted once drawn) | at most 1.5 | 0.1949 | LSB | ss sample 3 | 0.061205 | 0.1949 | met on the schematic |
+| change of the output current at code 255 as the output is held anywhere from 0.5 V to 1.0 V | at most 0.5 | 0.072593 | LSB | ff | 0.045956 | 0.072593 | met on the schematic |
+| code 0 to 255, real edges, into 50 kOhm to 1.0 V in parallel with 1 pF: time from the code edge until the output stays within 0.5 LSB of its final value | at most 5 | 1.8652 | us | ff | 1.4102 | 1.8652 | met on the schematic |
+| largest current from the supply over the codes, IOUTB returned to VDD, taken from a transient | at most 30 | 14.905 | uA | tt | 14.905 | 14.905 | met on the schematic |
 | phase margin of the OTA in its V-to-I loop, the least over trim codes 0, 16 and 31 | at least 55 | 85.57 | deg | ss | 85.57 | 86.522 | met on the schematic |
-| supply ramped from 0 V in 10 us at code 255: time from the ramp's start until the output current is within 1% of its final value | at most 50 | 41.379 | us | ss | 20.437 | 41.379 | met on the schematic |
+| supply ramped from 0 V in 10 us at code 255: time from the ramp's start until the output current is within 1% of its final value | at most 50 | 27.906 | us | ss | 23.828 | 27.906 | met on the schematic |
 | whole circuit, transient: output current at code 255 with the mid trim code 16 | at least 9.7, at most 10.3 | 10.009 | uA | tt | 10.009 | 10.009 | met on the schematic |
-| whole circuit, transient: largest error of the settled output at the stepped codes against the line through codes 0 and 255 | at most 1 | 0.52002 | LSB | tt | 0.40709 | 0.52002 | met on the schematic |
+| whole circuit, transient: largest error of the settled output at the stepped codes against the line through codes 0 and 255 | at most 1 | 0.1967 | LSB | ff | 0.17152 | 0.1967 | met on the schematic |
 | largest code-by-code difference between the model's INL and the transistors' INL (array extracted once drawn) | at most 0.3 |  | LSB |  |  |  | not measured |
-| one LSB unit of the array at code 1: sigma over mean of its current, 100 samples | at most 0.011 | 0.01065 |  | ss, sigma/mean of 100 samples | 0.0098995 | 0.01065 | met |
-| least Vds - Vdsat over the pass device, the reference mirror, its cascodes and the OTA tail, at trim code 31 and at the trimmed code | at least 50 | 63.496 | mV | ss vdd=1.62 | 63.496 | 85.684 | met on the schematic |
+| one LSB unit of the array at code 1: sigma over mean of its current, 100 samples | at most 0.011 | 0.010647 |  | ss, sigma/mean of 100 samples | 0.0098972 | 0.010647 | met |
+| least Vds - Vdsat over the pass device, the reference mirror, its cascodes and the OTA tail, at trim code 31 and at the trimmed code | at least 50 | 63.496 | mV | ss vdd=1.62 | 63.496 | 85.681 | met on the schematic |
 | supply ramped from 0 V in 1 ms at code 255: time from VDD reaching the corner's supply until the output current is within 1% of the live operating point's | at most 50 | 0 | us | ss | 0 | 0 | met on the schematic |
-| current left in the start-up and pre-charge branches at the end of the 1 ms ramp run | at most 50 | 33.143 | nA | ff | 13.476 | 33.143 | met on the schematic |
-| largest full-scale step between neighbouring trim codes over all 32 codes, so that half a step stays within the trim budget | at most 1.3 | 1.2522 | % | tt | 1.2509 | 1.2522 | met on the schematic |
-| smallest full-scale step between neighbouring trim codes: every code raises the full scale | at least 1 | 1.2497 | % | ff | 1.2497 | 1.2502 | met on the schematic |
-| supply ramped from 0 V in 10 us at code 255, every node from 0 V: largest excursion of any inner node of the array (every unit's mid and steer, the replica's mid) above VDD or below VSS | at most 300 | 1.0454 | mV | ff | 0.20464 | 1.0454 | met on the schematic |
-| code 0 to 255 into the stated load: largest excursion of the output past its code-0 level, against the step | at most 1 | 0.096302 | LSB | tt | 0.087248 | 0.096302 | met on the schematic |
-| code 0 to 255 into the stated load: area of the output's excursion past its code-0 level, against the step | at most 1 | 0.10416 | pV.s | ss | 0.087473 | 0.10416 | met on the schematic |
+| current left in the start-up and pre-charge branches at the end of the 1 ms ramp run | at most 50 | 33.131 | nA | ff | 13.476 | 33.131 | met on the schematic |
+| largest full-scale step between neighbouring trim codes over all 32 codes, so that half a step stays within the trim budget | at most 1.3 | 1.252 | % | tt | 1.2498 | 1.252 | met on the schematic |
+| smallest full-scale step between neighbouring trim codes: every code raises the full scale | at least 1 | 1.2065 | % | ff | 1.2065 | 1.25 | met on the schematic |
+| supply ramped from 0 V in 10 us at code 255, every node from 0 V: largest excursion of any inner node of the array (every unit's mid and steer, the replica's mid) above VDD or below VSS | at most 300 | 1.0459 | mV | ff | 0.2047 | 1.0459 | met on the schematic |
+| code 0 to 255 into the stated load: largest excursion of the output past its code-0 level, against the step | at most 1 | 0.096297 | LSB | tt | 0.087232 | 0.096297 | met on the schematic |
+| code 0 to 255 into the stated load: area of the output's excursion past its code-0 level, against the step | at most 1 | 0.10415 | pV.s | ss | 0.087474 | 0.10415 | met on the schematic |
 
 ## The drawn array
 
@@ -146,7 +146,7 @@ and the fault; area 0.172 mm2):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the array alone, extracted: largest \|DNL\| over all 256 codes, replica fed with 1.255 uA through 50 MOhm | at most 0.8 | 0.37635 | LSB | ss sample 8 | 0.062294 | 0.37635 | met |
+| the array alone, extracted: largest \|DNL\| over all 256 codes, replica fed with 1.255 uA through 50 MOhm | at most 0.8 | 0.37349 | LSB | ss sample 8 | 0.061708 | 0.37349 | met |
 
 ## Crossings
 
