@@ -320,3 +320,19 @@ step is 1.2520% (``signoff sim ... trim_sweep --corner tt,ff``). At ff the small
 from code 30 to 31, did not move: the untrimmed ff part reaches 13.6 uA at code 31, which pulls
 IOUT to 0.32 V, below the 0.5 V of the compliance range, and the cascodes, whose sources now sit
 at 0.38 V there, leave saturation. The shipped ff part runs at code 4.
+
+Inner nodes of VBC's triode stack at power-up
+---------------------------------------------
+
+The three triode devices in series below VBC's diode stack (see "Settling with the extracted
+array") added two inner nodes, and the start-up excursion row judges only the array's nodes.
+Every node of the whole run's ``startup`` record at ss (``.ci/run`` at commit 1316312) showed them
+above the supply: XB1 at 4.2 V and XB2 at 3.4 V near 11 us, while VBC rose, the same pumping of
+channel charge into a small node that had lifted the units' mid (C1). A W = 2 um, L = 3 um gate on
+each, as on mid, holds them: in ``signoff sim signoff/apaphasedac.toml startup --corner tt,ss,ff``
+no node of the part rises above the supply, and the three start-up figures did not move
+(23.8, 27.9 and 24.9 us).
+
+The same records show OUTHIGH, the source of the reference mirror's output cascode, at -0.47 V
+for a moment at ff, 7.2 us into the ramp with VDD at 1.43 V. It was there before this change (the
+same figure in the run at commit ad3e22c) and its cause has not been looked into; it stays open.

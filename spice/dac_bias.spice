@@ -35,6 +35,10 @@ XMTF VBC VBC VBCMID VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMB VBCMID VBC XB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 XB1 VBC XB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3 XB2 VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=2 L=3 gates on the two inner nodes, as on the units' mid: while VBC rises at power-up the
+* devices' channel charge has no other way out, and on their own the nodes rose to 4.2 and 3.4 V
+XCX1 VSS XB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCX2 VSS XB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS cascode gate, the same scheme for the mirror
 XMNC VBCP NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
