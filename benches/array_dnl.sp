@@ -11,8 +11,9 @@ Vsup vdd_n 0 {vdd}
 Iref vdd_n vbn {1.255u - (vdd - 0.53) / 50Meg}
 Rmirror vdd_n vbn 50Meg
 
-* cascode gate as dac_bias makes it, 0.34 to 0.48 V over VBN at the corners, through its diode stack
-BVBC vbc_s 0 V = v(vbn) + 0.40
+* cascode gate as dac_bias makes it, through its diode stack
+.include benches/array_bias.inc
+BVBC vbc_s 0 V = v(vbn) + {vbc_over_vbn}
 Rvbc vbc_s vbc 200k
 
 * switch lines from the code that the forced output stands for

@@ -2,10 +2,10 @@ unit_mismatch: one LSB unit of dac_array at code 1, IOUT held at 0.75 V
 
 Xdut 0 IOUT IOUTB VBN VBC SW7 SW6 SW5 SW4 SW3 SW2 SW1 SW0 SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 SWB1 SWB0 dac_array
 
-* The replica takes the reference current and VBC sits 0.40 V above VBN, as dac_bias puts it at tt
-* (0.34 to 0.48 V over the corners).
+* The replica takes the reference current and VBC sits above VBN as dac_bias puts it.
+.include benches/array_bias.inc
 Iref 0 VBN 1.255u
-Bvbc VBC 0 V = V(VBN) + 0.40
+Bvbc VBC 0 V = V(VBN) + {vbc_over_vbn}
 
 Vout IOUT 0 0.75
 Voutb IOUTB 0 {vdd}
