@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench was run once at every crossing of the specification's ranges
 that the three locked corners do not hold. These runs are outside CI. The table is written by
-``crossings/run.py`` (``make crossings``) on 2026-12-24 at commit ce757bb with uncommitted changes. Each bench's run ends at the time
+``crossings/run.py`` (``make crossings``) on 2026-12-24 at commit 601f83b. Each bench's run ends at the time
 given beside its command below; a bench that was not run again comes from the log of its
 last run, on the circuits of that time.
 Netlists: schematics of dac_bias, dac_ota, dac_trim, dac_mirror, dac_drive, and the drawn array (dac_array) extracted with capacitance only.
@@ -29,15 +29,15 @@ Results
 ==========  ==========  ===============  ================  =========  =======================================================================================================================================================
 Block       Bench       Crossing         At                Trim code  Figures                                                                                                                                                
 ==========  ==========  ===============  ================  =========  =======================================================================================================================================================
-dac_bias    startup     ss_cold          -                 15         trim_error_abs_pct = 0.0866, i_live_ua = 10.114, t_start_us = 28.644, t_vbn_us = 12.483, excursion_mv = 0.20314                                        
-dac_bias    startup     ff_hot           -                 17         trim_error_abs_pct = 0.255, i_live_ua = 9.7973, t_start_us = 24.156, t_vbn_us = 15.461, excursion_mv = 1.0474                                          
-dac_bias    startup     ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3908, i_live_ua = 10.083, t_start_us = 29.065, t_vbn_us = 12.155, excursion_mv = 0.20136                                        
-dac_bias    startup     ss_res_low_hot   -                 2          trim_error_abs_pct = 0.3908, i_live_ua = 9.7361, t_start_us = 22.869, t_vbn_us = 13.264, excursion_mv = 0.85774                                        
-dac_bias    startup     ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2127, i_live_ua = 9.7489, t_start_us = 23.594, t_vbn_us = 15.293, excursion_mv = 1.056                                          
-dac_bias    startup     sf_cold          -                 16         trim_error_abs_pct = 0.083, i_live_ua = 10.13, t_start_us = 21.299, t_vbn_us = 13.27, excursion_mv = 0.36248                                           
-dac_bias    startup     sf_hot           -                 16         trim_error_abs_pct = 0.083, i_live_ua = 9.7799, t_start_us = 27.939, t_vbn_us = 17.173, excursion_mv = 1.2167                                          
-dac_bias    startup     fs_cold          -                 16         trim_error_abs_pct = 0.097, i_live_ua = 10.133, t_start_us = 33.465, t_vbn_us = 12.484, excursion_mv = 0.17145                                         
-dac_bias    startup     fs_hot           -                 16         trim_error_abs_pct = 0.097, i_live_ua = 9.7833, t_start_us = 20.064, t_vbn_us = 10.599, excursion_mv = 0.63941                                         
+dac_bias    startup     ss_cold          -                 15         trim_error_abs_pct = 0.0866, i_live_ua = 10.114, t_start_us = 28.641, t_vbn_us = 12.483, excursion_mv = 0.20314                                        
+dac_bias    startup     ff_hot           -                 17         trim_error_abs_pct = 0.255, i_live_ua = 9.7973, t_start_us = 24.156, t_vbn_us = 15.46, excursion_mv = 1.0475                                           
+dac_bias    startup     ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3908, i_live_ua = 10.083, t_start_us = 29.064, t_vbn_us = 12.155, excursion_mv = 0.20137                                        
+dac_bias    startup     ss_res_low_hot   -                 2          trim_error_abs_pct = 0.3908, i_live_ua = 9.7361, t_start_us = 22.869, t_vbn_us = 13.263, excursion_mv = 0.85776                                        
+dac_bias    startup     ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2127, i_live_ua = 9.7489, t_start_us = 23.595, t_vbn_us = 15.293, excursion_mv = 1.056                                          
+dac_bias    startup     sf_cold          -                 16         trim_error_abs_pct = 0.083, i_live_ua = 10.13, t_start_us = 20.793, t_vbn_us = 13.094, excursion_mv = 0.3625                                           
+dac_bias    startup     sf_hot           -                 16         trim_error_abs_pct = 0.083, i_live_ua = 9.7799, t_start_us = 27.941, t_vbn_us = 17.174, excursion_mv = 1.2167                                          
+dac_bias    startup     fs_cold          -                 16         trim_error_abs_pct = 0.097, i_live_ua = 10.133, t_start_us = 33.638, t_vbn_us = 12.672, excursion_mv = 0.17146                                         
+dac_bias    startup     fs_hot           -                 16         trim_error_abs_pct = 0.097, i_live_ua = 9.7833, t_start_us = 20.065, t_vbn_us = 10.599, excursion_mv = 0.63942                                         
 dac_bias    startup     ff_cold_high     -                 17         trim_error_abs_pct = 0.255, i_live_ua = 10.154, t_start_us = 21.384, t_vbn_us = 13.676, excursion_mv = 0.30908                                         
 dac_ota     ota_loop    ss_cold          -                 -          pm_t0_deg = 85.701, pm_t16_deg = 84.697, pm_t31_deg = 84.702, pm_deg = 84.697, ugf_hz = 4.1966e+05, gain_db = 67.171                                   
 dac_ota     ota_loop    ff_hot           -                 -          pm_t0_deg = 88.343, pm_t16_deg = 86.81, pm_t31_deg = 86.446, pm_deg = 86.446, ugf_hz = 4.6389e+05, gain_db = 67.669                                    
@@ -129,16 +129,16 @@ dac_mirror  headroom    sf_hot           vdd=1.62          16         trim_error
 dac_mirror  headroom    fs_cold          vdd=1.62          16         trim_error_abs_pct = 0.097, vtop_t16_v = 0.48789, vtop_t31_v = 0.58784, headroom_mv = 61.237                                                           
 dac_mirror  headroom    fs_hot           vdd=1.62          16         trim_error_abs_pct = 0.097, vtop_t16_v = 0.48771, vtop_t31_v = 0.58741, headroom_mv = 52.141                                                           
 dac_mirror  headroom    ff_cold_high     vdd=1.62          17         trim_error_abs_pct = 0.255, vtop_t17_v = 0.49401, vtop_t31_v = 0.58787, headroom_mv = 53.982                                                           
-dac_drive   settle      ss_cold          -                 15         trim_error_abs_pct = 0.0866, vout_255_op_v = 0.49432, vout_255_v = 0.49431, t_settle_us = 1.3903, glitch_peak_lsb = 0.086821, glitch_area_pvs = 0.10415
-dac_drive   settle      ff_hot           -                 17         trim_error_abs_pct = 0.255, vout_255_op_v = 0.51014, vout_255_v = 0.51013, t_settle_us = 1.4443, glitch_peak_lsb = 0.081049, glitch_area_pvs = 0.088855
-dac_drive   settle      ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3908, vout_255_op_v = 0.49587, vout_255_v = 0.49584, t_settle_us = 1.3789, glitch_peak_lsb = 0.087084, glitch_area_pvs = 0.10415
+dac_drive   settle      ss_cold          -                 15         trim_error_abs_pct = 0.0866, vout_255_op_v = 0.49432, vout_255_v = 0.49431, t_settle_us = 1.3902, glitch_peak_lsb = 0.086821, glitch_area_pvs = 0.10415
+dac_drive   settle      ff_hot           -                 17         trim_error_abs_pct = 0.255, vout_255_op_v = 0.51014, vout_255_v = 0.51013, t_settle_us = 1.4442, glitch_peak_lsb = 0.081049, glitch_area_pvs = 0.088855
+dac_drive   settle      ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3908, vout_255_op_v = 0.49587, vout_255_v = 0.49584, t_settle_us = 1.3788, glitch_peak_lsb = 0.087084, glitch_area_pvs = 0.10415
 dac_drive   settle      ss_res_low_hot   -                 2          trim_error_abs_pct = 0.3908, vout_255_op_v = 0.5132, vout_255_v = 0.51317, t_settle_us = 1.7114, glitch_peak_lsb = 0.081945, glitch_area_pvs = 0.098598
-dac_drive   settle      ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2127, vout_255_op_v = 0.51255, vout_255_v = 0.51257, t_settle_us = 1.41, glitch_peak_lsb = 0.081445, glitch_area_pvs = 0.088849 
-dac_drive   settle      sf_cold          -                 16         trim_error_abs_pct = 0.083, vout_255_op_v = 0.49348, vout_255_v = 0.49345, t_settle_us = 1.6224, glitch_peak_lsb = 0.095425, glitch_area_pvs = 0.10389 
+dac_drive   settle      ff_res_high_hot  -                 27         trim_error_abs_pct = 0.2127, vout_255_op_v = 0.51255, vout_255_v = 0.51257, t_settle_us = 1.41, glitch_peak_lsb = 0.081445, glitch_area_pvs = 0.088848 
+dac_drive   settle      sf_cold          -                 16         trim_error_abs_pct = 0.083, vout_255_op_v = 0.49348, vout_255_v = 0.49345, t_settle_us = 1.6223, glitch_peak_lsb = 0.095425, glitch_area_pvs = 0.10389 
 dac_drive   settle      sf_hot           -                 16         trim_error_abs_pct = 0.083, vout_255_op_v = 0.51101, vout_255_v = 0.511, t_settle_us = 1.477, glitch_peak_lsb = 0.090993, glitch_area_pvs = 0.095829   
 dac_drive   settle      fs_cold          -                 16         trim_error_abs_pct = 0.097, vout_255_op_v = 0.49336, vout_255_v = 0.49335, t_settle_us = 1.3933, glitch_peak_lsb = 0.079709, glitch_area_pvs = 0.10119 
 dac_drive   settle      fs_hot           -                 16         trim_error_abs_pct = 0.097, vout_255_op_v = 0.51083, vout_255_v = 0.51084, t_settle_us = 1.4501, glitch_peak_lsb = 0.078186, glitch_area_pvs = 0.095346
-dac_drive   settle      ff_cold_high     -                 17         trim_error_abs_pct = 0.255, vout_255_op_v = 0.4923, vout_255_v = 0.49225, t_settle_us = 2.5064, glitch_peak_lsb = 0.095823, glitch_area_pvs = 0.094023 
+dac_drive   settle      ff_cold_high     -                 17         trim_error_abs_pct = 0.255, vout_255_op_v = 0.4923, vout_255_v = 0.49225, t_settle_us = 2.5063, glitch_peak_lsb = 0.095823, glitch_area_pvs = 0.094023 
 dac_array   compliance  ss_cold          -                 15         trim_error_abs_pct = 0.0866, vout_255_v = 0.49432, di_lsb = 0.045259                                                                                   
 dac_array   compliance  ff_hot           -                 17         trim_error_abs_pct = 0.255, vout_255_v = 0.51014, di_lsb = 0.061079                                                                                    
 dac_array   compliance  ss_res_low_cold  -                 2          trim_error_abs_pct = 0.3908, vout_255_v = 0.49587, di_lsb = 0.045511                                                                                   
@@ -157,15 +157,15 @@ Rows at the crossings
 signoff's judgement of each bench's rows against the specification's limits, over the
 crossings only:
 
-- startup: startup, met on the schematic: 33.4655 us (at most 50) at fs_cold; 10 values from 20.064 to 33.465
-- startup: startup_excursion, met on the schematic: 1.2167 mV (at most 300) at sf_hot; 10 values from 0.17145 to 1.2167
+- startup: startup, met on the schematic: 33.6379 us (at most 50) at fs_cold; 10 values from 20.065 to 33.638
+- startup: startup_excursion, met on the schematic: 1.21674 mV (at most 300) at sf_hot; 10 values from 0.17146 to 1.2167
 - ota_loop: ota_phase_margin, met on the schematic: 83.3522 deg (at least 55) at ss_res_low_hot; 10 values from 83.352 to 87.501
 - trim: fs_trimmed, met on the schematic: -0.3908 % (at least -1.5, at most 1.5) at ss_res_low_cold temp=27 vdd=1.8; 10 values from -0.3908 to 0.255
 - trim: fs_drift, met on the schematic: -2.3045 % (at least -4, at most 4) at ff_res_high_hot temp=70 vdd=1.62; 60 values from -2.3045 to 1.3025
 - headroom: headroom, met on the schematic: 52.1407 mV (at least 50) at fs_hot vdd=1.62; 10 values from 52.141 to 99.418
-- settle: settling, met on the schematic: 2.50642 us (at most 5) at ff_cold_high; 10 values from 1.3789 to 2.5064
+- settle: settling, met on the schematic: 2.50633 us (at most 5) at ff_cold_high; 10 values from 1.3788 to 2.5063
 - settle: glitch_peak, met on the schematic: 0.0958229 LSB (at most 1) at ff_cold_high; 10 values from 0.078186 to 0.095823
-- settle: glitch_area, met on the schematic: 0.104154 pV.s (at most 1) at ss_cold; 10 values from 0.088849 to 0.10415
+- settle: glitch_area, met on the schematic: 0.104154 pV.s (at most 1) at ss_cold; 10 values from 0.088848 to 0.10415
 - compliance: compliance, met on the schematic: 0.0710645 LSB (at most 0.5) at ss_res_low_hot; 10 values from 0.042683 to 0.071065
 
 Commands
@@ -173,9 +173,9 @@ Commands
 
 ::
 
-   signoff sim crossings/crossings.toml startup --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/startup    # finished 2026-12-24 07:04
+   signoff sim crossings/crossings.toml startup --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/startup    # finished 2026-12-24 09:13
    signoff sim crossings/crossings.toml ota_loop --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/ota_loop    # finished 2026-12-24 07:06
    signoff sim crossings/crossings.toml trim --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/trim    # finished 2026-12-24 07:12
    signoff sim crossings/crossings.toml headroom --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/headroom    # finished 2026-12-24 07:13
-   signoff sim crossings/crossings.toml settle --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/settle    # finished 2026-12-24 07:16
+   signoff sim crossings/crossings.toml settle --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/settle    # finished 2026-12-24 09:16
    signoff sim crossings/crossings.toml compliance --corner ss_cold,ff_hot,ss_res_low_cold,ss_res_low_hot,ff_res_high_hot,sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_high --samples 0 -j 8 --out build/crossings/compliance    # finished 2026-12-24 07:21
