@@ -59,10 +59,14 @@ A few parts of the circuit answer faults found by running it:
   steering node is never left floating on a data edge.
 - VBC, the cascode gate line, has a 14.6 pF MIM reservoir (eight 30 x 30 um cap_mim_m3_1) that the
   pre-charge fills at start-up, so a full-scale edge moves it by millivolts only. Its diode stack
-  stands on three long triode devices, which hold the unit sources' drains at 0.27 to 0.38 V, well
-  into saturation, so that a full-scale step does not drag VBN through their gate-drain charge.
-- At power-up VBC still overshoots its final value by 0.3 to 0.5 V before it settles; no row is
-  missed, and the design notes keep it open.
+  stands on three long triode devices, which hold the unit sources' drains at 0.27 V (ss) to
+  0.38 V (ff) at the trimmed part's operating point (``signoff sim`` runs of ``settle`` with those
+  nodes printed, schematic bias and extracted array), well into saturation, so that a full-scale
+  step does not drag VBN through their gate-drain charge.
+- At power-up VBC still overshoots its final value, to 1.24 V against 0.94 V at ss, 1.62 V, 0 C
+  and to 1.40 V at fs, 1.62 V, 0 C (saved nodes of the crossings' ``startup`` runs), before it
+  settles; no row is missed, and the design notes keep it open, as they keep a dip of the
+  reference mirror's OUTHIGH node to -0.47 V at ff during the ramp.
 - The start-up benches begin with every node at 0 V.
 
 The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the
