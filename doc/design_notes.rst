@@ -336,3 +336,18 @@ no node of the part rises above the supply, and the three start-up figures did n
 The same records show OUTHIGH, the source of the reference mirror's output cascode, at -0.47 V
 for a moment at ff, 7.2 us into the ramp with VDD at 1.43 V. It was there before this change (the
 same figure in the run at commit ad3e22c) and its cause has not been looked into; it stays open.
+
+Wrong-way glitch on the 255 to 0 edge
+-------------------------------------
+
+The settle bench and its glitch rows judge the 0 to 255 edge only. A run of ``function`` at ff
+with IOUT, the bias lines and one unit's nodes saved (``signoff sim ... function --corner ff``,
+extracted array, the circuits of commit 1316312) shows the opposite edge, 255 to 0 at 2 us: before IOUT
+rises towards 1.0 V it falls from 0.511 V to 0.431 V, 41 LSB the wrong way, about 4.5 ns wide at
+half height, 367 pV.s. The output current of the ``function`` record of the run at commit ad3e22c,
+before the bias changes, shows the same spike (9.77 to 11.8 uA), so it comes with the drivers and
+the half-switch, not the bias. The likely cause is the order of the edges: on a 1 to 0 bit the NOR
+pair lowers SW before SWB rises, so SW's falling edge couples through XM3's overlap into IOUT
+before the half-switch XM5, driven by SWB, can cancel it; this has not been checked by a run.
+The major-carry edges show glitches of the same kind (128 to 127: up to 1.1 uA). No row judges
+these edges; the glitch stays open.
