@@ -26,7 +26,9 @@ schematics.
        L <= 20 um. It is W = 4 um, L = 20 um.
      - ``tests/test_sizing.py`` checks the factor of 1.548 at W = 0.42 um. The ``unit_mismatch``
        bench and the project row ``unit_sigma`` (100 samples, at most 1.1%) judge the unit.
-       ``linearity`` runs 10 samples at every corner; the largest DNL of the 30 runs is 0.27 LSB.
+       ``linearity`` runs 10 samples at every corner; the largest DNL of the 30 runs is 0.36 LSB
+       (0.27 LSB in the run before, whose draws fell on other devices: adding two devices to
+       ``dac_bias`` moved every sample's draws).
    * - R2
      - A pfet_01v8 reference mirror needs 1.05 to 1.13 V of VSG at ss, 1.62 V and 0 C, which leaves
        the pass device no drain voltage with V(TOP) up to 0.59 V. A pfet_01v8 OTA input pair at

@@ -90,8 +90,10 @@ The SPICE port order of `spice/apaphasedac.spice` is
 ## Results
 
 The table is `spec/table.md` of the whole `make check` (which runs
-`signoff run -j 8 signoff/apaphasedac.toml`) by `.ci/run` on a clean clone at commit 1316312,
-2026-12-24, on 8 cores; `make check` took 27.9 minutes in all. Every row simulates the drawn
+`signoff run -j 8 signoff/apaphasedac.toml`) by `.ci/run` on a clean clone at commit be709a1,
+2026-12-24, on 8 cores; `make check` took 37.0 minutes in all (the run before, at commit 1316312
+with the same benches, took 27.9 minutes; every bench ran 25 to 40% slower, the array-only ones
+too, so the machine was slower). Every row simulates the drawn
 array as extracted with capacitance (`build/layout/dac_array.gds`) and the other blocks as
 schematics; signoff's status column says "on the schematic" for that reason. The corners are
 tt (1.80 V, 27 C), ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low),
@@ -104,16 +106,16 @@ the project's own, from the design review.
 |---|---|---|---|---|---|---|---|
 | full scale after the production trim against 10 uA, at 27 C and 1.80 V, at every process corner (array extracted once drawn) | at least -1.5, at most 1.5 | -0.5657 | % | ss temp=27 vdd=1.8 | -0.5657 | 0.089 | met on the schematic |
 | full scale against its trimmed 27 C, 1.80 V value, over supply 1.62 to 1.98 V and temperature 0 to 70 C (array extracted once drawn) | at least -4, at most 4 | -2.3012 | % | ss temp=70 vdd=1.62 | -2.3012 | 1.294 | met on the schematic |
-| largest \|DNL\| over all codes (array extracted once drawn) | at most 0.8 | 0.26581 | LSB | ss sample 3 | 0.044888 | 0.26581 | met on the schematic |
-| stretch: largest \|DNL\| over all codes | at most 0.5 | 0.26581 | LSB | ss sample 3 | 0.044888 | 0.26581 | met on the schematic (stretch) |
-| largest \|INL\| against the line through codes 0 and 255, on the same runs as DNL (array extracted once drawn) | at most 1.5 | 0.1949 | LSB | ss sample 3 | 0.061205 | 0.1949 | met on the schematic |
+| largest \|DNL\| over all codes (array extracted once drawn) | at most 0.8 | 0.35827 | LSB | ss sample 9 | 0.055834 | 0.35827 | met on the schematic |
+| stretch: largest \|DNL\| over all codes | at most 0.5 | 0.35827 | LSB | ss sample 9 | 0.055834 | 0.35827 | met on the schematic (stretch) |
+| largest \|INL\| against the line through codes 0 and 255, on the same runs as DNL (array extracted once drawn) | at most 1.5 | 0.22112 | LSB | ss sample 4 | 0.078669 | 0.22112 | met on the schematic |
 | change of the output current at code 255 as the output is held anywhere from 0.5 V to 1.0 V | at most 0.5 | 0.072593 | LSB | ff | 0.045956 | 0.072593 | met on the schematic |
 | code 0 to 255, real edges, into 50 kOhm to 1.0 V in parallel with 1 pF: time from the code edge until the output stays within 0.5 LSB of its final value | at most 5 | 1.8652 | us | ff | 1.4102 | 1.8652 | met on the schematic |
 | largest current from the supply over the codes, IOUTB returned to VDD, taken from a transient | at most 30 | 14.905 | uA | tt | 14.905 | 14.905 | met on the schematic |
 | phase margin of the OTA in its V-to-I loop, the least over trim codes 0, 16 and 31 | at least 55 | 85.57 | deg | ss | 85.57 | 86.522 | met on the schematic |
-| supply ramped from 0 V in 10 us at code 255: time from the ramp's start until the output current is within 1% of its final value | at most 50 | 27.906 | us | ss | 23.828 | 27.906 | met on the schematic |
+| supply ramped from 0 V in 10 us at code 255: time from the ramp's start until the output current is within 1% of its final value | at most 50 | 27.904 | us | ss | 23.828 | 27.904 | met on the schematic |
 | whole circuit, transient: output current at code 255 with the mid trim code 16 | at least 9.7, at most 10.3 | 10.009 | uA | tt | 10.009 | 10.009 | met on the schematic |
-| whole circuit, transient: largest error of the settled output at the stepped codes against the line through codes 0 and 255 | at most 1 | 0.1967 | LSB | ff | 0.17152 | 0.1967 | met on the schematic |
+| whole circuit, transient: largest error of the settled output at the stepped codes against the line through codes 0 and 255 | at most 1 | 0.19669 | LSB | ff | 0.17152 | 0.19669 | met on the schematic |
 | largest code-by-code difference between the model's INL and the transistors' INL (array extracted once drawn) | at most 0.3 |  | LSB |  |  |  | not measured |
 | one LSB unit of the array at code 1: sigma over mean of its current, 100 samples | at most 0.011 | 0.010647 |  | ss, sigma/mean of 100 samples | 0.0098972 | 0.010647 | met |
 | least Vds - Vdsat over the pass device, the reference mirror, its cascodes and the OTA tail, at trim code 31 and at the trimmed code | at least 50 | 63.496 | mV | ss vdd=1.62 | 63.496 | 85.681 | met on the schematic |
