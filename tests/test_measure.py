@@ -1,6 +1,7 @@
 import cmath
 import math
 import struct
+from pathlib import Path
 
 import pytest
 
@@ -734,3 +735,27 @@ def test_trimmed_flag_needs_the_record(tmp_path, capsys):
     assert measure.main(["--dir", str(tmp_path), "--trimmed", "trim"]) == 0
     assert "trim_code_checked = 24" in capsys.readouterr().out
     assert measure.main(["--dir", str(tmp_path), "trim"]) == 1
+
+
+# real records cut from a run (tests/cases/*/SOURCE names the run)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_settle_command_on_a_real_record(capsys):
+    assert measure.main(["--dir", str(CASES / "settle_tt"), "settle", "--edge", "2e-6"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["t_settle_us"]) == pytest.approx(1.59948, rel=1e-5)
+    assert float(figures["glitch_peak_lsb"]) == pytest.approx(0.0962968, rel=1e-5)
+    assert float(figures["glitch_area_pvs"]) == pytest.approx(0.102554, rel=1e-5)
+
+
+def test_startup_figures_of_a_real_record():
+    time, (current, bias, cascode, ngate, pgate_drop) = measure.read_wrdata(
+        CASES / "startup_tt" / "startup.dat", 5)
+    measure.check_from_zero({"VBN": bias[0], "VBC": cascode[0], "NGATE": ngate[0],
+                             "VDD - PGATE": pgate_drop[0]})
+    live = measure._read_figure(CASES / "startup_tt" / "live.txt")
+    assert measure.startup_time(time, current, live) * 1e6 == pytest.approx(23.8284, rel=1e-5)
+    vbn = measure.settling_time(time, bias, measure.record_start(time, 0.0), 0.01 * bias[-1])
+    assert vbn * 1e6 == pytest.approx(15.4297, rel=1e-5)
