@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup check test signoff netlists layout layout-plot crossings gmid clean
+.PHONY: all setup check test signoff netlists layout layout-plot plots crossings gmid model records clean
 
 all: check
 
@@ -38,7 +38,19 @@ layout: setup
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py --gds build/layout/dac_array.gds --png doc/dac_array_layout.png
 
-signoff: setup netlists layout
+# the datasheet's plots from a sign-off run folder (default build/signoff/apaphasedac); for the
+# committed ones: make plots PLOTS_ARGS='--run DIR --label "sign-off run at COMMIT"'
+plots: setup
+	PYTHONPATH=python $(PYTHON) doc/plots.py $(PLOTS_ARGS)
+
+# the Verilog-A model, compiled under build/ and never committed
+model: build/model/apaphasedac.osdi
+
+build/model/apaphasedac.osdi: model/apaphasedac.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: setup netlists layout model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run -j $(JOBS) $$config"; \
 	  signoff run -j $(JOBS) $$config || status=1; \
@@ -64,6 +76,10 @@ gmid: setup
 	      --csv build/gmid/$$1_w$$2_l$$3_$$corner.csv || exit 1; \
 	  done; \
 	done
+
+# long records on the model, outside CI; the calibration record reads make crossings' trim records
+records: setup netlists layout model
+	PYTHONPATH=python $(PYTHON) -m apaphasedac.records --jobs $(JOBS)
 
 clean:
 	rm -rf build spec
