@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
-All figures come from the schematic; nothing is drawn yet. Unless an entry names another run, a
+Entries written before the array was drawn give figures from the schematic. Unless an entry names another run, a
 figure comes from ``signoff sim signoff/apaphasedac.toml BENCH --corner CORNER`` with the bench and
 corner named beside it, run on the design as it stood at the failure.
 
@@ -351,3 +351,22 @@ pair lowers SW before SWB rises, so SW's falling edge couples through XM3's over
 before the half-switch XM5, driven by SWB, can cancel it; this has not been checked by a run.
 The major-carry edges show glitches of the same kind (128 to 127: up to 1.1 uA). No row judges
 these edges; the glitch stays open.
+
+Model bench: the output conductance read with its sign swapped
+---------------------------------------------------------------
+
+The first model bench at tt (``signoff sim signoff/apaphasedac.toml model --corner tt``, three
+samples) stopped on its own check, "the output conductance at full scale is negative: -6.2e-09 S".
+The bench took the difference of the two code-255 readings the wrong way round: a sink draws more
+current with its output at 0.6 V than at 0.5 V. The reading at the higher voltage now comes
+first, and a test feeds readings in both orders. The same run showed the readings printed with
+six digits (``echo``), which left the conductance with one digit; they are now printed with ten
+(``print`` under ``numdgt=10``).
+
+Model deck: the last code dropped and the compiled model not loaded
+--------------------------------------------------------------------
+
+A first model deck, run by hand, swept 1.0 V down to exactly 0.5 V and ngspice gave 255 points,
+not 256, because the last step lands a rounding error beyond the stop. The sweep now stops half a
+step past code 255, as the linearity bench does. ngspice 45 on this machine does not know
+``pre_osdi``; the compiled model is loaded with ``osdi`` in the run folder's ``.spiceinit``.

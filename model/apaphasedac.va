@@ -7,17 +7,18 @@ module apaphasedac(VDD, VSS, VREF, IOUT, IOUTB, D7, D6, D5, D4, D3, D2, D1, D0, 
     electrical VDD, VSS, VREF, IOUT, IOUTB, D7, D6, D5, D4, D3, D2, D1, D0, T4, T3, T2, T1, T0;
 
     // bit currents of a typical part at trim code tcal, VREF = vref_nom and IOUT = vout_nom
-    parameter real ibit0 = 39.2157e-9 from (0:inf);
-    parameter real ibit1 = 78.4314e-9 from (0:inf);
-    parameter real ibit2 = 156.863e-9 from (0:inf);
-    parameter real ibit3 = 313.725e-9 from (0:inf);
-    parameter real ibit4 = 627.451e-9 from (0:inf);
-    parameter real ibit5 = 1.254902e-6 from (0:inf);
-    parameter real ibit6 = 2.509804e-6 from (0:inf);
-    parameter real ibit7 = 5.019608e-6 from (0:inf);
-    parameter real izero = 0;
+    // Defaults: the model bench's trimmed tt part with no mismatch (make records at fb2da83).
+    parameter real ibit0 = 39.2551e-9 from (0:inf);
+    parameter real ibit1 = 78.5105e-9 from (0:inf);
+    parameter real ibit2 = 157.022e-9 from (0:inf);
+    parameter real ibit3 = 314.043e-9 from (0:inf);
+    parameter real ibit4 = 628.065e-9 from (0:inf);
+    parameter real ibit5 = 1.25619e-6 from (0:inf);
+    parameter real ibit6 = 2.51242e-6 from (0:inf);
+    parameter real ibit7 = 5.02495e-6 from (0:inf);
+    parameter real izero = 754.397e-12;
     // output conductance with every bit on; it scales with the share of full scale that is on
-    parameter real gout = 0 from [0:inf);
+    parameter real gout = 5.96245e-9 from [0:inf);
     parameter real vout_nom = 1.0;
     parameter real vref_nom = 0.4 from (0:inf);
     parameter real tcal = 16 from [0:31];

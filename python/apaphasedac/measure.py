@@ -536,8 +536,9 @@ def cmd_startup(args):
     _print("excursion_mv", excursion(vectors["v(vdd_n)"], nodes) * 1e3)
 
 
-def cmd_trim_sweep(args):
-    path = _run_folder(args) / "trim_sweep.txt"
+def read_trim_sweep(path):
+    """Full scale at each trim code, as the trim sweep deck writes it."""
+    path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
     try:
@@ -546,7 +547,11 @@ def cmd_trim_sweep(args):
         raise MeasureError(f"{path}: not a list of numbers") from None
     if not all(math.isfinite(current) for current in currents):
         raise MeasureError(f"{path}: not finite")
-    steps, low, high = trim_steps(currents)
+    return currents
+
+
+def cmd_trim_sweep(args):
+    steps, low, high = trim_steps(read_trim_sweep(_run_folder(args) / "trim_sweep.txt"))
     _print("trim_step_max_pct", max(steps))
     _print("trim_step_min_pct", min(steps))
     _print("trim_low_pct", low)

@@ -1,0 +1,498 @@
+apaphasedac datasheet
+=====================
+
+apaphasedac is an 8-bit binary-weighted current-steering DAC, built as an analog hard macro for
+SKY130. It sinks 0 to 10 uA from its output, with an LSB of 39.2 nA. It sets the weights of the
+phase shifters in a wearable zero-IF diversity receiver, and it draws 14.9 uA from the supply at
+the typical corner. The full scale is set by a reference of 0.400 V from outside the macro,
+applied across a res_high_po string. A 5-bit trim in 1.25% steps takes out the resistor's
+process spread. The trim is set once for each part by a tester procedure in Python. The circuit
+is explained in the design document, "Design".
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 32 46
+
+   * - Pin
+     - Direction
+     - Level or range
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - supply
+   * - VSS
+     - supply
+     - 0 V
+     - ground
+   * - VREF
+     - input
+     - 0.400 V, temperature-flat, through 1 kOhm
+     - full-scale reference. It is a MOS gate and draws no DC current.
+   * - D7..D0
+     - input
+     - CMOS, 0 V or VDD, static
+     - data code, D7 the most significant bit
+   * - T4..T0
+     - input
+     - CMOS, 0 V or VDD, static
+     - trim code, T4 the most significant bit. Code 16 is the centre, and a higher code gives a
+       higher full scale.
+   * - IOUT
+     - output
+     - 0.5 to 1.0 V (compliance)
+     - sinks code x 10 uA / 255 from its load
+   * - IOUTB
+     - output
+     - returned to VDD
+     - sinks the complement, (255 - code) x 10 uA / 255
+
+The SPICE port order is
+``VDD VSS VREF IOUT IOUTB D7 D6 D5 D4 D3 D2 D1 D0 T4 T3 T2 T1 T0``. The characterisation drives
+each data and trim pin through 1 kOhm with 2 ns edges. The trim pins are meant to be set before
+data is applied. After a change of trim code the reference current moves, and VBN, the array's
+gate line, recovers with a time constant estimated at about 3 us. No row judges that
+transition.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Reference VREF, through 1 kOhm
+     -
+     - 0.400
+     -
+     - V
+   * - Output voltage V(IOUT)
+     - 0.5
+     -
+     - 1.0
+     - V
+   * - Load on IOUT
+     - 50 kOhm to 1.0 V in parallel with 1 pF
+     -
+     -
+     -
+
+The part is trimmed at 27 C and 1.80 V. The characterisation corners are tt (1.80 V, 27 C), ss
+(1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, resistors and capacitors low).
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the last whole sign-off run unless a note says otherwise. That run
+was ``make check`` by ``.ci/run`` on a clean clone at commit be709a1, which ran ``signoff run`` on
+``signoff/apaphasedac.toml``. Its results are in ``spec/values.csv`` and ``spec/table.md``. A few
+figures that no row judges are bench prints of the same run, and they are marked as such.
+
+Typical is the tt corner. Min and max are taken over tt, ss and ff and, where a row runs them,
+over the fixed-seed mismatch samples (10 for DNL and INL, 100 for the unit's mismatch). The
+corner that gave each of them is in parentheses. Limits are maxima unless marked min. Each part
+is production trimmed at its corner and sample before it is measured, except in the rows whose
+conditions name trim codes. The netlist column says what was simulated:
+
+- extracted means the drawn array extracted with capacitance and every other block as a
+  schematic
+- schematic means every block as a schematic
+- model means the Verilog-A model
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 10 10 10 8 6 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Netlist
+   * - Full-scale current after trim
+     - code 255, 27 C, 1.80 V
+     - 9.943 (ss, -0.566 %)
+     - 10.009
+     - 10.009 (tt, +0.089 %)
+     - 10 ± 1.5 %
+     - uA
+     - extracted
+   * - Full-scale change, 0 C against 27 C
+     - code 255, VDD 1.62 and 1.98 V
+     - +1.224 (ss)
+     - +1.227 to +1.278
+     - +1.294 (ss)
+     - ±4
+     - %
+     - extracted
+   * - Full-scale change, 70 C against 27 C
+     - code 255, VDD 1.62 and 1.98 V
+     - -2.301 (ss)
+     - -2.282 to -2.259
+     - -2.231 (ff)
+     - ±4
+     - %
+     - extracted
+   * - Full-scale change with supply
+     - code 255, 27 C, VDD 1.62 and 1.98 V against 1.80 V
+     - -0.029 (ss)
+     - -0.023 to +0.014
+     - +0.021 (ss)
+     - ±4
+     - %
+     - extracted
+   * - Full-scale current untrimmed
+     - code 255, trim code 16 [#print]_
+     - 9.000 (ss)
+     - 10.009
+     - 11.338 (ff)
+     - 9.7 to 10.3 at tt
+     - uA
+     - extracted
+   * - Trim range, code 0 against code 16
+     - code 255, the corner's supply and temperature [#print]_
+     - -18.03 (tt)
+     - -18.03
+     - -18.00 (ff)
+     -
+     - %
+     - extracted
+   * - Trim range, code 31 against code 16
+     - code 255, the corner's supply and temperature [#print]_
+     - +20.00 (ff)
+     - +20.50
+     - +20.50 (tt)
+     -
+     - %
+     - extracted
+   * - Trim step between neighbouring codes
+     - all 32 codes, code 255, the corner's supply and temperature
+     - 1.207 (ff)
+     - 1.250 to 1.252
+     - 1.252 (tt)
+     - 1.0 to 1.3
+     - %
+     - extracted
+   * - Largest \|DNL\|
+     - all 256 codes, DC
+     - 0.056 (ff)
+     - 0.333 [#tt]_
+     - 0.358 (ss)
+     - 0.8 (stretch 0.5)
+     - LSB
+     - extracted
+   * - Largest \|INL\|, endpoint fit
+     - all 256 codes, DC
+     - 0.079 (ff)
+     - 0.207 [#tt]_
+     - 0.221 (ss)
+     - 1.5
+     - LSB
+     - extracted
+   * - Largest settled code error, endpoint fit
+     - transient, codes 0, 255, 128, 127, 64, 63, 1, 170, 85
+     - 0.172 (ss)
+     - 0.186
+     - 0.197 (ff)
+     - 1
+     - LSB
+     - extracted
+   * - Output current change over compliance
+     - code 255, IOUT held from 0.5 to 1.0 V
+     - 0.046 (ss)
+     - 0.063
+     - 0.073 (ff)
+     - 0.5
+     - LSB
+     - extracted
+   * - Output voltage at code 255
+     - stated load [#print]_
+     - 0.497 (ss)
+     - 0.500
+     - 0.511 (ff)
+     -
+     - V
+     - extracted
+   * - Settling time to 0.5 LSB
+     - code 0 to 255, stated load
+     - 1.410 (ss)
+     - 1.599
+     - 1.865 (ff)
+     - 5
+     - us
+     - extracted
+   * - Glitch peak, wrong way
+     - code 0 to 255, stated load
+     - 0.087 (ss)
+     - 0.096
+     - 0.096 (tt)
+     - 1
+     - LSB
+     - extracted
+   * - Glitch area, wrong way
+     - code 0 to 255, stated load
+     - 0.087 (ff)
+     - 0.103
+     - 0.104 (ss)
+     - 1
+     - pV.s
+     - extracted
+   * - Supply current, largest over codes
+     - IOUTB returned to VDD, tt only
+     -
+     - 14.905
+     -
+     - 30
+     - uA
+     - extracted
+   * - OTA phase margin in the V-to-I loop
+     - least over trim codes 0, 16, 31
+     - 85.57 (ss)
+     - 86.19
+     - 86.52 (ff)
+     - 55 min
+     - deg
+     - extracted
+   * - Loop unity-gain frequency
+     - least over trim codes 0, 16, 31 [#print]_
+     - 331 (ss)
+     - 468
+     - 674 (ff)
+     -
+     - kHz
+     - extracted
+   * - Loop gain at 10 Hz
+     - least over trim codes 0, 16, 31 [#print]_
+     - 67.2 (ss)
+     - 70.7
+     - 71.7 (ff)
+     -
+     - dB
+     - extracted
+   * - Start-up time
+     - VDD ramped from 0 V in 10 us at code 255, every node from 0 V, to 1% of final
+     - 23.83 (tt)
+     - 23.83
+     - 27.90 (ss)
+     - 50
+     - us
+     - extracted
+   * - Start-up time, slow ramp
+     - VDD ramped in 1 ms, timed from VDD reaching the corner's supply, ss and ff only
+     - 0 (ss)
+     -
+     - 0 (ff)
+     - 50
+     - us
+     - extracted
+   * - Current left in start-up and pre-charge
+     - end of the 1 ms ramp, ss and ff only
+     - 13.5 (ss)
+     -
+     - 33.1 (ff)
+     - 50
+     - nA
+     - extracted
+   * - Inner-node excursion beyond the rails
+     - 10 us ramp, every unit's mid and steering node
+     - 0.205 (ss)
+     - 0.486
+     - 1.046 (ff)
+     - 300
+     - mV
+     - extracted
+   * - Headroom, least Vds - Vdsat
+     - M1, mirror, cascodes, OTA tail at trim code 31 and the trimmed code, VDD 1.62 V, ss and
+       ff only
+     - 63.5 (ss)
+     -
+     - 85.7 (ff)
+     - 50 min
+     - mV
+     - extracted
+   * - Unit current mismatch, sigma over mean
+     - one LSB unit, 100 samples, array alone, tt and ss only
+     - 0.990 (tt)
+     - 0.990
+     - 1.065 (ss)
+     - 1.1
+     - %
+     - extracted
+   * - Model INL against transistor INL [#model]_
+     - largest code-by-code difference, 3 samples a corner
+     - 0.0067 (tt)
+     - 0.011
+     - 0.022 (ff)
+     - 0.3
+     - LSB
+     - model
+
+.. [#model] This row is not from the whole run above. It comes from the model bench
+   (``signoff sim signoff/apaphasedac.toml model``) at tt, ss and ff with three fixed-seed
+   samples each, run on the sources of commit 782e243 with the array extracted. Typical is the
+   largest of the tt samples.
+
+.. [#print] Bench prints of the same run, which no row judges. The untrimmed full scale is judged
+   at tt only, and its ss and ff figures come from the ``function`` bench at those corners'
+   supply and temperature. The trim range comes from the ``trim_sweep`` bench, the output voltage
+   from the operating point of the ``settle`` bench, and the loop figures from ``ota_loop``. At
+   ff the untrimmed part at code 31 pulls IOUT below 0.5 V, which is why its range ends at
+   +20.00% rather than +20.50%.
+
+.. [#tt] The largest of the ten tt samples.
+
+With the stated load the trimmed ss part sits at 0.497 V at code 255, just below the 0.5 V of
+the compliance range, because its full scale rises by about 1.2% at 0 C. The trimmed parts took
+trim code 16 at tt (two measurements), 25 at ss and 4 at ff (three measurements each).
+
+In the same run ``signoff/dac_array.toml`` gave ``SIGNOFF PASS`` for the drawn array alone. The
+array was DRC and LVS clean, and its largest \|DNL\| over 256 codes was 0.373 LSB (ss). The
+verdict of ``signoff/apaphasedac.toml`` was ``SIGNOFF OPEN``, because the model's row had no
+bench yet.
+
+Trim procedure
+--------------
+
+Each part is trimmed once on the tester, at 27 C and 1.80 V with code 255 on D7..D0. IOUT is
+either on the stated load, as the sign-off trim bench measures it, or held anywhere within its
+compliance range. The procedure is in ``python/apaphasedac/trim.py``. Its function ``choose``
+takes the tester's measurement as a function of the trim code and returns the chosen code.
+
+The procedure reads the full scale at code 16 and picks the code whose nominal ratio (1.25% a
+code) lands nearest 10 uA. It measures that code, and then steps one code towards 10 uA for as
+long as that lowers the error. It makes at most four measurements and keeps the best code. A
+reading that is not a finite float, or that lies outside 5 to 20 uA, raises ``TrimError`` and no
+code is chosen. For example:
+
+.. code-block:: python
+
+   from apaphasedac.trim import TrimError, choose
+
+   def measure(code):
+       tester.set_trim_pins(code)        # T4..T0
+       return float(tester.read_iout())  # amperes, code 255, 27 C, 1.80 V
+
+   try:
+       code, current, readings = choose(measure)
+   except TrimError as error:
+       reject_part(error)
+
+Here ``tester``, ``set_trim_pins``, ``read_iout`` and ``reject_part`` stand for the tester's own
+calls. ``current`` is the full scale at the chosen code, and ``readings`` maps each measured code
+to its reading. The macro holds no trim state, so the application must drive the chosen code on
+T4..T0. Under sign-off the same procedure runs as the command bench ``trim``, with ngspice as the
+measurement.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 18 32
+
+   * - View
+     - Files
+     - Made by
+     - Notes
+   * - Schematic SPICE
+     - ``spice/apaphasedac.spice`` with ``spice/dac_bias.spice``, ``dac_ota.spice``,
+       ``dac_trim.spice``, ``dac_mirror.spice``, ``dac_drive.spice`` and ``dac_array.spice``
+     - committed, and ``make netlists`` regenerates and checks ``dac_array.spice`` and
+       ``dac_trim.spice``
+     - needs the PDK's sky130_fd_pr models. ``dac_array.spice`` already contains the unit cells,
+       and ``dac_unit.spice`` is not included again.
+   * - Extracted SPICE
+     - ``build/signoff/apaphasedac/netlists/dac_array.spice``
+     - ``make signoff``
+     - Magic's extraction of the drawn array, capacitance only, with the ports of the schematic
+       ``dac_array``. It replaces ``spice/dac_array.spice``, and the other blocks stay schematics.
+   * - GDS
+     - ``build/layout/dac_array.gds``
+     - ``make layout``
+     - the array alone, with top cell ``dac_array`` and ports labelled on metal 3. Its area is
+       0.172 mm2. The GDS is not committed, and the other blocks are not drawn.
+   * - Verilog-A model
+     - ``model/apaphasedac.va``, compiled to ``build/model/apaphasedac.osdi``
+     - ``make model`` (OpenVAF)
+     - static transfer only. The parameters come from the model bench (Design, "Verilog-A
+       model").
+
+In ngspice (version 45 here) the model is loaded with ``osdi build/model/apaphasedac.osdi`` in
+``.spiceinit``, and instantiated as an N device whose model card names the module:
+
+.. code-block:: text
+
+   NDAC vdd 0 vref iout ioutb d7 d6 d5 d4 d3 d2 d1 d0 t4 t3 t2 t1 t0 dacmodel
+   .model dacmodel apaphasedac tcal=16
+
+Figures
+-------
+
+The plots are PNG files in ``doc/`` beside this document. ``make plots`` drew them from the
+outputs of the whole sign-off run at commit be709a1 (transistor level, array extracted).
+
+.. figure:: plot_linearity.png
+
+   DNL and INL against code at the worst corner and sample.
+
+.. figure:: plot_fullscale.png
+
+   Trimmed full scale against temperature and supply.
+
+.. figure:: plot_step.png
+
+   The code 0 to 255 step into the stated load, with its glitch.
+
+.. figure:: plot_trim.png
+
+   Full scale over the 32 trim codes.
+
+.. figure:: plot_startup.png
+
+   Start-up from 0 V on every node.
+
+.. figure:: dac_array_layout.png
+
+   The drawn array.
+
+What is not characterised
+-------------------------
+
+- Noise is not characterised. No bench runs a noise analysis.
+- No row judges the 255 to 0 edge. It shows a wrong-way glitch of 41 LSB and 367 pV.s at ff in
+  the run that the design notes name ("Wrong-way glitch on the 255 to 0 edge"). The major-carry
+  edges show glitches of the same kind. The settling and glitch rows judge the 0 to 255 edge
+  only.
+- Supply current is judged at tt only, and IOUTB's current is not measured.
+- At power-up VBC overshoots its final value before it settles within the start-up time, and
+  the reference mirror's OUTHIGH node dips below VSS at ff during the ramp. No row is missed,
+  and both stay open in the design notes.
+- Changing the trim code while the part runs, supply rejection, output capacitance and VREF
+  other than 0.400 V are not characterised.
+- Only the array is drawn. The other blocks are simulated as schematics, with an estimated
+  10 fF on the OTA's sense node as their only wire load.
+- DNL and INL rest on 10 fixed-seed mismatch draws, with the same seeds at each corner.
+- The crossings of the supply, temperature and passive ranges that the three corners do not
+  hold ran once, outside CI, and are recorded in "Crossings" rather than in this table. Their
+  worst figures there are 2.51 us of settling, 33.6 us of start-up, 52.1 mV of headroom and
+  83.4 deg of phase margin.
