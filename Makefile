@@ -50,18 +50,12 @@ build/model/apaphasedac.osdi: model/apaphasedac.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# The configurations run side by side, so that the array's checks fill the cores while the main
-# configuration's last long runs finish; each log is printed whole once both are done.
+# The configurations run one after the other: side by side, 16 ngspice runs on the extracted
+# array ran this 23 GB machine out of memory and the kernel killed them.
 signoff: setup netlists layout model
-	@mkdir -p build/logs; for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); rm -f build/logs/$$name.log build/logs/$$name.status; \
-	  ( signoff run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; \
-	    echo $$? > build/logs/$$name.status ) & \
-	done; wait; \
-	status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run -j $(JOBS) $$config"; cat build/logs/$$name.log; \
-	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "== $$config did not pass"; status=1; }; \
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run -j $(JOBS) $$config"; \
+	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -370,3 +370,12 @@ A first model deck, run by hand, swept 1.0 V down to exactly 0.5 V and ngspice g
 not 256, because the last step lands a rounding error beyond the stop. The sweep now stops half a
 step past code 255, as the linearity bench does. ngspice 45 on this machine does not know
 ``pre_osdi``; the compiled model is loaded with ``osdi`` in the run folder's ``.spiceinit``.
+
+CI: both configurations side by side ran out of memory
+------------------------------------------------------
+
+To pack the cores better, ``make signoff`` was changed to run ``signoff/apaphasedac.toml`` and
+``signoff/dac_array.toml`` at the same time, each with ``-j 8``. In the whole CI run on a clean
+clone of commit 38220ce, 16 ngspice runs on the extracted array at once used up the machine's
+23 GB, the kernel killed 16 of them (exit -9), and every row of both configurations that lost a
+run came out unmeasured. The configurations run one after the other again.
