@@ -340,17 +340,16 @@ conditions name trim codes. The netlist column says what was simulated:
      - extracted
    * - Model INL against transistor INL [#model]_
      - largest code-by-code difference, 3 samples a corner
-     - 0.0067 (tt)
-     - 0.011
+     - 0.0065 (tt)
+     - 0.0072
      - 0.022 (ff)
      - 0.3
      - LSB
      - model
 
-.. [#model] This row is not from the whole run above. It comes from the model bench
-   (``signoff sim signoff/apaphasedac.toml model``) at tt, ss and ff with three fixed-seed
-   samples each, run on the sources of commit 782e243 with the array extracted. Typical is the
-   largest of the tt samples.
+.. [#model] This row comes from the next whole sign-off run, at commit c9665a0, which added the
+   model bench and gave every other figure of this table unchanged. Three fixed-seed samples a
+   corner, array extracted. Typical is the largest of the tt samples.
 
 .. [#print] Bench prints of the same run, which no row judges. The untrimmed full scale is judged
    at tt only, and its ss and ff figures come from the ``function`` bench at those corners'

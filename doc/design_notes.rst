@@ -379,3 +379,15 @@ To pack the cores better, ``make signoff`` was changed to run ``signoff/apaphase
 clone of commit 38220ce, 16 ngspice runs on the extracted array at once used up the machine's
 23 GB, the kernel killed 16 of them (exit -9), and every row of both configurations that lost a
 run came out unmeasured. The configurations run one after the other again.
+
+CI over its 30-minute aim
+-------------------------
+
+The whole CI run on a clean clone of commit c9665a0 took 2551 s (42.5 minutes) for ``make check``
+on 8 cores, against an aim of 30 minutes. The run before the model, at be709a1, took 37.0 minutes,
+and the one before that, at 1316312, 27.9 minutes with the same benches. The model bench adds ten
+runs of 183 to 232 s each (its transistor half is a production trim, eleven operating points and
+the 256-code sweep on the extracted array) and its fault one more. Running the two configurations
+side by side ran out of memory (see above). Not mended. The model bench's sweep repeats the
+linearity bench's work, and shortening it, or the linearity rows' own sweeps, is the place to
+start.

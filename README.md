@@ -90,17 +90,20 @@ The SPICE port order of `spice/apaphasedac.spice` is
 ## Results
 
 The table is `spec/table.md` of the whole `make check` (which runs
-`signoff run -j 8 signoff/apaphasedac.toml`) by `.ci/run` on a clean clone at commit be709a1,
-2026-12-24, on 8 cores; `make check` took 37.0 minutes in all (the run before, at commit 1316312
-with the same benches, took 27.9 minutes; every bench ran 25 to 40% slower, the array-only ones
-too, so the machine was slower). Every row simulates the drawn
+`signoff run -j 8 signoff/apaphasedac.toml`) by `.ci/run` on a clean clone at commit c9665a0,
+2026-12-24, on 8 cores. `make check` took 2551 s (42.5 minutes), over the 30-minute aim.
+In the apaphasedac configuration the rows took 1936 s and the two faults 176 s. The model bench's
+ten runs took 183 to 232 s each (about 35 CPU-minutes, some 4.5 minutes of the 8 cores), and its
+fault reruns one of them. Every row simulates the drawn
 array as extracted with capacitance (`build/layout/dac_array.gds`) and the other blocks as
 schematics; signoff's status column says "on the schematic" for that reason. The corners are
 tt (1.80 V, 27 C), ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low),
-with 10 fixed-seed mismatch samples where the row asks for them (100 for `unit_sigma`). The
-verdict was `SIGNOFF OPEN`: every row is met except `model_inl`, whose model is not built yet,
-and the planted fault in the OTA's compensation was caught. The rows from `unit_sigma` on are
-the project's own, from the design review.
+with 10 fixed-seed mismatch samples where the row asks for them (100 for `unit_sigma`, 3 for
+`model_inl`). The verdict was `SIGNOFF PASS`: every row is met, and both planted faults (the
+OTA's compensation, and D6 and D5 swapped on the bit drivers) were caught. The transistor-level
+figures are the same, digit for digit, as in the run before at commit be709a1, which the
+datasheet and its plots name. The rows from `unit_sigma` on are the project's own, from the
+design review and the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +119,7 @@ the project's own, from the design review.
 | supply ramped from 0 V in 10 us at code 255: time from the ramp's start until the output current is within 1% of its final value | at most 50 | 27.904 | us | ss | 23.828 | 27.904 | met on the schematic |
 | whole circuit, transient: output current at code 255 with the mid trim code 16 | at least 9.7, at most 10.3 | 10.009 | uA | tt | 10.009 | 10.009 | met on the schematic |
 | whole circuit, transient: largest error of the settled output at the stepped codes against the line through codes 0 and 255 | at most 1 | 0.19669 | LSB | ff | 0.17152 | 0.19669 | met on the schematic |
-| largest code-by-code difference between the model's INL and the transistors' INL (array extracted once drawn) | at most 0.3 |  | LSB |  |  |  | not measured |
+| largest code-by-code difference between the model's INL and the transistors' INL (array extracted once drawn) | at most 0.3 (our aim 0.1) | 0.022347 | LSB | ff sample 1 | 0.0065153 | 0.022347 | met on the schematic |
 | one LSB unit of the array at code 1: sigma over mean of its current, 100 samples | at most 0.011 | 0.010647 |  | ss, sigma/mean of 100 samples | 0.0098972 | 0.010647 | met |
 | least Vds - Vdsat over the pass device, the reference mirror, its cascodes and the OTA tail, at trim code 31 and at the trimmed code | at least 50 | 63.496 | mV | ss vdd=1.62 | 63.496 | 85.681 | met on the schematic |
 | supply ramped from 0 V in 1 ms at code 255: time from VDD reaching the corner's supply until the output current is within 1% of the live operating point's | at most 50 | 0 | us | ss | 0 | 0 | met on the schematic |
@@ -126,6 +129,7 @@ the project's own, from the design review.
 | supply ramped from 0 V in 10 us at code 255, every node from 0 V: largest excursion of any inner node of the array (every unit's mid and steer, the replica's mid) above VDD or below VSS | at most 300 | 1.0459 | mV | ff | 0.2047 | 1.0459 | met on the schematic |
 | code 0 to 255 into the stated load: largest excursion of the output past its code-0 level, against the step | at most 1 | 0.096297 | LSB | tt | 0.087232 | 0.096297 | met on the schematic |
 | code 0 to 255 into the stated load: area of the output's excursion past its code-0 level, against the step | at most 1 | 0.10415 | pV.s | ss | 0.087474 | 0.10415 | met on the schematic |
+| the Verilog-A model with the bit currents of the trimmed part: largest \|DNL\| over all codes | at most 0.8 | 0.0048367 | LSB | tt | 0.0048367 | 0.0048367 | met on the schematic |
 
 ## The drawn array
 
@@ -177,12 +181,12 @@ The model bench (`python -m apaphasedac.model`, a command bench of `signoff/apap
 trims its own part as the tester does, reads the code-0 current, each bit's current and the
 output conductance from operating points with the output on the 50 kOhm load line, sweeps all
 256 codes on the transistors (array extracted) and on the model, and prints both INLs and DNLs
-and the largest code-by-code INL difference (`inl_diff_lsb`). On the sources of commit 782e243
-(`signoff sim signoff/apaphasedac.toml model`, three fixed-seed samples at each of tt, ss and ff)
-the difference was at most 0.022 LSB (ff), against the specification's 0.3 LSB and our aim of
-0.1 LSB. A project row (`model_dnl`) holds the model's own DNL at tt to 0.8 LSB, and the planted
-fault `tests/faults/drive_data_swapped.patch` swaps D6 and D5 on the bit drivers, which that row
-catches (64.0 LSB in the same kind of run).
+and the largest code-by-code INL difference (`inl_diff_lsb`). In the whole run at commit c9665a0
+(three fixed-seed samples at each of tt, ss and ff) the difference was at most 0.022 LSB (ff),
+against the specification's 0.3 LSB and our aim of 0.1 LSB. A project row (`model_dnl`) holds
+the model's own DNL at tt to 0.8 LSB, and the planted fault `tests/faults/drive_data_swapped.patch`
+swaps D6 and D5 on the bit drivers, which that row catches in the same run (a `signoff sim` of a
+patched copy at tt printed 64.0 LSB).
 
 Records too long for CI run on the model: `make records` draws 1,000 parts at each corner with
 the unit sigma that the unit_mismatch bench measures there, and trims 1,000 parts spread over the
