@@ -26,7 +26,7 @@ module apaphasedac(VDD, VSS, VREF, IOUT, IOUTB, D7, D6, D5, D4, D3, D2, D1, D0, 
     // width of the smooth logic threshold at VDD/2
     parameter real vsoft = 0.02 from (0:inf);
 
-    real half, scale, ion, ifs, code, trim;
+    real half, scale, ion, ifs, trim;
 
     analog function real high;
         input v, threshold, width;

@@ -159,6 +159,7 @@ def calibration_record(root, values, low, high, parts, jobs):
     generator = random.Random(f"{SEED}-calibration")
     typical = sum(values[f"ibit{bit}"] for bit in range(model.BITS))
     base = root / "calibration"
+    generator_draws = [generator.uniform(low, high) for _ in range(parts)]
 
     def one(index):
         centre = generator_draws[index]
@@ -173,7 +174,6 @@ def calibration_record(root, values, low, high, parts, jobs):
         code, current, readings = trim.choose(lambda c: table[c])
         return centre, code, 100 * (current - trim.TARGET) / trim.TARGET
 
-    generator_draws = [generator.uniform(low, high) for _ in range(parts)]
     with ThreadPoolExecutor(jobs) as pool:
         return list(pool.map(one, range(parts)))
 
