@@ -25,7 +25,7 @@ let iout_a = -i(vload)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
 let ngate = v(xdut.xbias.ngate)
-let pgate_drop = v(vdd_n) - v(xdut.xbias.pgate)
+let pgate_drop = v(vdd_n) - v(xdut.pgate)
 wrdata startup.dat iout_a vbn vbc ngate pgate_drop
 
 set filetype=binary

@@ -47,8 +47,9 @@ Pins
      - sinks code x 10 uA / 255 from its load
    * - IOUTB
      - output
-     - returned to VDD
-     - sinks the complement, (255 - code) x 10 uA / 255
+     - 1.2 V to VDD
+     - sinks the complement, (255 - code) x 10 uA / 255, and the keepers' 157 nA, through the
+       dump cascode
 
 The SPICE port order is
 ``VDD VSS VREF IOUT IOUTB D7 D6 D5 D4 D3 D2 D1 D0 T4 T3 T2 T1 T0``. The characterisation drives
@@ -478,10 +479,13 @@ What is not characterised
 -------------------------
 
 - Noise is not characterised. No bench runs a noise analysis.
-- No row judges the 255 to 0 edge. It shows a wrong-way glitch of 41 LSB and 367 pV.s at ff in
-  the run that the design notes name ("Wrong-way glitch on the 255 to 0 edge"). The major-carry
-  edges show glitches of the same kind. The settling and glitch rows judge the 0 to 255 edge
-  only.
+- The edge rows judge 0 to 255, 255 to 0, 127 to 128 and 128 to 127 against the ideal
+  single-pole step; other code changes are not judged. On steps over 8 LSB the ideal's 50% point
+  is put on the output's, so charge that arrives early in a full-scale step and decays with the
+  output's own pole reads as delay and is not counted (``tests/test_measure.py``, "charge at a
+  full-scale edge reads as delay").
+- IOUTB was run at 1.2 V only in a static deck on the schematic at tt and ss (codes 0 to 128:
+  the off side within -5.0 to +0.1 mV of IOUT); every row runs with IOUTB on VDD.
 - Supply current is judged at tt only, and IOUTB's current is not measured.
 - At power-up VBC overshoots its final value before it settles within the start-up time, and
   the reference mirror's OUTHIGH node dips below VSS at ff during the ramp. No row is missed,

@@ -391,3 +391,126 @@ the 256-code sweep on the extracted array) and its fault one more. Running the t
 side by side ran out of memory (see above). Not mended. The model bench's sweep repeats the
 linearity bench's work, and shortening it, or the linearity rows' own sweeps, is the place to
 start.
+
+Off side: a fixed gate, then a two-stage servo
+----------------------------------------------
+
+With the units' IOUTB switches joined at IOUTBI behind the dump cascode MD, the first servo was a
+five-transistor OTA (lvt PMOS pair W = 10 um, L = 4 um, on a 0.11 uA tail from the bias block)
+driving MD's gate VBD into 0.45 pF, with MD an nfet_03v3_nvt of W = 1 um, L = 0.5 um and one keeper
+unit. At the operating points (schematic, a static deck over codes 0 to 255) the off side tracked
+IOUT within 5 mV at tt but lay 38 to 41 mV high at ff and at sf at code 255, where VBD needs about
+0 V with one keeper's 39 nA in MD, and 14 mV off at fs, code 0, where the OTA's output could not
+rise far enough. In the edge deck at tt (schematic) VBD slewed at 0.24 V/us, took about 3.5 us
+over 0 to 255, the off side fell to 0.1 to 0.3 V after 255 to 0, and the big pair's gate
+capacitance carried VBD's slew into IOUT: 0 to 255 read 4661 pV.s, 255 to 0 2745 pV.s, 127 to 128
+164 pV.s and 128 to 127 258 pV.s, with error peaks of 40 to 43 LSB. A Miller two-stage servo that
+followed was far slower still (its second stage's current over the Miller capacitor), and VBD
+went the wrong way on 255 to 0 before it turned.
+
+The servo is now a symmetrical OTA (lvt pair W = 2 um, L = 1 um on 57 nA, output mirrors of three
+unit devices each side) with four keeper units in all, and MIM feed-forward from SWB7..SWB4 into
+VBD. At the operating points (schematic) the off side lies within -4.3 to +6.6 mV of IOUT over
+codes 0 to 255 at tt, ss and ff. Output mirrors of one W = 3 um device each side instead of three
+unit devices gave a 60 mV systematic offset: the narrow-width effect of the W = 1 um diodes.
+
+Off side: the keepers' current against the drawn track
+------------------------------------------------------
+
+On the extracted array the off side settled far too slowly (``signoff sim`` of ``edges`` at tt,
+ss and ff, with IOUTBI saved). The drawn IOUTBI track carries 1.84 pF, and MD can only pull the
+off side up: after 0 to 255 it came down on the keepers' 157 nA alone, VBD ran to 0 V, and the
+off side still lay 43 to 85 mV above IOUT 4 us after the edge; after 255 to 0 at ss the servo's
+85 nA into VBD's 0.6 pF left the off side 207 mV short of IOUT after 4 us. Larger feed-forward
+capacitors (bits 7 to 4 together moving VBD 0.8 V, the output's step and MD's VGS change) and a
+pfet_01v8 from IOUTBI to VSS with its gate on VBD changed little: the pfet_01v8 conducts only
+0.12 uA with its gate 0.8 V below its source at ff. An lvt pfet of W = 1 um, L = 2 um conducts
+1 to 2.4 uA there (27 C), and with it the off side settled within 10 mV in 2.66 us at ff, but at
+ss it still lay 100 mV off after 4 us and at tt 12.8 mV. Halving VBD's capacitance (0.2 pF of
+MIM and 0.21 pF of feed-forward instead of 0.39 and 0.32 pF) doubled the servo's slew: the off
+side's settled error fell to 5.0 mV at tt and 3.8 mV at ff, but it still settles in 3.6 to 3.9 us
+at tt and ff, and at ss, cold, the pull-down is weak, the servo runs VBD to 0 V and back, and the
+off side lies 96 mV below IOUT when the 4 us code ends. These are the design as it stands; the
+rows ``offside_settle`` and, at ss, ``offside_error`` stand in ``signoff/pending`` with their
+figures. A servo that can sink as well as source at the off side (a class-AB output, or a keeper
+current that the OTA raises while the off side is high) is the next thing to try.
+
+Drivers: crossing and strength
+------------------------------
+
+With the off side held, the drivers' crossing was chosen by the edge deck (``signoff sim`` of
+``edges`` at tt on the schematic, the symmetrical servo with its feed-forward; area and peak of the
+error against the ideal step on 0 to 255, 255 to 0, 127 to 128 and 128 to 127):
+
+- cross-coupled NORs, break before make: 3593, 702, 154 and 358 pV.s; 40.7, 49.6, 29.7 and 24.4 LSB;
+- SW through a pass gate and an inverter, SWB through two inverters, crossing at mid-rail:
+  3639, 684, 572 and 626 pV.s; 54.8, 32.4, 13.0 and 22.3 LSB. At mid-rail both gates sit near
+  0.9 V with the steering node near 0.75 V, so both switches are off at the crossing: it still
+  breaks before it makes;
+- cross-coupled NANDs, make before break: 3624, 647, 286 and 132 pV.s; 52.3, 19.3, 15.6 and
+  8.5 LSB;
+- the NANDs without the servo's feed-forward: 3671, 682, 483 and 42 pV.s; 52.9, 21.8, 17.8 and
+  8.1 LSB. The 0 to 255 figures do not come from the feed-forward;
+- the feed-forward delayed by slow inverters until the switches' overlap is over: the run did not
+  finish within signoff's 30-minute limit, and the variant was dropped.
+
+The NANDs went in first: on the schematic they gave the smallest error peaks on the edges other
+than 0 to 255, and they never leave a steering node floating. The first whole sign-off run with
+them (stopped before its end) showed what no edge row had judged: the settle bench's wrong-way
+glitch on 0 to 255 rose from about 0.1 LSB to 10.2 to 10.4 LSB and 13 to 33 pV.s at tt, ss and ff
+(array extracted), against the settle rows' 1 LSB and 1 pV.s. With make before break SW rises
+before SWB falls, and its edge reaches IOUT before the half-switch can take it back. The rows
+chose break before make: the cross-coupled NORs are back, with the device that only holds a line
+low now the size of the one that pulls it, and with them the settle bench reads 0.121 to 0.128 LSB
+and 0.112 to 0.136 pV.s (``signoff sim ... settle`` at tt, ss and ff, array extracted).
+
+On 0 to 255 the output falls about 40 mV within the first nanoseconds whatever the crossing: the
+SWB edges of all 255 units couple into the off side and the steering nodes, and that charge
+reaches IOUT. The step then shifts the aligned ideal, which starts some 20 ns before the edge, and
+the error peak at the edge is tens of LSB at every corner. In the drawn array the SW lines carry
+0.15 pF (bit 0) to 1.74 pF (bit 7), mostly to their shields, so each bit's pair is scaled with
+its line (x4 for bits 7 and 6 down to x1 for bits 3 to 0), which keeps the bits' edges together.
+
+Array tracks: shields between every two lines
+---------------------------------------------
+
+The first shielded array put a VSS track between SW and SWB of each bit and between IOUT and
+IOUTBI, but the pairs still met each other: in the extracted array IOUTBI took 749 fF from SW7,
+SW6 694 fF from SWB7, SW5 587 fF from SWB6 and SW4 391 fF from SWB5, so every bit-7 edge kicked
+the off side. A VSS shield now lies between every two signal tracks (36 slots, cells 25.75 um
+high instead of 21.75 um), and the largest coupling between two signal nets is 24 fF (IOUT to
+SWB7); ``tests/test_layout.py`` refuses two signal tracks side by side.
+
+Dump servo: its tail above the supply at power-up
+-------------------------------------------------
+
+In the first start-up run with the dump servo (``signoff sim ... startup --corner tt`` on the
+schematic, every node of ``dac_dump`` judged as well), the servo's tail node rose to 0.29 V while
+the supply was at 19 mV: before the supply is up, the load pulls IOUT towards 1 V, and the pair's
+gate and body capacitance carry it into the tail, which nothing holds. The excursion row read
+273 mV against its 300 mV. A 0.2 pF MIM from the tail to VSS holds it: 18 mV at tt and 17 mV at
+ff.
+
+DC sweeps with the dump servo: gmin stepping at every code
+----------------------------------------------------------
+
+The first whole sign-off run with the dump servo was stopped after 35 minutes: each linearity
+run had taken 28 CPU-minutes and was not done, where it took about 154 s before. Its log showed
+dynamic gmin stepping at every code of the sweep. The servo's nodes had no starting guess, so the
+sweep's first point needed gmin stepping, and then every later point did too, as the note
+"Convergence of the whole circuit's DC sweep" found for the bias. The harness's guess now holds
+the off side and the servo's nodes (VBD, the tail and its midpoint, both diodes, the PMOS
+diode and the keeper's mid), and ``benches/guess_here.inc`` copies them from the deck's own
+operating point. A 41-code sweep at tt on the schematic then ran without gmin stepping, 122 s
+with its production trim, where the same sweep without the guess needed gmin stepping at every
+code.
+
+Driver strength: a parameter named m
+------------------------------------
+
+The bits' driver strength was first a subcircuit parameter named ``m``, passed as ``m=4`` on the
+instance and used as ``m={m}`` on the devices. ngspice warned "m=xx on .subckt line will override
+multiplier m hierarchy": ``m`` on an instance is ngspice's own multiplier of the whole
+subcircuit, so in the edge runs of the extracted array named in "Off side: the keepers' current
+against the drawn track" the drivers' size was not the one intended, and it was not worked out what ngspice made of it. The parameter is now ``drive``; the
+whole sign-off run's figures come from the intended sizes.

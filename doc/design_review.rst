@@ -208,3 +208,86 @@ schematic unless the extracted array is named.
        and 1.253%. The Makefile keeps its packages in a virtual environment under ``build/`` for
        the tests and for every post and command in ``signoff/``, and ``make signoff`` takes JOBS.
      - ``tests/test_taps.py``; ``.ci/run`` on a clean clone.
+
+Review of the built macro
+-------------------------
+
+The macro as first signed off was reviewed as built: the whole CI on a clean clone, the extracted
+array in transients over the codes 0, 255, 0, 127, 128, 127 at ff and ss, an AC run from VDD to
+IOUT, a noise run, the layout script's placement and the model. Its findings D1 to D3, and the
+plan's faults P1 to P3 found when the repairs were planned, are below; the other findings of that
+review are not built yet and stand in ``signoff/pending``. Unless a row names another run, its
+figures come from the whole sign-off run that the README's table names (array extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - Mid-scale carry at ff with the array extracted: 127 to 128 dipped 48 LSB, then sat 20 LSB
+       high and decayed with the output pole, 6.7 nV.s against the ideal one-LSB step; 128 to 127
+       6.2 nV.s. With IOUTB on VDD an off unit's steering node sat at VDD minus the switch's
+       threshold, and turning bit 7 on shared 128 such nodes' charge with IOUT.
+     - high
+     - The units' IOUTB switches join IOUTBI, which reaches the pin through the dump cascode MD;
+       a slow servo holds IOUTBI at IOUT's level (``dac_dump``; design notes, "Off side: a fixed
+       gate, then a two-stage servo" and "Off side: the keepers' current against the drawn
+       track").
+     - The edge deck (``benches/edges.sp``) at every corner, with the rows ``glitch_impulse``,
+       ``glitch_error_peak``, ``offside_error`` and ``offside_settle``. The carry edges now read
+       0.4 to 1.2 nV.s (README's table, the per-edge figures in each corner's log). The settling
+       of the off side after full-scale edges is still over its 2 us at tt and ss and stands in
+       ``signoff/pending``.
+   * - D2
+     - 255 to 0 at ff: 43 LSB wrong way; 0 to 255 dropped 41 LSB in 3 ns. The NOR drivers lowered
+       SW before SWB rose.
+     - high
+     - The crossing was chosen by the rows (design notes, "Drivers: crossing and strength", which
+       lists the crossings tried and their figures): make before break broke the settle rows'
+       wrong-way glitch (10 LSB against 1), so the cross-coupled NORs stay, with the holding
+       device the size of the pulling one and each bit's pair scaled with its drawn line.
+     - ``glitch_error_peak`` at every corner. 255 to 0 now peaks at 10 to 19 LSB; 0 to 255 still
+       peaks at 39 to 60 LSB against the aligned ideal, and the row stands in ``signoff/pending``.
+   * - D3
+     - Drawn array: SW7 and SWB7 shared 0.75 pF; the held line was dragged to -0.57 V (SW7) and
+       -0.84 V (SWB7), SW7 rose in 6.7 ns at ff and 12.4 ns at ss; IOUT coupled 28 fF to SW7 and
+       12 fF to SWB7, and 0.52 pF to IOUTB.
+     - high
+     - A VSS shield between every two signal tracks; the pfet that only holds a line high is the
+       size of the one that pulls (design notes, "Array tracks: shields between every two
+       lines").
+     - ``signoff/dac_array.toml`` (DRC, LVS, the array's DNL row). In its extracted netlist IOUT
+       couples 23.65 fF to SW7 and 23.93 fF to SWB7, and within 3% on every bit (worst bit 2,
+       0.85 against 0.87 fF); SW7 to SWB7 is 23 fF and IOUT to IOUTBI 13 fF.
+       ``tests/test_layout.py`` refuses two signal tracks side by side. SW7's and SWB7's swing in
+       the edge deck is given in the README.
+   * - P1
+     - A fixed gate on MD cannot hold the off side at the output's level: MD's current runs from
+       39 nA to 10 uA, so its VGS moves 170 to 213 mV while IOUT moves 0.5 V the other way.
+     - high
+     - A slow servo (symmetrical OTA, 57 nA tail) drives MD's gate; keepers, feed-forward and a
+       pull-down as in D1. Servo, bias and keepers take about 0.33 uA at tt.
+     - ``offside_error`` (at most 10 mV, every corner). A static deck over codes 0, 1, 15, 16,
+       127, 128, 254 and 255 on the schematic gave -4.3 to +6.6 mV at tt, ss and ff.
+   * - P2
+     - Make before break with the off side 0.3 V away shares IOUT's charge with IOUTBI through
+       255 pairs of switches.
+     - high
+     - The crossing was chosen by the rows once the servo held the off side (D2): make before
+       break is not used.
+     - ``glitch_impulse`` and ``glitch_error_peak`` at every corner.
+   * - P3
+     - The glitch measure as first written started the ideal step at the measured 50% crossing,
+       so an ideal DAC with 1 ns of delay read 22.5 nV.s.
+     - high
+     - The ideal step is shifted so that its own 50% point lands on the measured crossing (it
+       starts at t50 - tau ln 2) for steps over 8 LSB; tau is the output's own capacitance over its
+       conductance from an AC run at the new code's operating point.
+     - ``tests/test_measure.py``: an ideal step delayed by 1 ns reads below 0.1 pV.s on the
+       full-scale edges and 1.96 pV.s (one LSB for 1 ns, not aligned) on the one-LSB edges; an
+       injected charge Q reads Q x 50 kOhm in both directions; a missing or short record fails.

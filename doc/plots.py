@@ -336,6 +336,75 @@ def plot_startup(runs, out, label):
             + "/".join(folder.name for folder, *_ in runs), label, out / "plot_startup.png")
 
 
+# the four judged code edges at the corner with the largest error area
+
+EDGE_CODES = (0, 255, 0, 127, 128, 127)
+EDGE_START = 2e-6
+EDGE_HOLD = 4e-6
+EDGE_WINDOW = 2e-6
+JUDGED = ((0, 255), (255, 0), (127, 128), (128, 127))
+
+
+def load_edges(run):
+    """[(folder, figures, time s, vout V, operating points)] of each corner's edge run."""
+    runs = []
+    for folder in _corner_runs(run, "edges"):
+        figures = printed_figures(folder / "run.log")
+        if "glitch_impulse_pvs" not in figures:
+            raise PlotError(f"{folder / 'run.log'} holds no glitch_impulse_pvs")
+        time, vout = _one_vector(folder / "edges.dat")
+        runs.append((folder, figures, time, vout, measure.read_operating_points(folder / "edges_op.txt")))
+    return runs
+
+
+def worst_edges(runs):
+    """The run with the largest glitch_impulse_pvs."""
+    return max(runs, key=lambda entry: entry[1]["glitch_impulse_pvs"])
+
+
+def ideal_edge(time, vout, edge, before, after, points):
+    """The measurement's ideal step for one edge, on `time` (V); `vout` is the output on `time`."""
+    tau = points[after][1] / points[after][2]
+    t0 = edge
+    if abs(after - before) > measure.ALIGN_ABOVE_CODES:
+        half = measure.crossing_time(list(time), list(vout), edge, edge + EDGE_WINDOW,
+                                     0.5 * (points[before][0] + points[after][0]),
+                                     points[after][0] > points[before][0])
+        t0 = half - tau * math.log(2)
+    return np.array([measure.single_pole(t, points[before][0], points[after][0], t0, tau) for t in time])
+
+
+def plot_edges(runs, out, label):
+    folder, figures, time, vout, points = worst_edges(runs)
+    lsb = abs(points[0][0] - points[measure.CODES][0]) / measure.CODES
+    fig, axes = plt.subplots(2, 4, figsize=(SIZE[0] * 1.6, SIZE[1] * 1.3), sharex="row")
+    steps = list(zip(EDGE_CODES, EDGE_CODES[1:]))
+    for column, judged in enumerate(JUDGED):
+        edge = EDGE_START + steps.index(judged) * EDGE_HOLD
+        near = (time >= edge - 0.05e-6) & (time <= edge + EDGE_WINDOW)
+        t, v = time[near], vout[near]
+        ideal = ideal_edge(t, v, edge, *judged, points)
+        top, bottom = axes[0, column], axes[1, column]
+        top.plot((t - edge) * 1e6, v, color="black", lw=1, label="output")
+        top.plot((t - edge) * 1e6, ideal, color="tab:red", lw=0.8, ls="--", label="ideal")
+        bottom.plot((t - edge) * 1e6, np.where(t >= edge, (v - ideal) / lsb, 0.0), color="black", lw=0.8)
+        before, after = judged
+        area = figures.get(f"impulse_{before}_{after}_pvs", float("nan"))
+        peak = figures.get(f"peak_{before}_{after}_lsb", float("nan"))
+        top.set_title(f"{before} to {after}", fontsize=7)
+        bottom.set_title(f"{area:.0f} pV.s, peak {peak:.1f} LSB", fontsize=6)
+        bottom.set_xlabel("time from code edge (us)")
+        for ax in (top, bottom):
+            ax.axvline(0, color="0.5", lw=0.5)
+            ax.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("output voltage (V)")
+    axes[1, 0].set_ylabel("output - ideal (LSB)")
+    axes[0, 0].legend(loc="best", fontsize=5.5)
+    _finish(fig, f"Code edges into 50 kOhm to 1 V against the ideal single-pole step: {LEVEL}, "
+            f"{_corner_label(folder)}, the corner with the largest area", label, out / "plot_edges.png")
+    return folder.name
+
+
 # drawing
 
 def _style():
@@ -373,6 +442,7 @@ def main(argv=None):
         settle = load_settle(args.run)
         trim_sweep = load_trim_sweep(args.run)
         startup = load_startup(args.run)
+        edges = load_edges(args.run)
         _style()
         worst = plot_linearity(linearity, args.out, label)
         print(f"linearity: worst |DNL| in {worst}")
@@ -380,6 +450,7 @@ def main(argv=None):
         plot_step(settle, args.out, label)
         plot_trim(trim_sweep, args.out, label)
         plot_startup(startup, args.out, label)
+        print(f"edges: drawn at {plot_edges(edges, args.out, label)}")
     except (PlotError, MeasureError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws dac_array: 255 binary-weighted units, a 32-unit replica and a dummy ring, common-centroid."""
+"""Draws dac_array: 255 binary-weighted units, a 32-unit replica, a keeper and a dummy ring, common-centroid."""
 
 import argparse
 from pathlib import Path
@@ -30,8 +30,10 @@ MET3_PIN = (70, 16)
 GRID_STEP = 0.005
 
 # unit cell pitch, um
+# The height is set by the 36 signal slots: the top track's stub clears the next row's VSS stubs
+# by 0.18 and its met2 the next row's VSS track by 0.22.
 CELL_WIDTH = 25.2
-CELL_HEIGHT = 18.1
+CELL_HEIGHT = 25.75
 
 # contact and via sizes, um
 CONTACT = 0.17
@@ -43,37 +45,43 @@ ENDCAP = 0.13
 
 # row tracks on met2
 # The bias tracks lie over the source transistor, and every signal track lies above the devices,
-# where nothing of VBN or VBC is below it and no bias stub crosses it. Each SW line sits beside
-# its SWB line, so what one couples into a node on a code step the other takes back out.
+# where nothing of VBN or VBC is below it and no bias stub crosses it.
 BIAS_TRACKS = {"VBN": 4.0, "VBC": 2.0, "VSS": 0.35}
-# A VSS track runs under the lowest signal track. Magic's fringe capacitance reaches 8 um
-# sideways and only a neighbour on the same layer stops it: without the shield, the IOUT track
-# takes about 0.3 fF per cell (90 fF in all) onto VBN, and a full-scale step kicks every unit.
-SHIELD_Y = 8.1
-SIGNAL_FIRST = 8.9
+# Signal slots from the bottom, where VSS is a shield. Magic's fringe capacitance reaches 8 um
+# sideways and only a neighbour on the same layer stops it. Without the lowest shield, the IOUT
+# track takes about 0.3 fF per cell (90 fF in all) onto VBN, and a full-scale step kicks every
+# unit. Side by side, SW7 and SWB7 shared 0.75 pF and IOUT and IOUTB 0.52 pF; with shields only
+# inside each pair, IOUTBI took 0.75 pF from SW7 and SW6 0.69 pF from SWB7. So a shield lies
+# between every two signal tracks.
+SIGNAL_SLOTS = ["VSS", "IOUT", "VSS", "IOUTBI"] + [
+    net for bit in reversed(range(BITS)) for net in ("VSS", f"SW{bit}", "VSS", f"SWB{bit}")]
+SIGNAL_FIRST = 8.1
 SIGNAL_PITCH = 0.50
-IOUT_GAP = 0.8
-SIGNAL_TRACKS = ["IOUT", "IOUTB"] + [f"{name}{bit}" for bit in reversed(range(BITS)) for name in ("SW", "SWB")]
+SIGNAL_TRACKS = [net for net in SIGNAL_SLOTS if net != "VSS"]
 TRACKS = list(BIAS_TRACKS) + SIGNAL_TRACKS
 TRACK_WIDTH = 0.28
 
-# vertical met3 trunks left of the array, one a net
+# vertical met3 trunks left of the array in the order of the slots
+# Each shield has its own VSS trunk, which also separates the met3 trunks of its two neighbours.
+TRUNKS = list(BIAS_TRACKS) + SIGNAL_SLOTS[1:]
 TRUNK_WIDTH = 0.40
 TRUNK_PITCH = 0.80
 TRUNK_GAP = 2.0
 
 # met1 stub of each unit terminal: x in the cell and the y of its li landing
+# SWB's stub stands next to IOUT's because SW's gate and li already run close to IOUT in the
+# unit. With SWB's stub at 14.45 um, IOUT coupled about a third less to SWB than to SW.
 STUB_WIDTH = 0.32
 TERMINALS = {
     "VSS": (0.745, 0.35),
     "VBN": (3.0, 5.335),
-    "SW": (11.4, 6.735),
+    "SW": (11.2, 6.735),
     "IOUT": (12.645, 7.3),
-    "IOUTB": (14.105, 7.3),
-    "SWB": (15.0, 6.735),
+    "IOUTBI": (15.0, 7.3),
+    "SWB": (13.375, 6.735),
     "VBC": (18.0, 7.585),
 }
-# the replica's drain (OUT) lands on its cascode's drain contacts, below the signal tracks
+# the drain (OUT) of a replica or the keeper lands on its cascode's drain contacts
 REPLICA_OUT = (15.745, 6.8)
 
 
@@ -89,16 +97,17 @@ def ruler(count):
 
 
 def placement():
-    """Role of every cell of the grid, keyed (row, column): ("bit", k), ("replica",) or ("dummy",).
+    """Role of every cell of the grid, keyed (row, column): ("bit", k), ("replica",), ("keeper",) or ("dummy",).
 
     Every bit but bit 0 and the replica take point-symmetric pairs of the inner grid, so their
-    centroids sit on the centre cell, which holds bit 0.
+    centroids sit on the centre cell, which holds bit 0. The keeper takes one site of the last
+    spare pair and the other stays a dummy.
     """
     pairs = (INNER * INNER - 1) // 2
     replica_pairs = REPLICA_UNITS // 2
     bit_pairs = 2 ** (BITS - 1) - 1
     spare_pairs = pairs - replica_pairs - bit_pairs
-    if spare_pairs < 0:
+    if spare_pairs < 1:
         raise ValueError("the inner grid is too small")
 
     slots = [None] * pairs
@@ -121,6 +130,8 @@ def placement():
         roles[first + row, first + column] = role
         roles[first + INNER - 1 - row, first + INNER - 1 - column] = role
     roles[CENTRE, CENTRE] = ("bit", 0)
+    row, column = divmod(pairs - 1, INNER)
+    roles[first + row, first + column] = ("keeper",)
     return roles
 
 
@@ -128,19 +139,23 @@ def connections(role):
     """Track that each terminal of a cell of this role lands on."""
     if role[0] == "bit":
         bit = role[1]
-        return {"VSS": "VSS", "VBN": "VBN", "VBC": "VBC", "IOUT": "IOUT", "IOUTB": "IOUTB",
+        return {"VSS": "VSS", "VBN": "VBN", "VBC": "VBC", "IOUT": "IOUT", "IOUTBI": "IOUTBI",
                 "SW": f"SW{bit}", "SWB": f"SWB{bit}"}
     if role[0] == "replica":
         return {"VSS": "VSS", "VBN": "VBN", "VBC": "VBC", "OUT": "VBN"}
+    if role[0] == "keeper":
+        return {"VSS": "VSS", "VBN": "VBN", "VBC": "VBC", "OUT": "IOUTBI"}
     return {terminal: "VSS" for terminal in TERMINALS}
 
 
 def track_y(net):
     if net in BIAS_TRACKS:
         return BIAS_TRACKS[net]
-    if net == "IOUT":
-        return SIGNAL_FIRST
-    return SIGNAL_FIRST + IOUT_GAP + (SIGNAL_TRACKS.index(net) - 1) * SIGNAL_PITCH
+    return slot_y(SIGNAL_SLOTS.index(net))
+
+
+def slot_y(slot):
+    return SIGNAL_FIRST + slot * SIGNAL_PITCH
 
 
 def cell_origin(row, column):
@@ -267,7 +282,7 @@ def draw_core(cell, switches=True):
     # steer bridge over the top of the switches
     draw.rect(LI, m2_drain - CONTACT / 2, 6.5, m2_drain + CONTACT / 2, 8.1)
 
-    # XM5, XM3 and XM4: one strip IOUT | SWB | IOUT | SW | steer | SWB | IOUTB
+    # XM5, XM3 and XM4: one strip IOUT | SWB | IOUT | SW | steer | SWB | IOUTBI
     x0, y0, width = 12.5, 7.09, 0.42
     gate_length, middle = 0.15, 0.85
     x1 = x0 + 2 * SOURCE_DRAIN + 2 * gate_length + middle
@@ -284,7 +299,7 @@ def draw_core(cell, switches=True):
     for x in (half_x, iout_x, ioutb_x, steer_x):
         draw.rect(LICON, x - CONTACT / 2, 7.215, x + CONTACT / 2, 7.385)
     draw.rect(LI, half_x - CONTACT / 2, 7.1, iout_x + CONTACT / 2, 7.6)
-    draw.rect(LI, ioutb_x - CONTACT / 2, 7.1, ioutb_x + CONTACT / 2, 7.6)
+    draw.rect(LI, ioutb_x - CONTACT / 2, 7.1, TERMINALS["IOUTBI"][0] + 0.125, 7.6)
     draw.rect(LI, steer_x - CONTACT / 2, 7.1, steer_x + CONTACT / 2, 8.1)
     draw.rect(LI, steer_x - CONTACT / 2, 7.85, m2_drain + CONTACT / 2, 8.1)
 
@@ -326,7 +341,33 @@ def track_ends(roles):
 
 
 def trunk_x(net):
-    return -TRUNK_GAP - TRACKS.index(net) * TRUNK_PITCH
+    return trunk_index_x(TRUNKS.index(net))
+
+
+def trunk_index_x(index):
+    return -TRUNK_GAP - index * TRUNK_PITCH
+
+
+def shields(ends):
+    """Left x, right end and y of every VSS shield, keyed (row, slot).
+
+    The lowest shield runs from the VSS trunk under all of the row's signal tracks; every other
+    one starts at its own trunk and runs as far as the longer of its two neighbours.
+    """
+    found = {}
+    for slot, net in enumerate(SIGNAL_SLOTS):
+        if net != "VSS":
+            continue
+        if slot == 0:
+            covered, left = SIGNAL_TRACKS, trunk_x("VSS")
+        else:
+            covered = (SIGNAL_SLOTS[slot - 1], SIGNAL_SLOTS[slot + 1])
+            left = trunk_index_x(len(BIAS_TRACKS) + slot - 1)
+        for row in range(GRID):
+            rights = [ends[row, name] for name in covered if (row, name) in ends]
+            if rights:
+                found[row, slot] = (left, max(rights), slot_y(slot))
+    return found
 
 
 def build_library():
@@ -341,7 +382,7 @@ def build_library():
     kinds = {}
     for role in sorted(set(roles.values())):
         kind = library.new_cell(role_name(role))
-        kind.add(gdstk.Reference(core_ref if role[0] == "replica" else core))
+        kind.add(gdstk.Reference(core_ref if role[0] in ("replica", "keeper") else core))
         draw_stubs(kind, role)
         kinds[role] = kind
 
@@ -350,28 +391,31 @@ def build_library():
         top.add(gdstk.Reference(kinds[role], cell_origin(row, column)))
 
     # row tracks, from their trunks to the last cell that lands on them
+    # The VSS track starts at the outermost VSS trunk and ties every shield trunk on its way in.
     draw = Drawing(top)
     ends = track_ends(roles)
+    shield_trunks = [trunk_index_x(index) for index, net in enumerate(TRUNKS) if net == "VSS"]
     for (row, net), right in ends.items():
         y = row * CELL_HEIGHT + track_y(net)
-        x = trunk_x(net)
-        draw.rect(MET2, x - 0.2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
-        draw.square(VIA2, x, y, VIA2_SIZE)
-
-    # VSS shield under each row's signal tracks
-    x = trunk_x("VSS")
-    for row in range(GRID):
-        signal_ends = [end for (found, net), end in ends.items() if found == row and net in SIGNAL_TRACKS]
-        if signal_ends:
-            y = row * CELL_HEIGHT + SHIELD_Y
-            draw.rect(MET2, x - 0.2, y - TRACK_WIDTH / 2, max(signal_ends), y + TRACK_WIDTH / 2)
+        vias = shield_trunks if net == "VSS" else [trunk_x(net)]
+        draw.rect(MET2, min(vias) - 0.2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        for x in vias:
             draw.square(VIA2, x, y, VIA2_SIZE)
 
-    # trunks and their pins at the top
+    # VSS shields between the signal tracks
+    for (row, slot), (left, right, y) in shields(ends).items():
+        y += row * CELL_HEIGHT
+        draw.rect(MET2, left - 0.2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        draw.square(VIA2, left, y, VIA2_SIZE)
+
+    # trunks, with a pin at the top of each net's own
     bottom = min(track_y(net) for net in TRACKS) - 0.3
     top_y = (GRID - 1) * CELL_HEIGHT + max(track_y(net) for net in TRACKS) + 0.3
-    for net in TRACKS:
-        x = trunk_x(net)
+    for index, net in enumerate(TRUNKS):
+        x = trunk_index_x(index)
+        if index != TRUNKS.index(net):
+            draw.rect(MET3, x - TRUNK_WIDTH / 2, bottom, x + TRUNK_WIDTH / 2, top_y)
+            continue
         draw.rect(MET3, x - TRUNK_WIDTH / 2, bottom, x + TRUNK_WIDTH / 2, top_y + 2.0)
         draw.rect(MET3_PIN, x - TRUNK_WIDTH / 2, top_y, x + TRUNK_WIDTH / 2, top_y + 2.0)
         top.add(gdstk.Label(net, (snap(x), snap(top_y + 1.0)), layer=MET3_PIN[0], texttype=MET3_PIN[1]))

@@ -17,16 +17,17 @@ spec.loader.exec_module(array)
 # drawn layers shown beside the tint; the met2 tracks would hide everything
 SHOWN = {array.DIFF, array.TAP, array.POLY, array.MET1, array.MET3, array.MET3_PIN}
 
-# tint of each role: bit 0 to bit 7, then the replica and the dummies
+# tint of each role: bit 0 to bit 7, then the replica, the keeper and the dummies
 COLOURS = [0xd62728, 0xff7f0e, 0xbcbd22, 0x2ca02c, 0x17becf, 0x1f77b4, 0x9467bd, 0xe377c2,
-           0x000000, 0xc7c7c7]
+           0x000000, 0x8c564b, 0xc7c7c7]
+OTHER_ROLES = ["replica", "keeper", "dummy"]
 MARKER_LAYER = 1000
 
 
 def role_index(role):
     if role[0] == "bit":
         return role[1]
-    return array.BITS if role[0] == "replica" else array.BITS + 1
+    return array.BITS + OTHER_ROLES.index(role[0])
 
 
 def main():

@@ -9,25 +9,29 @@ OUTPUT = HERE / "dac_array.spice"
 
 BITS = 8
 REPLICA_UNITS = 32
-# the drawn array is 19 x 19: a ring of 72 dummies around a 17 x 17 core that holds two more
-DUMMY_UNITS = 74
+# the drawn array is 19 x 19: a ring of 72 dummies around a 17 x 17 core whose two spare sites
+# hold the keeper and one more dummy
+DUMMY_UNITS = 73
 
 
 def ports():
     switches = [f"SW{bit}" for bit in reversed(range(BITS))]
     complements = [f"SWB{bit}" for bit in reversed(range(BITS))]
-    return ["VSS", "IOUT", "IOUTB", "VBN", "VBC"] + switches + complements
+    return ["VSS", "IOUT", "IOUTBI", "VBN", "VBC"] + switches + complements
 
 
 def array_lines():
     lines = [f".subckt dac_array {' '.join(ports())}", "", "* bit k has 2^k units"]
     for bit in reversed(range(BITS)):
         for index in range(2**bit):
-            lines.append(f"Xbit{bit}_{index} VSS IOUT IOUTB VBN VBC SW{bit} SWB{bit} dac_unit")
+            lines.append(f"Xbit{bit}_{index} VSS IOUT IOUTBI VBN VBC SW{bit} SWB{bit} dac_unit")
 
     lines += ["", "* replica diode fed with IREF at VBN"]
     for index in range(REPLICA_UNITS):
         lines.append(f"Xref{index} VSS VBN VBN VBC dac_unit_ref")
+
+    lines += ["", "* keeper: one unit always on the off side, so the dump cascode conducts at code 255"]
+    lines.append("Xkeep VSS IOUTBI VBN VBC dac_unit_ref")
 
     lines += ["", "* dummies, every terminal at VSS"]
     for index in range(DUMMY_UNITS):

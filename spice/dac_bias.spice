@@ -1,6 +1,6 @@
 * dac_bias: beta multiplier, cascode gate voltages and VBN pre-charge
 
-.subckt dac_bias VDD VSS IB VBC VBCP VBN
+.subckt dac_bias VDD VSS IB VBC VBCP VBN PGATE
 
 * beta multiplier, K = 4
 * W=8 L=4: gm/ID 23 at 0.25 uA, deep weak inversion, so the current is PTAT / R

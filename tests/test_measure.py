@@ -306,10 +306,12 @@ def write_raw(path, time, vectors, flags="real"):
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
 
 
-def write_startup(folder, time, current, bias, first=0.0, inner=None):
+def write_startup(folder, time, current, bias, first=0.0, inner=None, dump=None, blocks=None):
     """startup.dat with VBN, VBC, NGATE and VDD - PGATE all following `bias` after `first`, and
-    startup_nodes.raw with a 1.8 V supply, `inner` as array nodes (one at 0.1 V by default) and a
-    bias-block node 0.5 V above the supply, which the excursion must leave out."""
+    startup_nodes.raw with a 1.8 V supply, `inner` as array nodes (one at 0.1 V by default), `dump`
+    as the dump block's nodes (one at 0.2 V by default), the off side at 0.3 V and a bias-block
+    node 0.5 V above the supply, which the excursion must leave out. `blocks` leaves out those
+    of "xarray", "xdump" and "ioutbi" that it does not name."""
     rows = []
     for k, (t, i, v) in enumerate(zip(time, current, bias)):
         level = first if k == 0 else v
@@ -317,9 +319,32 @@ def write_startup(folder, time, current, bias, first=0.0, inner=None):
     (folder / "startup.dat").write_text("".join(rows))
     inner = inner or [[0.1] * len(time)]
     vectors = {"v(vdd_n)": [1.8] * len(time), "v(xdut.xbias.start)": [2.3] * len(time)}
-    for k, node in enumerate(inner):
-        vectors[f"v(xdut.xarray.net_{k})"] = node
+    dump = dump or [[0.2] * len(time)]
+    blocks = blocks or ("xarray", "xdump", "ioutbi")
+    if "xarray" in blocks:
+        for k, node in enumerate(inner):
+            vectors[f"v(xdut.xarray.net_{k})"] = node
+    if "xdump" in blocks:
+        for k, node in enumerate(dump):
+            vectors[f"v(xdut.xdump.net_{k})"] = node
+    if "ioutbi" in blocks:
+        vectors["v(xdut.ioutbi)"] = [0.3] * len(time)
     write_raw(folder / "startup_nodes.raw", time, vectors)
+
+
+def test_startup_judges_the_dump_block_nodes(tmp_path, capsys):
+    write_startup(tmp_path, [0, 1e-6, 2e-6], [0, 1e-5, 1e-5], [0, 0.5, 0.5],
+                  dump=[[0.2, 2.05, 0.2]])
+    (tmp_path / "live.txt").write_text("1e-05\n")
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 0
+    assert "excursion_mv = 250" in capsys.readouterr().out
+
+
+def test_startup_fails_without_the_dump_block_or_the_array(tmp_path):
+    (tmp_path / "live.txt").write_text("1e-05\n")
+    for kept in (("xarray", "ioutbi"), ("xdump", "ioutbi"), ("xarray", "xdump")):
+        write_startup(tmp_path, [0, 1e-6, 2e-6], [0, 1e-5, 1e-5], [0, 0.5, 0.5], blocks=kept)
+        assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
 
 
 def test_startup_command_needs_the_live_current(tmp_path):
@@ -759,3 +784,349 @@ def test_startup_figures_of_a_real_record():
     assert measure.startup_time(time, current, live) * 1e6 == pytest.approx(23.8284, rel=1e-5)
     vbn = measure.settling_time(time, bias, measure.record_start(time, 0.0), 0.01 * bias[-1])
     assert vbn * 1e6 == pytest.approx(15.4297, rel=1e-5)
+
+
+# code edges against the output's own pole (0.5 V full scale, 1.96 mV an LSB, 20 uS load)
+
+EDGE_CODES = (0, 255, 0, 127, 128, 127)
+LOAD_SIEMENS = 20e-6
+
+
+def output_level(code):
+    return 1.0 - 0.5 * code / 255
+
+
+def uneven_grid(stop, step):
+    """Steps between 0.6 and 1.4 times `step`, as a simulator's, so no sample falls on an edge."""
+    time, t, k = [], 0.0, 0
+    while t < stop:
+        k += 1
+        t += step * (1 + 0.4 * math.sin(1.7 * k))
+        time.append(t)
+    return time
+
+
+def charge(q, at, tau=100e-9):
+    """Output of a charge `q` put on the output node at `at`, decaying with the node's own pole."""
+    height = q / (tau * LOAD_SIEMENS)
+    return lambda t: height * math.exp(-(t - at) / tau) if t >= at else 0.0
+
+
+def plateau(height, at, rise=5e-9, flat=20e-9):
+    def bump(t):
+        s = t - at
+        if s <= 0 or s >= 2 * rise + flat:
+            return 0.0
+        return height * min(1.0, s / rise, (2 * rise + flat - s) / rise)
+    return bump
+
+
+def edge_records(folder, codes=EDGE_CODES, tau=100e-9, op_tau=None, delay=0.0, extras=(), step=2e-9,
+                 start=2e-6, hold=4e-6, stop=None):
+    """edges.dat of single-pole steps `delay` after each edge plus `extras`, and edges_op.txt."""
+    edges = [(start + k * hold, output_level(after) - output_level(before))
+             for k, (before, after) in enumerate(zip(codes, codes[1:]))]
+    rows = []
+    for t in uneven_grid(stop or start + (len(codes) - 1) * hold, step):
+        v = output_level(codes[0]) + sum(extra(t) for extra in extras)
+        for edge, change in edges:
+            if t > edge + delay:
+                v += change * (1 - math.exp(-(t - edge - delay) / tau))
+        rows.append(f"{t:.12e} {v:.12e}\n")
+    (folder / "edges.dat").write_text("".join(rows))
+    capacitance = (op_tau or tau) * LOAD_SIEMENS
+    op = [f"{code} {output_level(code):.9f} {capacitance:.6e} {LOAD_SIEMENS:.6e}\n"
+          for code in sorted(set(codes) | {0, 255})]
+    (folder / "edges_op.txt").write_text("".join(op))
+
+
+def edge_figures(folder, capsys, *options, codes=EDGE_CODES, trimmed=False):
+    arguments = ["--dir", str(folder)] + (["--trimmed"] if trimmed else [])
+    arguments += ["edges", "--codes", ",".join(map(str, codes)), "--start", "2e-6", "--hold", "4e-6"]
+    status = measure.main(arguments + list(options))
+    captured = capsys.readouterr()
+    if status:
+        assert captured.err.startswith("measure edges: ")
+    figures = {name: float(number) for name, number in
+               (line.split(" = ") for line in captured.out.splitlines())}
+    return status, figures
+
+
+@pytest.mark.parametrize("step", [0.7e-9, 2e-9, 5e-9])
+def test_delayed_ideal_step_reads_no_glitch(tmp_path, capsys, step):
+    edge_records(tmp_path, delay=1e-9, step=step)
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["tau_0_ns"] == pytest.approx(100) and figures["tau_128_ns"] == pytest.approx(100)
+    assert figures["impulse_0_255_pvs"] < 0.1 and figures["impulse_255_0_pvs"] < 0.1
+    assert figures["impulse_0_127_pvs"] < 0.1
+    assert figures["peak_0_255_lsb"] < 0.001 and figures["peak_255_0_lsb"] < 0.001
+    # the small steps are not aligned: 1 LSB for 1 ns
+    assert figures["impulse_127_128_pvs"] == pytest.approx(1.961, rel=0.01)
+    assert figures["glitch_impulse_pvs"] == pytest.approx(1.961, rel=0.01)
+
+
+@pytest.mark.parametrize("codes,judge,at", [
+    ((0, 255, 0, 127, 128, 127), "0-255", 2.3e-6),
+    ((0, 255, 0, 127, 128, 127), "255-0", 6.3e-6),
+    ((0, 255, 0, 127, 128, 127), "127-128", 14e-6),
+    ((0, 255, 0, 127, 128, 127), "128-127", 18e-6),
+    ((255, 0, 255), "0-255", 6.3e-6)])
+@pytest.mark.parametrize("q", [0.2e-15, -0.2e-15])
+def test_injected_charge_reads_q_times_the_load(tmp_path, capsys, codes, judge, at, q):
+    # after the 50% crossing on the full-scale edges, right at the edge on the 1-LSB ones
+    edge_records(tmp_path, codes=codes, extras=[charge(q, at)])
+    status, figures = edge_figures(tmp_path, capsys, "--judge", judge, codes=codes)
+    assert status == 0
+    before, after = judge.split("-")
+    assert figures[f"impulse_{before}_{after}_pvs"] == pytest.approx(10.0, rel=0.03)
+    assert figures["glitch_impulse_pvs"] == pytest.approx(10.0, rel=0.03)
+
+
+def test_charge_at_a_full_scale_edge_reads_as_delay(tmp_path, capsys):
+    # a charge with the output's own time constant before the 50% crossing shifts the step
+    # exactly as a delay would, so the alignment takes it out
+    edge_records(tmp_path, extras=[charge(0.2e-15, 2e-6)])
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["impulse_0_255_pvs"] < 0.1
+
+
+@pytest.mark.parametrize("first,second", [(0.3e-15, 0.1e-15), (0.1e-15, 0.3e-15)])
+def test_worst_of_two_judged_edges(tmp_path, capsys, first, second):
+    edge_records(tmp_path, extras=[charge(first, 14e-6), charge(second, 18e-6)])
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["impulse_127_128_pvs"] == pytest.approx(first * 50e3 * 1e12, rel=0.03)
+    assert figures["impulse_128_127_pvs"] == pytest.approx(second * 50e3 * 1e12, rel=0.03)
+    assert figures["glitch_impulse_pvs"] == pytest.approx(15.0, rel=0.03)
+
+
+@pytest.mark.parametrize("first,second", [(0.3e-15, 0.1e-15), (0.1e-15, 0.3e-15)])
+def test_worst_of_full_scale_edges_and_an_unjudged_one(tmp_path, capsys, first, second):
+    # the larger charge on 0 -> 127 is printed but judged only on request
+    extras = [charge(first, 2.3e-6), charge(second, 6.3e-6), charge(0.6e-15, 10.3e-6)]
+    edge_records(tmp_path, extras=extras)
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["impulse_0_127_pvs"] == pytest.approx(30.0, rel=0.03)
+    assert figures["glitch_impulse_pvs"] == pytest.approx(15.0, rel=0.03)
+    status, figures = edge_figures(tmp_path, capsys, "--judge", "0-255,0-127")
+    assert figures["glitch_impulse_pvs"] == pytest.approx(30.0, rel=0.03)
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_repeated_edge_counts_its_worst(tmp_path, capsys, which):
+    codes = (0, 255, 0, 255)
+    edge_records(tmp_path, codes=codes, extras=[charge(0.2e-15, (2.3e-6, 10.3e-6)[which])])
+    status, figures = edge_figures(tmp_path, capsys, "--judge", "0-255", codes=codes)
+    assert status == 0
+    assert figures["impulse_0_255_pvs"] == pytest.approx(10.0, rel=0.03)
+    assert figures["impulse_255_0_pvs"] < 0.1
+
+
+@pytest.mark.parametrize("at,name", [(2.3e-6, "0_255"), (6.3e-6, "255_0"), (14.05e-6, "127_128")])
+def test_peak_of_known_height(tmp_path, capsys, at, name):
+    lsb = 0.5 / 255
+    edge_records(tmp_path, extras=[plateau(-3 * lsb, at)])
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures[f"peak_{name}_lsb"] == pytest.approx(3.0, abs=0.01)
+    assert figures["glitch_error_peak_lsb"] == pytest.approx(3.0, abs=0.01)
+    # 25 ns of the full height
+    assert figures[f"impulse_{name}_pvs"] == pytest.approx(3 * lsb * 25e-9 * 1e12, rel=0.03)
+
+
+@pytest.mark.parametrize("tau,op_tau", [(100e-9, 200e-9), (200e-9, 100e-9)])
+def test_wrong_time_constant_is_caught(tmp_path, capsys, tau, op_tau):
+    edge_records(tmp_path, tau=tau, op_tau=op_tau, delay=1e-9)
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["impulse_0_255_pvs"] > 1000 and figures["impulse_255_0_pvs"] > 1000
+    assert figures["peak_0_255_lsb"] > 50
+    # the 1-LSB steps too, a hundred times their 1 ns delay
+    assert figures["impulse_127_128_pvs"] > 150 and figures["impulse_128_127_pvs"] > 150
+    assert figures["glitch_impulse_pvs"] > 10000
+
+
+def test_edges_with_the_trim_check(tmp_path, capsys):
+    edge_records(tmp_path)
+    assert edge_figures(tmp_path, capsys, trimmed=True) == (1, {})
+    write_trim(tmp_path / "trim.txt", 24, [(16, 9.0e-6), (24, 9.95e-6), (25, 10.07e-6)])
+    status, figures = edge_figures(tmp_path, capsys, trimmed=True)
+    assert status == 0 and figures["trim_code_checked"] == 24 and "glitch_impulse_pvs" in figures
+
+
+def test_edges_need_both_records(tmp_path, capsys):
+    edge_records(tmp_path)
+    (tmp_path / "edges.dat").unlink()
+    assert edge_figures(tmp_path, capsys) == (1, {})
+    edge_records(tmp_path)
+    (tmp_path / "edges_op.txt").unlink()
+    assert edge_figures(tmp_path, capsys) == (1, {})
+
+
+def test_edges_need_the_whole_last_window(tmp_path, capsys):
+    edge_records(tmp_path, stop=19.9e-6)
+    assert edge_figures(tmp_path, capsys) == (1, {})
+    assert edge_figures(tmp_path, capsys, "--window", "1.8e-6")[0] == 0
+
+
+@pytest.mark.parametrize("options", [["--window", "4.1e-6"], ["--window", "0"], ["--judge", "0-128"],
+                                     ["--judge", "0-255,127"], ["--judge", ""]])
+def test_edges_refuse_bad_options(tmp_path, capsys, options):
+    edge_records(tmp_path)
+    assert edge_figures(tmp_path, capsys, *options) == (1, {})
+
+
+@pytest.mark.parametrize("codes", ["0", "0,256", "0,x", "0,255,,0"])
+def test_edges_refuse_bad_codes(tmp_path, capsys, codes):
+    edge_records(tmp_path)
+    status = measure.main(["--dir", str(tmp_path), "edges", "--codes", codes, "--start", "2e-6",
+                           "--hold", "4e-6"])
+    assert status == 1 and capsys.readouterr().out == ""
+
+
+def test_edges_refuse_a_full_scale_far_from_the_load(tmp_path, capsys):
+    edge_records(tmp_path)
+    path = tmp_path / "edges_op.txt"
+    path.write_text(path.read_text().replace("255 0.500000000", "255 0.440000000"))
+    assert edge_figures(tmp_path, capsys) == (1, {})
+
+
+def test_edges_refuse_a_record_that_moves_before_its_edge(tmp_path, capsys):
+    # the output stands at 0.5 V at the first edge, so there is no crossing to align on
+    edge_records(tmp_path, extras=[lambda t: -0.5 if t < 2.2e-6 else 0.0])
+    assert edge_figures(tmp_path, capsys) == (1, {})
+
+
+@pytest.mark.parametrize("change", [
+    ("128 ", "64 "),                        # code missing, another in its place
+    ("128 ", "#128 "),
+    ("128 ", "127 "),                        # listed twice
+    ("128 0.749", "128 x"),
+    ("128 0.749", "128.5 0.749"),
+    ("128 0.749", "300 0.749"),
+    ("128 0.749", "128 nan"),
+    ("128 0.749019608 2.000000e-12", "128 0.749019608 -2.000000e-12"),
+    ("128 0.749019608 2.000000e-12 2.000000e-05", "128 0.749019608 2.000000e-12 0"),
+    ("128 0.749019608 2.000000e-12 2.000000e-05", "128 0.749019608 2.000000e-12"),
+    ("128 0.749019608 2.000000e-12 2.000000e-05", "128 0.749019608 2.000000e-12 2.000000e-05 1")])
+def test_edges_refuse_a_bad_operating_point(tmp_path, capsys, change):
+    edge_records(tmp_path)
+    path = tmp_path / "edges_op.txt"
+    text = path.read_text()
+    assert text.count(change[0]) == 1
+    path.write_text(text.replace(change[0], change[1]))
+    assert edge_figures(tmp_path, capsys) == (1, {})
+
+
+def test_operating_points_known_answer(tmp_path):
+    path = tmp_path / "edges_op.txt"
+    path.write_text("127 7.509804e-01 2.0e-12 2.0e-05\n\n1.28e+02 0.749 2.2e-12 2.0e-05\n")
+    assert measure.read_operating_points(path) == {127: (0.7509804, 2.0e-12, 2.0e-05),
+                                                   128: (0.749, 2.2e-12, 2.0e-05)}
+    for text in ["", "127 0.75 2e-12\n", "127 0.75 2e-12 2e-5\n127 0.75 2e-12 2e-5\n"]:
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            measure.read_operating_points(path)
+
+
+def test_edge_error_of_a_kink_between_samples():
+    # the ideal turns at 1.5 between the samples at 1 and 2; the record holds it at every sample
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    ideal = lambda t: 1.0 if t < 1.5 else 1.0 - 0.1 * (t - 1.5)
+    area, peak = measure.edge_error(time, [ideal(t) for t in time], 0.5, 3.5, ideal)
+    assert area == 0.0 and peak == 0.0
+    # an error that changes sign halfway along a segment, from a window that starts between samples
+    area, peak = measure.edge_error(time, [0.0, 0.0, 1.0, -1.0, 0.0], 1.5, 4.0, lambda t: 0.0)
+    assert area == pytest.approx(0.375 + 0.5 + 0.5) and peak == 1.0
+
+
+def test_crossing_time_of_an_exponential_on_a_coarse_grid():
+    tau = 160e-9
+    time = [k * 5e-9 for k in range(200)]
+    value = [1.0 - 0.5 * (1 - math.exp(-t / tau)) for t in time]
+    found = measure.crossing_time(time, value, 0.0, 1e-6, 0.75, rising=False)
+    assert found == pytest.approx(tau * math.log(2), abs=1e-13)
+
+
+# the off side against the output, from the same edge record
+
+def offside_records(folder, offsets, settled=0.0, stop=None, columns=8):
+    """edges.dat as edge_records and edges_nodes.dat whose first column is the output plus, after
+    the k-th edge, offsets[k] * exp(-(t - edge) / 0.5 us) and a constant `settled`; the other
+    columns are filler."""
+    edge_records(folder, stop=stop)
+    rows = []
+    for line in (folder / "edges.dat").read_text().splitlines():
+        t, v = map(float, line.split())
+        off = v + settled
+        for k, height in enumerate(offsets):
+            edge = 2e-6 + k * 4e-6
+            if t > edge:
+                off += height * math.exp(-(t - edge) / 0.5e-6)
+        rows.append(f"{t:.12e} {off:.12e}" + f" {t:.12e} 0.5" * (columns - 1) + "\n")
+    (folder / "edges_nodes.dat").write_text("".join(rows))
+
+
+def offside_figures(folder, capsys):
+    return edge_figures(folder, capsys, "--offside")
+
+
+# 100 mV decaying with 0.5 us crosses 10 mV at 0.5 ln 10 = 1.151 us; 40 mV at 0.5 ln 4 = 0.693 us
+@pytest.mark.parametrize("offsets", [(0.1, -0.04, 0, 0, 0), (0.04, -0.1, 0, 0, 0), (0, 0, 0, 0.04, -0.1)])
+def test_offside_settling_is_the_slowest_edge_in_either_direction(tmp_path, capsys, offsets):
+    offside_records(tmp_path, offsets)
+    status, figures = offside_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["offside_settle_us"] == pytest.approx(1.151, abs=0.005)
+    # the last 100 ns of each code: 100 mV e^-7.9 = 0.04 mV at most
+    assert figures["offside_error_mv"] < 0.05
+
+
+@pytest.mark.parametrize("settled", [3e-3, -3e-3])
+def test_offside_settled_error_of_either_sign(tmp_path, capsys, settled):
+    offside_records(tmp_path, (0, 0, 0, 0, 0), settled=settled)
+    status, figures = offside_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["offside_error_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["offside_settle_us"] == 0
+
+
+def test_offside_that_never_settles_reads_the_whole_hold(tmp_path, capsys):
+    offside_records(tmp_path, (0, 0, 0, 0, 0), settled=0.02)
+    status, figures = offside_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["offside_settle_us"] == pytest.approx(4.0, abs=0.01)
+    assert figures["offside_error_mv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_offside_needs_its_record(tmp_path, capsys):
+    offside_records(tmp_path, (0.1, 0, 0, 0, 0))
+    # without the option the edges alone are judged, and the off side's figures are left out
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0 and "offside_error_mv" not in figures
+    (tmp_path / "edges_nodes.dat").unlink()
+    status, _ = offside_figures(tmp_path, capsys)
+    assert status == 1
+
+
+def test_offside_refuses_a_garbled_or_narrow_record(tmp_path, capsys):
+    offside_records(tmp_path, (0.1, 0, 0, 0, 0), columns=7)
+    status, _ = offside_figures(tmp_path, capsys)
+    assert status == 1
+    offside_records(tmp_path, (0.1, 0, 0, 0, 0))
+    path = tmp_path / "edges_nodes.dat"
+    path.write_text(path.read_text().replace("0.5\n", "x\n", 1))
+    status, _ = offside_figures(tmp_path, capsys)
+    assert status == 1
+
+
+def test_offside_refuses_a_short_record(tmp_path, capsys):
+    offside_records(tmp_path, (0.1, 0, 0, 0, 0))
+    path = tmp_path / "edges_nodes.dat"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[: len(lines) * 9 // 10]))
+    status, _ = offside_figures(tmp_path, capsys)
+    assert status == 1

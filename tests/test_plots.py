@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import subprocess
 import sys
@@ -68,3 +69,44 @@ def test_the_worst_run_is_picked_whatever_its_name(tmp_path, worse):
     runs = plots.load_linearity(tmp_path)
     assert plots.worst_linearity(runs)[0].name == worse
     assert plots.worst_linearity(runs[::-1])[0].name == worse
+
+
+def write_edges(folder, impulse):
+    """An edge run: a flat output at code 0's level, its operating points and printed figures."""
+    folder.mkdir(parents=True)
+    (folder / "edges.dat").write_text("".join(f" {k * 1e-8:.6e} 1.0 \n" for k in range(2300)))
+    (folder / "edges_op.txt").write_text("".join(
+        f"{code} {1.0 - 0.5 * code / 255:.6f} 2e-12 2e-05\n" for code in (0, 127, 128, 255)))
+    (folder / "run.log").write_text(f"glitch_impulse_pvs = {impulse}\nimpulse_0_255_pvs = {impulse}\n")
+
+
+@pytest.mark.parametrize("worse", ["tt", "ff"])
+def test_the_edge_plot_takes_the_corner_with_the_largest_area(tmp_path, worse):
+    for corner in ("tt", "ff"):
+        write_edges(tmp_path / "spec" / "edges" / corner, 900.0 if corner == worse else 300.0)
+    runs = plots.load_edges(tmp_path)
+    assert plots.worst_edges(runs)[0].name == worse
+    assert plots.worst_edges(runs[::-1])[0].name == worse
+
+
+def test_an_edge_run_without_its_figures_fails(tmp_path):
+    write_edges(tmp_path / "spec" / "edges" / "tt", 300.0)
+    (tmp_path / "spec" / "edges" / "tt" / "run.log").write_text("nothing printed\n")
+    with pytest.raises(plots.PlotError, match="glitch_impulse_pvs"):
+        plots.load_edges(tmp_path)
+
+
+def test_an_edge_run_without_its_record_fails(tmp_path):
+    write_edges(tmp_path / "spec" / "edges" / "tt", 300.0)
+    (tmp_path / "spec" / "edges" / "tt" / "edges.dat").unlink()
+    with pytest.raises(plots.MeasureError, match="edges.dat"):
+        plots.load_edges(tmp_path)
+
+
+def test_the_ideal_edge_of_a_one_lsb_step_starts_at_the_edge():
+    points = {127: (0.751, 1e-12, 1e-5), 128: (0.749, 1e-12, 1e-5)}
+    time = plots.np.array([1e-6, 2e-6, 2e-6 + 1e-7])
+    ideal = plots.ideal_edge(time, time * 0, 2e-6, 127, 128, points)
+    assert ideal[0] == pytest.approx(0.751) and ideal[1] == pytest.approx(0.751)
+    # tau = 100 ns: 1 - 1/e of the step after one tau
+    assert ideal[2] == pytest.approx(0.751 - 0.002 * (1 - math.exp(-1)), abs=1e-9)

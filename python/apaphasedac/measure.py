@@ -6,6 +6,7 @@ malformed raises, so that the figure is never printed.
 """
 
 import argparse
+import bisect
 import cmath
 import math
 import os
@@ -357,7 +358,203 @@ def code_errors(levels, lsb_codes=(0, 255)):
     return {code: (current - levels[low]) / lsb - code for code, current in levels.items()}
 
 
+# code edges against the output's own pole
+
+ALIGN_ABOVE_CODES = 8
+
+
+def parse_codes(text):
+    try:
+        codes = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"not a list of codes: {text!r}") from None
+    if len(codes) < 2 or any(not 0 <= code <= CODES for code in codes):
+        raise MeasureError(f"{text!r}: expected two or more codes from 0 to {CODES}")
+    return codes
+
+
+def parse_edges(text):
+    """Edges written as 127-128, separated by commas: returns [(from, to)]."""
+    edges = []
+    for field in text.split(","):
+        try:
+            before, after = (int(part) for part in field.split("-"))
+        except ValueError:
+            raise MeasureError(f"{field!r} is not an edge such as 127-128") from None
+        edges.append((before, after))
+    return edges
+
+
+def read_operating_points(path):
+    """The deck's operating points from `CODE VOUT C G` lines: {code: (V, F, S)}."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    points = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 4:
+            raise MeasureError(f"{path}:{number}: expected code, voltage, capacitance and "
+                               f"conductance: {line!r}")
+        try:
+            code, volt, capacitance, conductance = (float(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in (code, volt, capacitance, conductance)):
+            raise MeasureError(f"{path}:{number}: not finite: {line!r}")
+        if not code.is_integer() or not 0 <= code <= CODES:
+            raise MeasureError(f"{path}:{number}: {fields[0]} is not a code")
+        code = int(code)
+        if code in points:
+            raise MeasureError(f"{path}:{number}: code {code} is listed twice")
+        if not (capacitance > 0 and conductance > 0):
+            raise MeasureError(f"{path}:{number}: code {code} has a capacitance or conductance "
+                               "that is not positive")
+        points[code] = (volt, capacitance, conductance)
+    if not points:
+        raise MeasureError(f"{path} lists no code")
+    return points
+
+
+# the off side is judged settled within 10 mV of the output; its settled level over the last 100 ns of a code
+OFFSIDE_BAND = 10e-3
+OFFSIDE_TAIL = 100e-9
+# vectors in the edge deck's edges_nodes.dat: IOUTBI, VBN, VBC, VBD, SW7, SWB7, SW0, SWB0
+EDGES_NODES = 8
+
+
+def single_pole(t, before, after, t0, tau):
+    if t < t0:
+        return before
+    return after + (before - after) * math.exp(-(t - t0) / tau)
+
+
+def crossing_time(time, value, start, stop, level, rising):
+    """First time in [start, stop] at which the record reaches `level`, rising or falling."""
+    def passed(v):
+        return v >= level if rising else v <= level
+
+    if passed(value_at(time, value, start)):
+        raise MeasureError(f"the output is already past {level:.4g} V at {start:g} s")
+    lowest = bisect.bisect_left(time, start)
+    for k in range(bisect.bisect_right(time, start), len(time)):
+        if time[k - 1] >= stop:
+            break
+        if not passed(value[k]):
+            continue
+        if time[k - 1] < start:
+            v_start = value_at(time, value, start)
+            found = start + (level - v_start) / (value[k] - v_start) * (time[k] - start)
+        else:
+            found = _cubic_crossing(time, value, k, lowest, level, passed)
+        if found <= stop:
+            return found
+        break
+    raise MeasureError(f"the output does not reach {level:.4g} V between {start:g} s and {stop:g} s")
+
+
+def _cubic_crossing(time, value, k, lowest, level, passed):
+    # A chord between two samples misplaces the crossing of an exponential by up to dt^2 / 8 tau
+    # (20 ps at 5 ns steps and 160 ns), which a 0.5 V step turns into 10 pV.s. We place it on
+    # the cubic through four samples around it instead, none of them before the edge.
+    for first in (k - 2, k - 1, k - 3):
+        if first >= lowest and first + 3 < len(time):
+            break
+    else:
+        return time[k - 1] + (level - value[k - 1]) / (value[k] - value[k - 1]) * (time[k] - time[k - 1])
+    knots = time[first:first + 4]
+    heights = value[first:first + 4]
+
+    def cubic(t):
+        total = 0.0
+        for j, (knot, height) in enumerate(zip(knots, heights)):
+            weight = height
+            for m, other in enumerate(knots):
+                if m != j:
+                    weight *= (t - other) / (knot - other)
+            total += weight
+        return total
+
+    low, high = time[k - 1], time[k]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if passed(cubic(middle)):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def edge_error(time, value, start, stop, ideal):
+    """Area (V s) and peak (V) of |record - ideal(t)| over [start, stop].
+
+    The difference is taken at the record's samples and joined by straight lines, so a kink of
+    the ideal between two samples costs nothing.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} lies outside the record")
+    low = bisect.bisect_right(time, start) - 1
+    high = bisect.bisect_left(time, stop)
+    points = [(time[k], value[k] - ideal(time[k])) for k in range(low, high + 1)]
+
+    # window ends between samples
+    def at(a, b, t):
+        return t, a[1] + (b[1] - a[1]) * (t - a[0]) / (b[0] - a[0])
+
+    first, last = at(points[0], points[1], start), at(points[-2], points[-1], stop)
+    points[0], points[-1] = first, last
+
+    area = 0.0
+    for (t0, e0), (t1, e1) in zip(points, points[1:]):
+        if e0 * e1 < 0:
+            area += 0.5 * (e0 * e0 + e1 * e1) / (abs(e0) + abs(e1)) * (t1 - t0)
+        else:
+            area += 0.5 * abs(e0 + e1) * (t1 - t0)
+    return area, max(abs(e) for _, e in points)
+
+
 # loop gain
+
+def offside(time, vout, time_n, voff, edges, hold, band=OFFSIDE_BAND, tail=OFFSIDE_TAIL):
+    """Largest settled |V(IOUTBI) - V(IOUT)| (V) and longest settling time (s) of the off side.
+
+    The settled error is the mean of |voff - vout| over the last `tail` of every held code: before
+    the first edge and before each edge's hold ends. The settling time after an edge is the last
+    moment within its hold at which the two lie more than `band` apart; an off side that is still
+    outside the band when the hold ends reads the whole hold. The off side's record may have its own
+    time points; the output is interpolated onto them.
+    """
+    _increasing(time_n, "the off side's time")
+    if len(time_n) != len(voff):
+        raise MeasureError("the off side's record has columns of different lengths")
+    if time_n[0] > edges[0] - tail or time_n[-1] < edges[-1] + hold:
+        raise MeasureError(f"the off side's record, {time_n[0]:g} to {time_n[-1]:g} s, does not "
+                           f"cover the codes from {edges[0] - tail:g} to {edges[-1] + hold:g} s")
+    _increasing(time, "time")
+    if not (time[0] <= time_n[0] and time_n[-1] <= time[-1]):
+        raise MeasureError("the off side's record runs outside the output's")
+    difference = []
+    for t, v in zip(time_n, voff):
+        k = min(max(bisect.bisect_left(time, t), 1), len(time) - 1)
+        t0, t1, v0, v1 = time[k - 1], time[k], vout[k - 1], vout[k]
+        difference.append(abs(v - (v0 + (v1 - v0) * (t - t0) / (t1 - t0))))
+
+    def mean_before(stop):
+        picked = [d for t, d in zip(time_n, difference) if stop - tail <= t <= stop]
+        if len(picked) < 2:
+            raise MeasureError(f"the off side's record has under two points in the {tail:g} s before {stop:g} s")
+        return sum(picked) / len(picked)
+
+    error = max([mean_before(edges[0])] + [mean_before(edge + hold) for edge in edges])
+    settle = 0.0
+    for edge in edges:
+        outside = [t for t, d in zip(time_n, difference) if edge < t <= edge + hold and d > band]
+        if outside:
+            settle = max(settle, min(outside[-1], edge + hold) - edge)
+    return error, settle
+
 
 def middlebrook(voltage_ratios, current_ratios):
     """Loop gain from a voltage injection and a current injection at the same point.
@@ -518,17 +715,25 @@ def cmd_supply(args):
     _print("idd_max_ua", max(abs(m) for m in means) * 1e6)
 
 
+# the blocks whose every node the start-up run judges against the rails
+STARTUP_BLOCKS = ("v(xdut.xarray.", "v(xdut.xdump.", "v(xdut.ioutbi)")
+
+
 def cmd_startup(args):
     folder = _run_folder(args)
     time, (current, bias, cascode, ngate, pgate_drop) = read_wrdata(folder / "startup.dat", 5)
     check_from_zero({"VBN": bias[0], "VBC": cascode[0], "NGATE": ngate[0], "VDD - PGATE": pgate_drop[0]})
     live = _read_figure(folder / "live.txt")
 
-    # every inner node of the array, schematic or extracted, against the supply
+    # every inner node of the array, schematic or extracted, and of the dump cascode and its
+    # servo, with the off side between them, against the supply
     vectors = read_raw(folder / "startup_nodes.raw")
     if "v(vdd_n)" not in vectors:
         raise MeasureError("the record holds no supply vector v(vdd_n)")
-    nodes = [vector for name, vector in vectors.items() if name.startswith("v(xdut.xarray.")]
+    for block in STARTUP_BLOCKS:
+        if not any(name.startswith(block) for name in vectors):
+            raise MeasureError(f"the record holds no node of {block[2:-1]}")
+    nodes = [vector for name, vector in vectors.items() if name.startswith(STARTUP_BLOCKS)]
 
     _print("t_start_us", startup_time(time, current, live, args.start) * 1e6)
     start = record_start(time, args.start)
@@ -579,6 +784,78 @@ def cmd_function(args):
     fs = window_mean(time_mid, current_mid, args.start - args.share * args.hold, args.start)
     _print("fs_ua", fs * 1e6)
     _print("err_lsb", abs(worst(list(code_errors(levels).values()))))
+
+
+def cmd_edges(args):
+    folder = _run_folder(args)
+    codes = parse_codes(args.codes)
+    edges = list(zip(codes, codes[1:]))
+    judged = parse_edges(args.judge)
+    strangers = [edge for edge in judged if edge not in edges]
+    if strangers:
+        named = ", ".join(f"{before}-{after}" for before, after in strangers)
+        raise MeasureError(f"--judge names {named}, which the sequence does not step through")
+    if not (args.hold > 0 and args.window > 0):
+        raise MeasureError("the hold and the window must be positive")
+    if len(edges) > 1 and args.window > args.hold:
+        raise MeasureError(f"the {args.window:g} s window runs into the next edge, {args.hold:g} s on")
+
+    # operating points and the LSB
+    points = read_operating_points(folder / "edges_op.txt")
+    wanted = set(codes) | {0, CODES}
+    missing, extra = sorted(wanted - set(points)), sorted(set(points) - wanted)
+    if missing:
+        raise MeasureError(f"edges_op.txt holds no operating point for code {missing[0]}")
+    if extra:
+        raise MeasureError(f"edges_op.txt holds code {extra[0]}, which the sequence does not step through")
+    full_scale = abs(points[0][0] - points[CODES][0])
+    expected = args.rload * FULL_SCALE
+    if abs(full_scale - expected) > 0.1 * expected:
+        raise MeasureError(f"codes 0 and 255 lie {full_scale:.4g} V apart at the operating point, "
+                           f"not near {expected:.4g} V")
+    lsb = full_scale / CODES
+    tau = {code: points[code][1] / points[code][2] for code in codes}
+
+    # every edge, the worst of repeats
+    time, (vout,) = read_wrdata(folder / "edges.dat", 1)
+    _increasing(time, "time")
+    impulses, peaks = {}, {}
+    for k, (before, after) in enumerate(edges):
+        edge = args.start + k * args.hold
+        stop = edge + args.window
+        if edge < time[0]:
+            raise MeasureError(f"the record starts at {time[0]:g} s, after the edge {before}-{after} "
+                               f"at {edge:g} s")
+        if stop > time[-1]:
+            raise MeasureError(f"the record ends at {time[-1]:g} s, before the window of the edge "
+                               f"{before}-{after} ends at {stop:g} s")
+        v_before, v_after = points[before][0], points[after][0]
+        # larger steps start their ideal where its 50% point meets the record's, so a pure
+        # delay is not counted
+        t0 = edge
+        if abs(after - before) > ALIGN_ABOVE_CODES:
+            half = crossing_time(time, vout, edge, stop, 0.5 * (v_before + v_after), v_after > v_before)
+            t0 = half - tau[after] * math.log(2)
+        area, peak = edge_error(time, vout, edge, stop,
+                                lambda t: single_pole(t, v_before, v_after, t0, tau[after]))
+        impulses[before, after] = max(impulses.get((before, after), 0.0), area)
+        peaks[before, after] = max(peaks.get((before, after), 0.0), peak)
+
+    for code in dict.fromkeys(codes):
+        _print(f"tau_{code}_ns", tau[code] * 1e9)
+    for before, after in impulses:
+        _print(f"impulse_{before}_{after}_pvs", impulses[before, after] * 1e12)
+        _print(f"peak_{before}_{after}_lsb", peaks[before, after] / lsb)
+    _print("glitch_impulse_pvs", max(impulses[edge] for edge in judged) * 1e12)
+    _print("glitch_error_peak_lsb", max(peaks[edge] for edge in judged) / lsb)
+
+    if args.offside:
+        # the deck's first column there is IOUTBI; the others are for the waveform review
+        time_n, vectors = read_wrdata(folder / "edges_nodes.dat", EDGES_NODES)
+        edge_times = [args.start + k * args.hold for k in range(len(edges))]
+        error, settle = offside(time, vout, time_n, vectors[0], edge_times, args.hold)
+        _print("offside_error_mv", error * 1e3)
+        _print("offside_settle_us", settle * 1e6)
 
 
 def cmd_loop(args):
@@ -643,6 +920,17 @@ def main(argv=None):
     function.add_argument("--start", type=float, required=True, help="end of the code-255 segment, s")
     function.add_argument("--hold", type=float, required=True, help="time a code is held, s")
     function.add_argument("--share", type=float, default=0.2, help="averaged end share of each hold")
+    edges = sub.add_parser("edges")
+    edges.add_argument("--codes", required=True, help="the stepped codes, from the first held one")
+    edges.add_argument("--start", type=float, required=True, help="time of the first code edge, s")
+    edges.add_argument("--hold", type=float, required=True, help="time a code is held, s")
+    edges.add_argument("--window", type=float, default=2e-6, help="time judged after each edge, s")
+    edges.add_argument("--judge", default="0-255,255-0,127-128,128-127",
+                       help="edges behind the glitch figures, such as 127-128")
+    edges.add_argument("--rload", type=float, default=50e3,
+                       help="the load, ohm, for the expected full scale")
+    edges.add_argument("--offside", action="store_true",
+                       help="also judge the off side against the output from edges_nodes.dat")
     args = parser.parse_args(argv)
     try:
         if args.trimmed:

@@ -28,16 +28,18 @@ VREF -+-> (+) dac_ota (-) <-- SENSE --+                         VBN (replica dio
      TOP (source of M1) -------> with 32 geometric taps,          39.2 nA units, steering
                                  5-level tap tree <-- T4..T0      pairs, 32-unit replica,
                                                                   dummy ring (drawn)
- dac_bias: beta multiplier, start-up,                               |        |
- IB for the OTA, VBC and VBCP,          D7..D0 -> dac_drive -> SW/SWB       |
- VBN and VBC pre-charge,                                           IOUT     IOUTB
- 14.6 pF MIM reservoir on VBC
+ dac_bias: beta multiplier, start-up,                               |        | IOUTBI
+ IB for the OTA, VBC and VBCP,          D7..D0 -> dac_drive -> SW/SWB       |    dac_dump: cascode MD,
+ VBN and VBC pre-charge,                                            |       |    slow servo from IOUT,
+ 14.6 pF MIM reservoir on VBC                                      IOUT   IOUTB  keepers
 ```
 
 The OTA forces the selected tap of the string to VREF, so the pass device M1 carries
 IREF = VREF / R_tap(T). The PMOS mirror copies IREF into the replica of 32 unit cells, whose gate
-voltage VBN biases the 255 units of the array. Bit k steers 2^k units to IOUT or IOUTB, and the
-full scale is 255 / 32 x VREF / R_tap(T).
+voltage VBN biases the 255 units of the array. Bit k steers 2^k units to IOUT or to the off side
+IOUTBI, which reaches the IOUTB pin through the dump cascode MD of `dac_dump`; a slow servo holds
+IOUTBI at IOUT's level, so that a unit's steering node sits at the same voltage on either side and
+a code edge moves no stored charge into the output. The full scale is 255 / 32 x VREF / R_tap(T).
 
 The trim switches sit in the OTA's sense path, not in the current path. The whole string carries
 IREF from TOP to VSS, and the transmission-gate tree only connects the chosen tap to the OTA's
@@ -55,8 +57,16 @@ A few parts of the circuit answer faults found by running it:
   gate capacitor on the cascode's source, which keeps that node below the supply while VBN comes
   up at power-up, and a half-switch on IOUT driven by the complement line, which cancels the charge
   that the switch's own edge couples into the output.
-- The bit drivers are cross-coupled NOR pairs, so SW and SWB never both fall low together; the
-  steering node is never left floating on a data edge.
+- The bit drivers are cross-coupled NOR pairs, so a switch gate rises only after the other has
+  fallen (break before make), and the half-switch on IOUT cancels what SW's rise couples in.
+  Cross-coupled NANDs (make before break) were tried and put a 10 LSB wrong-way glitch on the
+  0 to 255 edge. The device that only holds a line low is the size of the one that pulls it, and
+  each bit's pair is scaled with its drawn line's capacitance (x4 for bits 7 and 6 down to x1 for
+  bits 3 to 0).
+- `dac_dump` holds the off side: MD, a native device whose gate VBD a symmetrical OTA drives from
+  V(IOUT) - V(IOUTBI); four keeper units (one in the array, three in the block) so that MD conducts
+  at code 255; MIM feed-forward from SWB7..SWB4 into VBD, so that VBD follows a code step at once;
+  and an lvt pfet that pulls the off side down when VBD falls below it.
 - VBC, the cascode gate line, has a 14.6 pF MIM reservoir (eight 30 x 30 um cap_mim_m3_1) that the
   pre-charge fills at start-up, so a full-scale edge moves it by millivolts only. Its diode stack
   stands on three long triode devices, which hold the unit sources' drains at 0.27 V (ss) to
@@ -136,12 +146,15 @@ design review and the model.
 ![dac_array layout](doc/dac_array_layout.png)
 
 `layout/dac_array.py` draws the array with gdstk from the kit's layer numbers and design rules:
-a 19 x 19 grid of unit cells, 25.2 x 18.1 um each (about 497 x 346 um with the trunks), where the
-17 x 17 centre holds the 255 units and the 32-unit replica, placed so that every bit's centroid
-and the replica's lie at the array's centre, and a ring of dummies surrounds them. Each row has a
-fixed plan of metal 2 tracks (VSS, VBC and VBN over the source devices, then a VSS shield and
-IOUT, IOUTB and the sixteen switch lines above them), and each net has one metal 3 trunk at the
-left edge. Every port is labelled on metal 3 in the top cell. `make layout` writes
+a 19 x 19 grid of unit cells, 25.2 x 25.75 um each (about 511 x 491 um with the trunks), where the
+17 x 17 centre holds the 255 units, the 32-unit replica and the keeper unit of the off side,
+placed so that every bit's centroid and the replica's lie at the array's centre, and a ring of
+dummies surrounds them. Each row has a fixed plan of metal 2 tracks: VSS, VBC and VBN over the
+source devices, then IOUT, IOUTBI and the sixteen switch lines above them with a VSS shield under
+the lowest and between every two of them. Each net has one metal 3 trunk at the left edge, and
+each shield its own VSS trunk. In the extracted array IOUT couples 23.65 fF to SW7 and 23.93 fF
+to SWB7, within 3% of each other on every bit; SW7 to SWB7 is 23 fF and IOUT to IOUTBI 13 fF,
+where the unshielded rows had 0.75 pF and 0.52 pF. Every port is labelled on metal 3 in the top cell. `make layout` writes
 `build/layout/dac_array.gds` (never committed), and `make layout-plot` draws the picture above.
 
 `signoff/dac_array.toml` signs off the array alone: Magic's full DRC rules and the kit's KLayout
