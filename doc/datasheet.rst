@@ -102,9 +102,12 @@ The part is trimmed at 27 C and 1.80 V. The characterisation corners are tt (1.8
 Electrical characteristics
 --------------------------
 
-The figures below come from the last whole sign-off run unless a note says otherwise. That run
-was ``make check`` by ``.ci/run`` on a clean clone at commit be709a1, which ran ``signoff run`` on
-``signoff/apaphasedac.toml``. Its results are in ``spec/values.csv`` and ``spec/table.md``. A few
+The figures below come from the whole sign-off run at commit be709a1 unless a note says
+otherwise: ``make check`` by ``.ci/run`` on a clean clone, which ran ``signoff run`` on
+``signoff/apaphasedac.toml``. That run predates the dump cascode and its servo, the drivers'
+scaling and the array's shields between every two tracks, and this table has not yet been
+brought forward: the README's table gives the figures of the finished benches of the CI run of
+commit 0d4f943, and "Code edges and the off side" below gives the edge runs of that tree. Its results are in ``spec/values.csv`` and ``spec/table.md``. A few
 figures that no row judges are bench prints of the same run, and they are marked as such.
 
 Typical is the tt corner. Min and max are taken over tt, ss and ff and, where a row runs them,
@@ -370,6 +373,87 @@ array was DRC and LVS clean, and its largest \|DNL\| over 256 codes was 0.373 LS
 verdict of ``signoff/apaphasedac.toml`` was ``SIGNOFF OPEN``, because the model's row had no
 bench yet.
 
+Code edges and the off side
+---------------------------
+
+The receiver changes codes while it runs, so four edges are judged against the ideal step: the
+stated load's single-pole response to the code step, with the time constant of the output's own
+capacitance and conductance at the new code (an AC run at that code's operating point), and on
+steps over 8 LSB shifted so that its 50% point lies on the output's first 50% crossing. The edge
+deck (``benches/edges.sp``) steps the trimmed part through 0, 255, 0, 127, 128, 127, 4 us a code,
+2 ns edges through 1 kOhm, IOUTB on VDD. The figures below come from ``signoff sim
+signoff/apaphasedac.toml edges --corner CORNER`` at tt, ss and ff on the tree of commit 0d4f943
+(array extracted). Every row here is missed and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 10 8
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Unit
+   * - Error area, 0 to 255
+     - 3842
+     - 4014
+     - 11125
+     - 200 (stretch 20)
+     - pV.s
+   * - Error area, 255 to 0
+     - 513
+     - 763
+     - 704
+     - 200
+     - pV.s
+   * - Error area, 127 to 128
+     - 1113
+     - 1392
+     - 991
+     - 200
+     - pV.s
+   * - Error area, 128 to 127
+     - 1172
+     - 1425
+     - 1051
+     - 200
+     - pV.s
+   * - Error peak, largest of the four edges
+     - 35.0 (255 to 0)
+     - 40.0 (0 to 255)
+     - 46.2 (0 to 255)
+     - 5
+     - LSB
+   * - Off side against IOUT, settled, codes 0, 255, 127, 128
+     - 5.1
+     - 96.0
+     - 4.2
+     - 10
+     - mV
+   * - Off side settling to within 10 mV, longest after an edge
+     - 3.86
+     - 4 (not within the 4 us code)
+     - 3.61
+     - 2
+     - us
+
+Most of each full-scale edge's area is one step: within the first nanoseconds the output falls
+about 40 mV on 0 to 255, as the SWB edges of 255 units couple into the off side and the steering
+nodes, and the aligned ideal then starts some 20 ns before the edge. The off side settles slowly
+after 0 to 255 because the dump cascode can only pull it up; it comes down on the keepers' current
+and a small lvt pull-down (design notes, "Off side: the keepers' current against the drawn
+track"). In the same runs VBN moves at most 0.20 mV and VBC at most 6.8 mV (ff) on an edge, SW7
+and SWB7 stay within 32 mV of the rails, and SW7 rises in 1.23 ns (ff) to 2.97 ns (ss).
+
+A static deck on the schematic with IOUTB held at 1.2 V instead of VDD put the off side within
+-5.0 to +1.5 mV of IOUT at ss and -2.7 to +3.6 mV at tt over codes 0 to 255 (the worst at code
+0, where the dump cascode carries 10 uA).
+
+.. figure:: plot_edges.png
+
+   The four judged edges at ff, the corner with the largest area, against their ideal steps.
+
 Trim procedure
 --------------
 
@@ -484,8 +568,9 @@ What is not characterised
   is put on the output's, so charge that arrives early in a full-scale step and decays with the
   output's own pole reads as delay and is not counted (``tests/test_measure.py``, "charge at a
   full-scale edge reads as delay").
-- IOUTB was run at 1.2 V only in a static deck on the schematic at tt and ss (codes 0 to 128:
-  the off side within -5.0 to +0.1 mV of IOUT); every row runs with IOUTB on VDD.
+- IOUTB was run at 1.2 V only in a static deck on the schematic at tt and ss (codes 0, 1, 15,
+  16, 127, 128, 254 and 255: the off side within -2.7 to +3.6 mV of IOUT at tt and -5.0 to
+  +1.5 mV at ss); every row runs with IOUTB on VDD.
 - Supply current is judged at tt only, and IOUTB's current is not measured.
 - At power-up VBC overshoots its final value before it settles within the start-up time, and
   the reference mirror's OUTHIGH node dips below VSS at ff during the ramp. No row is missed,

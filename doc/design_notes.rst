@@ -428,8 +428,8 @@ pfet_01v8 from IOUTBI to VSS with its gate on VBD changed little: the pfet_01v8 
 1 to 2.4 uA there (27 C), and with it the off side settled within 10 mV in 2.66 us at ff, but at
 ss it still lay 100 mV off after 4 us and at tt 12.8 mV. Halving VBD's capacitance (0.2 pF of
 MIM and 0.21 pF of feed-forward instead of 0.39 and 0.32 pF) doubled the servo's slew: the off
-side's settled error fell to 5.0 mV at tt and 3.8 mV at ff, but it still settles in 3.6 to 3.9 us
-at tt and ff, and at ss, cold, the pull-down is weak, the servo runs VBD to 0 V and back, and the
+side's settled error fell to 5.0 mV at tt and 3.8 mV at ff (5.1 and 4.2 mV with the final
+drivers), but it still settles in 3.6 to 3.9 us at tt and ff, and at ss, cold, the pull-down is weak, the servo runs VBD to 0 V and back, and the
 off side lies 96 mV below IOUT when the 4 us code ends. These are the design as it stands; the
 rows ``offside_settle`` and, at ss, ``offside_error`` stand in ``signoff/pending`` with their
 figures. A servo that can sink as well as source at the off side (a class-AB output, or a keeper
@@ -503,7 +503,9 @@ the off side and the servo's nodes (VBD, the tail and its midpoint, both diodes,
 diode and the keeper's mid), and ``benches/guess_here.inc`` copies them from the deck's own
 operating point. A 41-code sweep at tt on the schematic then ran without gmin stepping, 122 s
 with its production trim, where the same sweep without the guess needed gmin stepping at every
-code.
+code. Not mended: even without gmin stepping each linearity run of the extracted array took
+about 8 to 10 CPU-minutes in the next whole run, against about 154 s before; the servo's loop
+costs Newton iterations at every code. The CI time is given in the README.
 
 Driver strength: a parameter named m
 ------------------------------------
@@ -512,5 +514,6 @@ The bits' driver strength was first a subcircuit parameter named ``m``, passed a
 instance and used as ``m={m}`` on the devices. ngspice warned "m=xx on .subckt line will override
 multiplier m hierarchy": ``m`` on an instance is ngspice's own multiplier of the whole
 subcircuit, so in the edge runs of the extracted array named in "Off side: the keepers' current
-against the drawn track" the drivers' size was not the one intended, and it was not worked out what ngspice made of it. The parameter is now ``drive``; the
-whole sign-off run's figures come from the intended sizes.
+against the drawn track" the drivers' size was not the one intended, and it was not worked out
+what ngspice made of it. The parameter is now ``drive``; the whole sign-off run's figures come
+from the intended sizes.

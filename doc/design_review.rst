@@ -239,10 +239,12 @@ figures come from the whole sign-off run that the README's table names (array ex
        gate, then a two-stage servo" and "Off side: the keepers' current against the drawn
        track").
      - The edge deck (``benches/edges.sp``) at every corner, with the rows ``glitch_impulse``,
-       ``glitch_error_peak``, ``offside_error`` and ``offside_settle``. The carry edges now read
-       0.4 to 1.2 nV.s (README's table, the per-edge figures in each corner's log). The settling
-       of the off side after full-scale edges is still over its 2 us at tt and ss and stands in
-       ``signoff/pending``.
+       ``glitch_error_peak``, ``offside_error`` and ``offside_settle``. In the edge runs at tt, ss
+       and ff on the committed tree (``signoff sim ... edges``, array extracted) the carry edges
+       read 0.99 to 1.43 nV.s against 6.2 to 6.7 nV.s before, and 127 to 128 peaks at 19.7 to
+       31.3 LSB against 48. Every glitch row is still missed (0 to 255 dominates) and the off side
+       settles in 3.6 to 4 us against 2 us; these rows stand in ``signoff/pending`` with their
+       best figures.
    * - D2
      - 255 to 0 at ff: 43 LSB wrong way; 0 to 255 dropped 41 LSB in 3 ns. The NOR drivers lowered
        SW before SWB rose.
@@ -251,27 +253,30 @@ figures come from the whole sign-off run that the README's table names (array ex
        lists the crossings tried and their figures): make before break broke the settle rows'
        wrong-way glitch (10 LSB against 1), so the cross-coupled NORs stay, with the holding
        device the size of the pulling one and each bit's pair scaled with its drawn line.
-     - ``glitch_error_peak`` at every corner. 255 to 0 now peaks at 10 to 19 LSB; 0 to 255 still
-       peaks at 39 to 60 LSB against the aligned ideal, and the row stands in ``signoff/pending``.
+     - ``glitch_error_peak`` at every corner. 255 to 0 now peaks at 25.5 to 44.8 LSB and 0 to 255 at
+       27.7 to 46.2 LSB against the aligned ideal (same runs as D1); the row stands in
+       ``signoff/pending``.
    * - D3
      - Drawn array: SW7 and SWB7 shared 0.75 pF; the held line was dragged to -0.57 V (SW7) and
        -0.84 V (SWB7), SW7 rose in 6.7 ns at ff and 12.4 ns at ss; IOUT coupled 28 fF to SW7 and
        12 fF to SWB7, and 0.52 pF to IOUTB.
      - high
-     - A VSS shield between every two signal tracks; the pfet that only holds a line high is the
+     - A VSS shield between every two signal tracks; the nfet that only holds a line low is the
        size of the one that pulls (design notes, "Array tracks: shields between every two
        lines").
      - ``signoff/dac_array.toml`` (DRC, LVS, the array's DNL row). In its extracted netlist IOUT
-       couples 23.65 fF to SW7 and 23.93 fF to SWB7, and within 3% on every bit (worst bit 2,
-       0.85 against 0.87 fF); SW7 to SWB7 is 23 fF and IOUT to IOUTBI 13 fF.
-       ``tests/test_layout.py`` refuses two signal tracks side by side. SW7's and SWB7's swing in
-       the edge deck is given in the README.
+       couples 23.65 fF to SW7 and 23.93 fF to SWB7, and within 2.6% on every bit (worst bit 0,
+       0.21 against 0.22 fF); SW7 to SWB7 is 23 fF and IOUT to IOUTBI 13 fF.
+       ``tests/test_layout.py`` refuses two signal tracks side by side. In the edge runs SW7 and
+       SWB7 stay within 32 mV of the rails, and SW7 rises in 1.23 ns at ff and 2.97 ns at ss
+       (10 to 90%).
    * - P1
      - A fixed gate on MD cannot hold the off side at the output's level: MD's current runs from
        39 nA to 10 uA, so its VGS moves 170 to 213 mV while IOUT moves 0.5 V the other way.
      - high
      - A slow servo (symmetrical OTA, 57 nA tail) drives MD's gate; keepers, feed-forward and a
-       pull-down as in D1. Servo, bias and keepers take about 0.33 uA at tt.
+       pull-down as in D1. The supply row rose from 14.91 to 15.26 uA at tt (0.36 uA, within the
+       plan's 0.4 uA; ``signoff sim ... supply --corner tt``).
      - ``offside_error`` (at most 10 mV, every corner). A static deck over codes 0, 1, 15, 16,
        127, 128, 254 and 255 on the schematic gave -4.3 to +6.6 mV at tt, ss and ff.
    * - P2

@@ -349,9 +349,10 @@ def load_edges(run):
     """[(folder, figures, time s, vout V, operating points)] of each corner's edge run."""
     runs = []
     for folder in _corner_runs(run, "edges"):
-        figures = printed_figures(folder / "run.log")
+        # the figures are the post's, in post.log
+        figures = printed_figures(folder / "post.log")
         if "glitch_impulse_pvs" not in figures:
-            raise PlotError(f"{folder / 'run.log'} holds no glitch_impulse_pvs")
+            raise PlotError(f"{folder / 'post.log'} holds no glitch_impulse_pvs")
         time, vout = _one_vector(folder / "edges.dat")
         runs.append((folder, figures, time, vout, measure.read_operating_points(folder / "edges_op.txt")))
     return runs

@@ -77,7 +77,7 @@ def write_edges(folder, impulse):
     (folder / "edges.dat").write_text("".join(f" {k * 1e-8:.6e} 1.0 \n" for k in range(2300)))
     (folder / "edges_op.txt").write_text("".join(
         f"{code} {1.0 - 0.5 * code / 255:.6f} 2e-12 2e-05\n" for code in (0, 127, 128, 255)))
-    (folder / "run.log").write_text(f"glitch_impulse_pvs = {impulse}\nimpulse_0_255_pvs = {impulse}\n")
+    (folder / "post.log").write_text(f"glitch_impulse_pvs = {impulse}\nimpulse_0_255_pvs = {impulse}\n")
 
 
 @pytest.mark.parametrize("worse", ["tt", "ff"])
@@ -91,7 +91,7 @@ def test_the_edge_plot_takes_the_corner_with_the_largest_area(tmp_path, worse):
 
 def test_an_edge_run_without_its_figures_fails(tmp_path):
     write_edges(tmp_path / "spec" / "edges" / "tt", 300.0)
-    (tmp_path / "spec" / "edges" / "tt" / "run.log").write_text("nothing printed\n")
+    (tmp_path / "spec" / "edges" / "tt" / "post.log").write_text("nothing printed\n")
     with pytest.raises(plots.PlotError, match="glitch_impulse_pvs"):
         plots.load_edges(tmp_path)
 

@@ -3,7 +3,7 @@
 apaphasedac is a SKY130 hard macro: an 8-bit binary-weighted current-steering DAC that sinks 0 to
 10 uA (one LSB is 39.2 nA) from its output. It sets the weights of the phase shifters in a wearable
 zero-IF diversity receiver. Every phase shifter has its own DACs, so the macro is built for the
-least supply current that meets its linearity: 14.9 uA in all at the typical corner (the
+least supply current that meets its linearity: 15.3 uA in all at the typical corner (the
 supply_current row of the table below). A bench reference of 0.400 V across a trimmed res_high_po
 string sets the full scale, and a 5-bit production trim, set by a tester procedure in Python
 (`python/apaphasedac/trim.py`), takes out the resistor's process spread.
@@ -99,47 +99,57 @@ The SPICE port order of `spice/apaphasedac.spice` is
 
 ## Results
 
-The table is `spec/table.md` of the whole `make check` (which runs
-`signoff run -j 8 signoff/apaphasedac.toml`) by `.ci/run` on a clean clone at commit c9665a0,
-2026-12-24, on 8 cores. `make check` took 2551 s (42.5 minutes), over the 30-minute aim.
-In the apaphasedac configuration the rows took 1936 s and the two faults 176 s. The model bench's
-ten runs took 183 to 232 s each (about 35 CPU-minutes, some 4.5 minutes of the 8 cores), and its
-fault reruns one of them. Every row simulates the drawn
-array as extracted with capacitance (`build/layout/dac_array.gds`) and the other blocks as
-schematics; signoff's status column says "on the schematic" for that reason. The corners are
-tt (1.80 V, 27 C), ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low),
-with 10 fixed-seed mismatch samples where the row asks for them (100 for `unit_sigma`, 3 for
-`model_inl`). The verdict was `SIGNOFF PASS`: every row is met, and both planted faults (the
-OTA's compensation, and D6 and D5 swapped on the bit drivers) were caught. The transistor-level
-figures are the same, digit for digit, as in the run before at commit be709a1, which the
-datasheet and its plots name. The rows from `unit_sigma` on are the project's own, from the
-design review and the model.
+`.ci/run` was started on a clean clone of commit 0d4f943 (2026-12-25, 8 cores) and had not
+finished its `make check` when this was written: its tests passed, and in `signoff run -j 8
+signoff/apaphasedac.toml` the benches below had finished; the edge deck, the start-up slow ramp,
+the planted faults and `signoff/dac_array.toml` had not. The figures below are the posts' prints of
+those finished benches in that run (array extracted, other blocks schematics; corners tt 1.80 V
+27 C, ss 1.62 V 0 C res and cap high, ff 1.98 V 70 C res and cap low; 10 fixed-seed samples for
+linearity). The edge rows' figures come from `signoff sim signoff/apaphasedac.toml edges` at each
+corner on the same tree (next section); those rows are missed and stand in `signoff/pending`,
+so the verdict expected is `SIGNOFF OPEN`. The table of the whole run before this circuit change
+(commit c9665a0, `SIGNOFF PASS`) is in this file's history.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| full scale after the production trim against 10 uA, at 27 C and 1.80 V, at every process corner (array extracted once drawn) | at least -1.5, at most 1.5 | -0.5657 | % | ss temp=27 vdd=1.8 | -0.5657 | 0.089 | met on the schematic |
-| full scale against its trimmed 27 C, 1.80 V value, over supply 1.62 to 1.98 V and temperature 0 to 70 C (array extracted once drawn) | at least -4, at most 4 | -2.3012 | % | ss temp=70 vdd=1.62 | -2.3012 | 1.294 | met on the schematic |
-| largest \|DNL\| over all codes (array extracted once drawn) | at most 0.8 | 0.35827 | LSB | ss sample 9 | 0.055834 | 0.35827 | met on the schematic |
-| stretch: largest \|DNL\| over all codes | at most 0.5 | 0.35827 | LSB | ss sample 9 | 0.055834 | 0.35827 | met on the schematic (stretch) |
-| largest \|INL\| against the line through codes 0 and 255, on the same runs as DNL (array extracted once drawn) | at most 1.5 | 0.22112 | LSB | ss sample 4 | 0.078669 | 0.22112 | met on the schematic |
-| change of the output current at code 255 as the output is held anywhere from 0.5 V to 1.0 V | at most 0.5 | 0.072593 | LSB | ff | 0.045956 | 0.072593 | met on the schematic |
-| code 0 to 255, real edges, into 50 kOhm to 1.0 V in parallel with 1 pF: time from the code edge until the output stays within 0.5 LSB of its final value | at most 5 | 1.8652 | us | ff | 1.4102 | 1.8652 | met on the schematic |
-| largest current from the supply over the codes, IOUTB returned to VDD, taken from a transient | at most 30 | 14.905 | uA | tt | 14.905 | 14.905 | met on the schematic |
-| phase margin of the OTA in its V-to-I loop, the least over trim codes 0, 16 and 31 | at least 55 | 85.57 | deg | ss | 85.57 | 86.522 | met on the schematic |
-| supply ramped from 0 V in 10 us at code 255: time from the ramp's start until the output current is within 1% of its final value | at most 50 | 27.904 | us | ss | 23.828 | 27.904 | met on the schematic |
-| whole circuit, transient: output current at code 255 with the mid trim code 16 | at least 9.7, at most 10.3 | 10.009 | uA | tt | 10.009 | 10.009 | met on the schematic |
-| whole circuit, transient: largest error of the settled output at the stepped codes against the line through codes 0 and 255 | at most 1 | 0.19669 | LSB | ff | 0.17152 | 0.19669 | met on the schematic |
-| largest code-by-code difference between the model's INL and the transistors' INL (array extracted once drawn) | at most 0.3 (our aim 0.1) | 0.022347 | LSB | ff sample 1 | 0.0065153 | 0.022347 | met on the schematic |
-| one LSB unit of the array at code 1: sigma over mean of its current, 100 samples | at most 0.011 | 0.010647 |  | ss, sigma/mean of 100 samples | 0.0098972 | 0.010647 | met |
-| least Vds - Vdsat over the pass device, the reference mirror, its cascodes and the OTA tail, at trim code 31 and at the trimmed code | at least 50 | 63.496 | mV | ss vdd=1.62 | 63.496 | 85.681 | met on the schematic |
-| supply ramped from 0 V in 1 ms at code 255: time from VDD reaching the corner's supply until the output current is within 1% of the live operating point's | at most 50 | 0 | us | ss | 0 | 0 | met on the schematic |
-| current left in the start-up and pre-charge branches at the end of the 1 ms ramp run | at most 50 | 33.131 | nA | ff | 13.476 | 33.131 | met on the schematic |
-| largest full-scale step between neighbouring trim codes over all 32 codes, so that half a step stays within the trim budget | at most 1.3 | 1.252 | % | tt | 1.2498 | 1.252 | met on the schematic |
-| smallest full-scale step between neighbouring trim codes: every code raises the full scale | at least 1 | 1.2065 | % | ff | 1.2065 | 1.25 | met on the schematic |
-| supply ramped from 0 V in 10 us at code 255, every node from 0 V: largest excursion of any inner node of the array (every unit's mid and steer, the replica's mid) above VDD or below VSS | at most 300 | 1.0459 | mV | ff | 0.2047 | 1.0459 | met on the schematic |
-| code 0 to 255 into the stated load: largest excursion of the output past its code-0 level, against the step | at most 1 | 0.096297 | LSB | tt | 0.087232 | 0.096297 | met on the schematic |
-| code 0 to 255 into the stated load: area of the output's excursion past its code-0 level, against the step | at most 1 | 0.10415 | pV.s | ss | 0.087474 | 0.10415 | met on the schematic |
-| the Verilog-A model with the bit currents of the trimmed part: largest \|DNL\| over all codes | at most 0.8 | 0.0048367 | LSB | tt | 0.0048367 | 0.0048367 | met on the schematic |
+| Row | Limit | Worst | Where | Least | Unit |
+|---|---|---|---|---|---|
+| dnl: largest \|DNL\| over all codes | at most 0.8 (stretch 0.5) | 0.27166 | ss sample 8 | 0.063141 | LSB |
+| inl: largest \|INL\|, endpoint fit | at most 1.5 | 0.18254 | ss sample 6 | 0.067539 | LSB |
+| compliance: change of the code-255 current over 0.5 to 1.0 V | at most 0.5 | 0.073598 | ff | 0.046136 | LSB |
+| settling: code 0 to 255 to within 0.5 LSB | at most 5 | 1.6896 | ff | 1.2328 | us |
+| glitch_peak: wrong-way excursion on code 0 to 255 | at most 1 | 0.12836 | tt | 0.12136 | LSB |
+| glitch_area: wrong-way area on code 0 to 255 | at most 1 | 0.13647 | ss | 0.11199 | pV.s |
+| supply_current: largest supply current over the codes, IOUTB on VDD | at most 30 | 15.26 | tt | 15.26 | uA |
+| startup: supply ramped from 0 V in 10 us, to 1% of final | at most 50 | 28.314 | ss | 23.025 | us |
+| startup_excursion: any inner node of the array or the dump block beyond the rails | at most 300 | 1.9462 | ff | 0.35531 | mV |
+| function_fs: output current at code 255, trim code 16 (tt) | 9.7 to 10.3 | 10.009 | tt | | uA |
+| function_codes: largest settled code error, endpoint fit | at most 1 | 0.21175 | tt | 0.051733 | LSB |
+| glitch_impulse: edge error area, largest of four edges | at most 200 (stretch 20) | 11125 | ff | 3842 (tt) | pV.s |
+| glitch_error_peak: edge error peak, largest of four edges | at most 5 | 46.221 | ff | 34.95 (tt) | LSB |
+| offside_error: off side against IOUT at the settled codes | at most 10 | 95.953 | ss | 4.1766 (ff) | mV |
+| offside_settle: off side to within 10 mV after an edge | at most 2 | 4 | ss | 3.614 (ff) | us |
+
+## Code edges and the off side
+
+![code edges at ff](doc/plot_edges.png)
+
+The edge deck (`benches/edges.sp`) steps the trimmed part through the codes 0, 255, 0, 127, 128,
+127 (4 us a code, 2 ns edges through 1 kOhm, IOUTB on VDD) and judges 0 to 255, 255 to 0, 127 to
+128 and 128 to 127 against the stated load's ideal single-pole step, whose time constant is the
+output's own at the new code and which, on steps over 8 LSB, is shifted so that its 50% point
+lies on the output's. The same run judges the off side IOUTBI against IOUT. The plot above comes
+from `signoff sim signoff/apaphasedac.toml edges` at tt, ss and ff on the tree of commit 0d4f943
+(array extracted), drawn at ff, the corner with the largest area. The carry edges 127 to 128 and
+back read 0.99 to 1.43 nV.s against 6.2 to 6.7 nV.s at ff before the off side was held; every
+glitch row and the off side's settling are still missed and stand in `signoff/pending` with
+their best figures (`doc/datasheet.rst`, "Code edges and the off side").
+
+The worst runs were looked at with the inner nodes saved (VBN, VBC, VBD, IOUTBI, SW7, SWB7, SW0,
+SWB0 in `edges_nodes.dat`): every code starts from its operating point; VBN moves at most
+0.20 mV and VBC at most 6.8 mV (ff, full-scale edges), and VBC still drifts by up to 0.16 mV
+over the last 0.5 us of a code after a full-scale edge; no saved node leaves the rails by more than 49 mV (SWB0 at ff); the output moves
+under 0.4 uV over the record's last 0.5 us. At ss after 0 to 255 the servo runs VBD to 0 V while
+the off side comes down slowly, and the off side then overshoots below IOUT; it is 96 mV off when
+the code ends.
 
 ## The drawn array
 
@@ -164,19 +174,23 @@ which stands for the reference mirror's output resistance, on 10 fixed-seed samp
 and ff. Its planted layout fault (`tests/faults/replica_vbc_open.patch`)
 leaves the replica's VBC strap open, and the LVS stage catches it.
 
-The same run gave `SIGNOFF PASS` for `signoff/dac_array.toml` (DRC, LVS, extraction, the row
-and the fault; area 0.172 mm2):
+`signoff run signoff/dac_array.toml` on the working tree that became commit 0d4f943 (the layout
+script and the array's netlist as committed) gave `SIGNOFF PASS` (DRC, LVS, extraction, the row
+and the fault; area 0.251 mm2, against 0.172 mm2 before the shields between every two tracks);
+the couplings above are from its extracted netlist:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the array alone, extracted: largest \|DNL\| over all 256 codes, replica fed with 1.255 uA through 50 MOhm | at most 0.8 | 0.37349 | LSB | ss sample 8 | 0.061708 | 0.37349 | met |
+| the array alone, extracted: largest \|DNL\| over all 256 codes, replica fed with 1.255 uA through 50 MOhm | at most 0.8 | 0.28385 | LSB | ss sample 9 | 0.036118 | 0.28385 | met |
 
 ## Crossings
 
 Each block's shortest bench has run once, outside CI, at the ten crossings of the specification's
 ranges that the three locked corners do not hold (`make crossings`, configuration
 `crossings/crossings.toml`). `doc/crossings.rst` records every run with its trim code, figures and
-command. Every row is met at every crossing: settling takes at most 2.51 us (ff, 1.98 V, 0 C),
+command. Those runs were made at commit 601f83b, before the dump cascode, its servo, the drivers'
+scaling and the array's new shields, and have not been run again on this circuit. At that commit
+every row was met at every crossing: settling takes at most 2.51 us (ff, 1.98 V, 0 C),
 start-up at most 33.5 us (fs, 1.62 V, 0 C) and the headroom is at least 52.1 mV (fs, 1.62 V,
 70 C). The trim picks codes 2 to 27 over the crossings, so at least two codes of range stay spare
 at each end.
