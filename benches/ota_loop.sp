@@ -19,7 +19,7 @@ RT1 t1_s t1 1k
 RT0 t0_s t0 1k
 RD vdd_n dall 1k
 
-xbias vdd_n 0 ib vbc vbcp vbn dac_bias
+xbias vdd_n 0 ib vbc vbcp vbn pgate dac_bias
 xota vdd_n 0 vref sense g_ota ib dac_ota
 Vinj g_m1 g_ota dc 0 ac 1
 Iinj 0 g_m1 dc 0 ac 0
