@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup check test signoff netlists layout layout-plot plots crossings gmid model records clean
+.PHONY: all setup check test signoff netlists layout layout-plot plots crossings gmid model records runtimes clean
 
 all: check
 
@@ -82,6 +82,10 @@ gmid: setup
 # long records on the model, outside CI; the calibration record reads make crossings' trim records
 records: setup netlists layout model
 	PYTHONPATH=python $(PYTHON) -m apaphasedac.records --jobs $(JOBS)
+
+# each bench's time in the last sign-off runs, summed over its single-thread runs
+runtimes: setup
+	PYTHONPATH=python $(PYTHON) -m apaphasedac.runtimes $(wildcard build/signoff/*/spec)
 
 clean:
 	rm -rf build spec

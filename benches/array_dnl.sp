@@ -1,4 +1,4 @@
-array_dnl: the array alone, DC transfer over all 256 codes with the output held on the stated load's line
+array_dnl: the array alone, code 0 and each bit alone with the output held on the stated load's line
 
 .options reltol=1e-5 klu
 .param lsb_volts=0.00196078431373
@@ -55,13 +55,56 @@ RSWB0 swb0_s swb0 1k
 Xdut 0 iout vdd_n vbn vbc sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 dac_array
 
 * output held at 1.0 V - 50 kOhm x code x 10 uA / 255; IOUTB returns to the supply
+* The post sums code 0 and the eight bits into all 256 codes, as the macro's linearity bench does.
 Vload iout 0 1.0
 
 .nodeset v(vbn)=0.53 v(vbc)=0.92
 .control
 set num_threads=1
-dc Vload 1.0 0.499019607843 -0.00196078431373
-let iout_a = -i(vload)
-wrdata linearity.dat iout_a
+alter vload dc = 1
+op
+let code0 = -i(vload)
+let code0_v = v(iout)
+print code0 code0_v >> linearity_points.txt
+alter vload dc = 0.998039215686
+op
+let bit0 = -i(vload)
+let bit0_v = v(iout)
+print bit0 bit0_v >> linearity_points.txt
+alter vload dc = 0.996078431373
+op
+let bit1 = -i(vload)
+let bit1_v = v(iout)
+print bit1 bit1_v >> linearity_points.txt
+alter vload dc = 0.992156862745
+op
+let bit2 = -i(vload)
+let bit2_v = v(iout)
+print bit2 bit2_v >> linearity_points.txt
+alter vload dc = 0.98431372549
+op
+let bit3 = -i(vload)
+let bit3_v = v(iout)
+print bit3 bit3_v >> linearity_points.txt
+alter vload dc = 0.96862745098
+op
+let bit4 = -i(vload)
+let bit4_v = v(iout)
+print bit4 bit4_v >> linearity_points.txt
+alter vload dc = 0.937254901961
+op
+let bit5 = -i(vload)
+let bit5_v = v(iout)
+print bit5 bit5_v >> linearity_points.txt
+alter vload dc = 0.874509803922
+op
+let bit6 = -i(vload)
+let bit6_v = v(iout)
+print bit6 bit6_v >> linearity_points.txt
+alter vload dc = 0.749019607843
+op
+let bit7 = -i(vload)
+let bit7_v = v(iout)
+print bit7 bit7_v >> linearity_points.txt
 .endc
 .end

@@ -1,11 +1,12 @@
-linearity: DC transfer over all 256 codes, the output held on the stated load's line
+linearity: code 0 and each bit alone, the output held on the stated load's line
 .include benches/harness.inc
 
-* The sweep forces the output to 1.0 V - 50 kOhm x code x 10 uA / 255 and the code follows it.
-* With the 50 kOhm load itself, the floating output node sends Newton into cycles at four codes in
-* ten, each then costing a gmin stepping. The post checks that every measured current puts the
-* forced voltage within 25 mV of the true load line. At the compliance row's limit (0.5 LSB over
-* 0.5 V) that moves the current by at most 0.025 LSB; the drift row allows 20 mV.
+* Each point forces the output to its own code's place on the load line, 1.0 V - 50 kOhm x code x
+* 10 uA / 255, and the code follows the forced voltage. The post sums code 0 and the eight bits
+* into all 256 codes, and the model bench holds that sum to a 256-code sweep of the same part
+* (the superposition row). A free 50 kOhm load sends Newton into cycles, so the post checks that
+* every measured current puts the forced voltage within 25 mV of the true load line instead. At
+* the compliance row's limit that moves a current by at most 0.025 LSB.
 
 * code from the forced output; the trim search holds code 255
 BD7 d7_s 0 V = {vsup}*(floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/128)-2*floor(({trimming}*255+(1-{trimming})*(1.0-v(load_s))/0.00196078431373+0.5)/256))
@@ -26,8 +27,50 @@ op
 .include benches/guess_here.inc
 .control
 reset
-dc Vload 1.0 0.499019607843 -0.00196078431373
-let iout_a = -i(vload)
-wrdata linearity.dat iout_a
+alter vload dc = 1
+op
+let code0 = -i(vload)
+let code0_v = v(iout)
+print code0 code0_v >> linearity_points.txt
+alter vload dc = 0.998039215686
+op
+let bit0 = -i(vload)
+let bit0_v = v(iout)
+print bit0 bit0_v >> linearity_points.txt
+alter vload dc = 0.996078431373
+op
+let bit1 = -i(vload)
+let bit1_v = v(iout)
+print bit1 bit1_v >> linearity_points.txt
+alter vload dc = 0.992156862745
+op
+let bit2 = -i(vload)
+let bit2_v = v(iout)
+print bit2 bit2_v >> linearity_points.txt
+alter vload dc = 0.98431372549
+op
+let bit3 = -i(vload)
+let bit3_v = v(iout)
+print bit3 bit3_v >> linearity_points.txt
+alter vload dc = 0.96862745098
+op
+let bit4 = -i(vload)
+let bit4_v = v(iout)
+print bit4 bit4_v >> linearity_points.txt
+alter vload dc = 0.937254901961
+op
+let bit5 = -i(vload)
+let bit5_v = v(iout)
+print bit5 bit5_v >> linearity_points.txt
+alter vload dc = 0.874509803922
+op
+let bit6 = -i(vload)
+let bit6_v = v(iout)
+print bit6 bit6_v >> linearity_points.txt
+alter vload dc = 0.749019607843
+op
+let bit7 = -i(vload)
+let bit7_v = v(iout)
+print bit7 bit7_v >> linearity_points.txt
 .endc
 .end

@@ -27,6 +27,7 @@ LEVEL = "extracted array, transistor level"
 # linearity bench load line
 RLOAD = 50e3
 VLOAD = 1.0
+OFF_LINE = 25e-3
 # settle bench code edge
 EDGE = 2e-6
 ZOOM = 50e-9
@@ -106,9 +107,17 @@ def printed_figures(path):
 # linearity
 
 def read_linearity(folder):
-    """(codes, DNL, INL) in LSB of one linearity run. DNL[k] is the step from code k to k + 1."""
-    volts, (current,) = measure.read_wrdata(Path(folder) / "linearity.dat", 1)
-    codes = measure.codes_on_load_line(volts, RLOAD, VLOAD)
+    """(codes, DNL, INL) in LSB of one linearity run. DNL[k] is the step from code k to k + 1.
+
+    Runs that summed code 0 and each bit alone hold their points; older runs hold a 256-code sweep.
+    """
+    points = Path(folder) / measure.BIT_POINTS
+    if points.exists():
+        current = measure.bit_point_currents(points, RLOAD, VLOAD, OFF_LINE)
+        codes = list(range(measure.CODES + 1))
+    else:
+        volts, (current,) = measure.read_wrdata(Path(folder) / "linearity.dat", 1)
+        codes = measure.codes_on_load_line(volts, RLOAD, VLOAD)
     dnl, inl = measure.linearity(current)
     return codes, dnl, inl
 

@@ -574,6 +574,107 @@ def test_linearity_refuses_a_sweep_off_the_code_grid(tmp_path):
     assert measure.main(["--dir", str(tmp_path), "linearity", "--rload", "50e3"]) == 1
 
 
+# linearity from code 0 and each bit alone
+
+def bit_points(bits, izero=0.0, rload=50e3, vload=1.0):
+    """Point readings as the linearity decks print them, each forced onto its code's place."""
+    step = rload * 10e-6 / 255
+    lines = [f"code0 = {izero:.10e}", f"code0_v = {vload:.10e}"]
+    for bit, current in enumerate(bits):
+        lines += [f"bit{bit} = {current:.10e}", f"bit{bit}_v = {vload - step * 2**bit:.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_superposed_adds_what_each_bit_adds_to_code_zero():
+    izero = 1e-9
+    bits = [izero + 39.2e-9 * 2**bit for bit in range(8)]
+    currents = measure.superposed(izero, bits)
+    assert currents[0] == pytest.approx(izero)
+    assert currents[5] == pytest.approx(izero + 5 * 39.2e-9)
+    assert currents[255] == pytest.approx(izero + 255 * 39.2e-9)
+    with pytest.raises(MeasureError):
+        measure.superposed(izero, bits[:7])
+
+
+@pytest.mark.parametrize("heavy,light", [(7, 6), (6, 7)])
+def test_linearity_from_bits_finds_a_heavy_bit_in_either_order(tmp_path, capsys, heavy, light):
+    # one bit 0.5 LSB heavy and another 0.2 LSB light: the carry into the heavy bit, or out of it,
+    # steps 1.5 LSB or 0.5 LSB against an LSB of (255 + 0.3) / 255 units
+    lsb = 10e-6 / 255
+    units = [2.0**bit for bit in range(8)]
+    units[heavy] += 0.5
+    units[light] -= 0.2
+    (tmp_path / "linearity_points.txt").write_text(bit_points([lsb * unit for unit in units]))
+    assert measure.main(["--dir", str(tmp_path), "linearity", "--from-bits", "--rload", "50e3"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    currents = measure.superposed(0.0, [lsb * unit for unit in units])
+    dnl, inl = measure.linearity(currents)
+    assert float(figures["dnl_lsb"]) == pytest.approx(abs(measure.worst(dnl)), rel=1e-5)
+    assert float(figures["inl_lsb"]) == pytest.approx(abs(measure.worst(inl)), rel=1e-5)
+    # bit 7 carries 128.5 or 127.8 units: the 127 to 128 step is 0.7 or 1.5 units
+    step = units[7] - sum(units[:7])
+    assert dnl[127] == pytest.approx(step / (sum(units) / 255) - 1, rel=1e-6)
+    assert 0.4 < float(figures["dnl_lsb"]) < 0.8
+
+
+def test_linearity_from_bits_equals_the_sweep_of_an_additive_part(tmp_path, capsys):
+    lsb = 10e-6 / 255
+    bits = [lsb * 2**bit * (1 + 0.01 * (-1)**bit) for bit in range(8)]
+    swept = measure.superposed(2e-12, [2e-12 + bit for bit in bits])
+    (tmp_path / "linearity.dat").write_text(load_line_rows(swept))
+    assert measure.main(["--dir", str(tmp_path), "linearity", "--rload", "50e3"]) == 0
+    from_sweep = capsys.readouterr().out
+    (tmp_path / "linearity_points.txt").write_text(bit_points([2e-12 + bit for bit in bits], 2e-12))
+    assert measure.main(["--dir", str(tmp_path), "linearity", "--from-bits", "--rload", "50e3"]) == 0
+    assert capsys.readouterr().out == from_sweep
+
+
+def test_linearity_from_bits_refuses_missing_garbled_and_misplaced_points(tmp_path, capsys):
+    lsb = 10e-6 / 255
+    text = bit_points([lsb * 2**bit for bit in range(8)])
+    path = tmp_path / "linearity_points.txt"
+    args = ["--dir", str(tmp_path), "linearity", "--from-bits", "--rload", "50e3"]
+    assert measure.main(args) == 1
+    assert "missing" in capsys.readouterr().err
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("bit3 ")))
+    assert measure.main(args) == 1
+    assert "expected" in capsys.readouterr().err
+    path.write_text(text.replace("bit5 = ", "bit5 = x"))
+    assert measure.main(args) == 1
+    assert "not a reading" in capsys.readouterr().err
+    path.write_text(text + "bit0 = 1e-08\n")
+    assert measure.main(args) == 1
+    assert "twice" in capsys.readouterr().err
+    # bit 6 read at bit 5's place: the code that the deck forced is not bit 6 alone
+    place5 = [line for line in text.splitlines() if line.startswith("bit5_v")][0].split(" = ")[1]
+    place6 = [line for line in text.splitlines() if line.startswith("bit6_v")][0].split(" = ")[1]
+    path.write_text(text.replace(f"bit6_v = {place6}", f"bit6_v = {place5}"))
+    assert measure.main(args) == 1
+    assert "not at code 64" in capsys.readouterr().err
+    # 11 uA at code 128 would put the output 27 mV below its forced place
+    path.write_text(text.replace(f"bit7 = {lsb * 128:.10e}", "bit7 = 5.55e-06"))
+    assert measure.main(args) == 1
+    assert "off the load line" in capsys.readouterr().err
+    path.write_text(text)
+    assert measure.main(args[:-2]) == 1
+    assert "needs --rload" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_superposition_error_in_both_orders(order):
+    lsb = 10e-6 / 255
+    bits = [lsb * 2**bit for bit in range(8)]
+    summed = measure.superposed(0.0, bits)
+    # the sweep sits 0.04 LSB high at codes 192 to 255, where bits 7 and 6 are on together
+    swept = [current + (0.04 * lsb if code >= 192 else 0.0) for code, current in enumerate(summed)]
+    first, second = (swept, summed)[::order]
+    inl, dnl = measure.superposition_error(first, second)
+    # endpoint fit: the step at 192 is 0.04 LSB, and the line through 0 and 255 tilts by 0.04 LSB
+    assert dnl == pytest.approx(0.04, rel=0.01)
+    assert 0.02 < inl < 0.04
+    assert measure.superposition_error(summed, summed) == (0.0, 0.0)
+
+
 def test_load_line_offset_picks_the_worst_in_either_order():
     volts = [1.0, 0.9, 0.8]
     near = [0.0, 2.0e-6, 4.0e-6]

@@ -63,21 +63,21 @@ def test_read_points(tmp_path):
 
 
 def test_read_points_missing_garbled_short_and_repeated(tmp_path):
-    with pytest.raises(model.ModelError, match="missing"):
+    with pytest.raises(measure.MeasureError, match="missing"):
         model.read_points(tmp_path / "points.txt")
     path = tmp_path / "points.txt"
     points = ideal_points()
     write_points(path, points)
     path.write_text(path.read_text().replace("bit4 = ", "bit4 = x"))
-    with pytest.raises(model.ModelError, match="not a reading"):
+    with pytest.raises(measure.MeasureError, match="not a reading"):
         model.read_points(path)
     del points["bit7"]
     write_points(path, points)
-    with pytest.raises(model.ModelError, match="expected"):
+    with pytest.raises(measure.MeasureError, match="expected"):
         model.read_points(path)
     write_points(path, ideal_points())
     path.write_text(path.read_text() + "bit0 = 1E-08\n")
-    with pytest.raises(model.ModelError, match="twice"):
+    with pytest.raises(measure.MeasureError, match="twice"):
         model.read_points(path)
 
 
@@ -103,6 +103,20 @@ def test_compare_known_difference_both_orders():
     assert 0.95 < expected < 0.96
 
 
+def test_superposition_of_an_additive_part_and_of_one_that_is_not():
+    points = ideal_points(izero=3e-12, bit_scale={6: 1.02})
+    swept = measure.superposed(points["code0"], [points[f"bit{bit}"] for bit in range(model.BITS)])
+    figures = model.superposition(points, swept)
+    assert figures["superposition_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["dnl_sum_lsb"] > 0.5
+    # bits 7 and 6 together draw 0.1 LSB more than apart: codes 192 to 255 sit high
+    bent = [current + (0.1 * LSB if code >= 192 else 0.0) for code, current in enumerate(swept)]
+    figures = model.superposition(points, bent)
+    assert figures["superposition_dnl_lsb"] == pytest.approx(0.1, rel=0.02)
+    assert figures["superposition_lsb"] == max(figures["superposition_inl_lsb"],
+                                               figures["superposition_dnl_lsb"])
+
+
 def test_compare_needs_256_codes():
     with pytest.raises(measure.MeasureError):
         model.compare(sweep({})[:-1], sweep({}))
@@ -119,6 +133,8 @@ def test_decks_hold_the_sweep_and_the_points():
     assert "dc Vload 1.0 0.499019607843 -0.00196078431373" in text
     assert "alter vload dc = 0.749019607843" in text
     assert text.count("op\n") == 1 + 9 + 2
+    short = model.transistor_deck("header.spice", "cells.spice", sweep=False)
+    assert "dc Vload" not in short and short.count("op\n") == 1 + 9 + 2
     deck = model.model_deck(1.62, 20, {"ibit0": 4e-8, "tcal": 20})
     assert "VT4 t4 0 1.62" in deck and "VT2 t2 0 1.62" in deck and "VT0 t0 0 0.0" in deck
     assert "dacmodel apaphasedac ibit0=4e-08 tcal=20" in deck

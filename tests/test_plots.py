@@ -48,6 +48,21 @@ def test_a_missing_linearity_dat_fails(tmp_path, capsys):
     assert not list(tmp_path.glob("*.png"))
 
 
+def test_summed_bits_read_back(tmp_path):
+    folder = tmp_path / "tt_sample_1"
+    folder.mkdir()
+    lsb = 10e-6 / 255
+    lines = ["code0 = 1e-09", f"code0_v = {plots.VLOAD}"]
+    for bit in range(8):
+        extra = 0.3 * lsb if bit == 6 else 0.0
+        lines += [f"bit{bit} = {1e-9 + lsb * 2**bit + extra:.10e}",
+                  f"bit{bit}_v = {plots.VLOAD - STEP * 2**bit:.10e}"]
+    (folder / "linearity_points.txt").write_text("\n".join(lines) + "\n")
+    codes, dnl, inl = plots.read_linearity(folder)
+    assert codes == list(range(256))
+    assert dnl[63] == pytest.approx(1.3 / (255.3 / 255) - 1, rel=1e-4)
+
+
 def test_a_run_without_linearity_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(plots.PlotError, match="linearity"):

@@ -153,6 +153,79 @@ def load_line_offset(volts, currents, rload, vload):
     return max(abs(volt - (vload - rload * current)) for volt, current in zip(volts, currents))
 
 
+# linearity from code 0 and each bit alone
+
+BITS = 8
+BIT_CODES = {"code0": 0, **{f"bit{bit}": 2**bit for bit in range(BITS)}}
+BIT_POINTS = "linearity_points.txt"
+# the forced output of a point may differ from its code's place on the load line by rounding only
+FORCED_TOLERANCE = 1e-6
+
+
+def read_points(path, names):
+    """Readings `name = value` that a deck printed, exactly the names given: {name: value}."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    points = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        try:
+            reading = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a reading: {line!r}") from None
+        if not equals or not math.isfinite(reading):
+            raise MeasureError(f"{path}:{number}: not a reading: {line!r}")
+        if name in points:
+            raise MeasureError(f"{path}:{number}: {name} read twice")
+        points[name] = reading
+    if set(points) != set(names):
+        raise MeasureError(f"{path}: readings {sorted(points)}, expected {sorted(names)}")
+    return points
+
+
+def superposed(izero, bits):
+    """Currents of codes 0 to 255: the code-0 current plus what each set bit adds alone."""
+    if len(bits) != BITS:
+        raise MeasureError(f"superposition needs {BITS} bit currents, got {len(bits)}")
+    added = [current - izero for current in bits]
+    return [izero + sum(added[bit] for bit in range(BITS) if code >> bit & 1)
+            for code in range(CODES + 1)]
+
+
+def bit_point_currents(path, rload, vload, off_line):
+    """The 256 codes' currents from a deck's code-0 and single-bit points on the load line.
+
+    Each point holds the current (NAME) and the forced output (NAME_v). A forced output must sit
+    on its own code's place on the load line, and the current read there within off_line of it.
+    """
+    names = list(BIT_CODES) + [f"{name}_v" for name in BIT_CODES]
+    points = read_points(path, names)
+    step = rload * FULL_SCALE / CODES
+    for name, code in BIT_CODES.items():
+        volts = points[f"{name}_v"]
+        if abs(volts - (vload - step * code)) > FORCED_TOLERANCE:
+            raise MeasureError(f"{name} was read at {volts:.6g} V, not at code {code}'s "
+                               f"{vload - step * code:.6g} V")
+        offset = load_line_offset([volts], [points[name]], rload, vload)
+        if offset > off_line:
+            raise MeasureError(f"{name}: the forced output lies {offset * 1e3:.1f} mV off the load "
+                               f"line, more than {off_line * 1e3:.1f} mV")
+    return superposed(points["code0"], [points[f"bit{bit}"] for bit in range(BITS)])
+
+
+def superposition_error(swept, summed):
+    """Largest code-by-code |INL| and |DNL| differences (LSB) between a sweep and a sum of bits."""
+    dnl_w, inl_w = linearity(swept)
+    dnl_s, inl_s = linearity(summed)
+    inl = abs(worst([s - w for s, w in zip(inl_s, inl_w)]))
+    dnl = abs(worst([s - w for s, w in zip(dnl_s, dnl_w)]))
+    return inl, dnl
+
+
 # trim sweep
 
 TRIM_CODES = 32
@@ -674,15 +747,21 @@ def _print(name, value):
 
 
 def cmd_linearity(args):
-    scale, (current,) = read_wrdata(_run_folder(args) / "linearity.dat", 1)
-    if args.rload is None:
-        codes_of(scale)
+    folder = _run_folder(args)
+    if args.from_bits:
+        if args.rload is None:
+            raise MeasureError("--from-bits needs --rload: its points lie on the load line")
+        current = bit_point_currents(folder / BIT_POINTS, args.rload, args.vload, args.off_line)
     else:
-        codes_on_load_line(scale, args.rload, args.vload)
-        offset = load_line_offset(scale, current, args.rload, args.vload)
-        if offset > args.off_line:
-            raise MeasureError(f"the forced output lies {offset * 1e3:.1f} mV off the load line, "
-                               f"more than {args.off_line * 1e3:.1f} mV")
+        scale, (current,) = read_wrdata(folder / "linearity.dat", 1)
+        if args.rload is None:
+            codes_of(scale)
+        else:
+            codes_on_load_line(scale, args.rload, args.vload)
+            offset = load_line_offset(scale, current, args.rload, args.vload)
+            if offset > args.off_line:
+                raise MeasureError(f"the forced output lies {offset * 1e3:.1f} mV off the load "
+                                   f"line, more than {args.off_line * 1e3:.1f} mV")
     dnl, inl = linearity(current)
     _print("dnl_lsb", abs(worst(dnl)))
     _print("inl_lsb", abs(worst(inl)))
@@ -899,6 +978,8 @@ def main(argv=None):
     lin.add_argument("--rload", type=float, help="the sweep forces the output onto this load's line, ohm")
     lin.add_argument("--vload", type=float, default=1.0, help="the load's far end, V")
     lin.add_argument("--off-line", type=float, default=25e-3, help="largest distance from the load line, V")
+    lin.add_argument("--from-bits", action="store_true",
+                     help=f"sum code 0 and each bit alone from {BIT_POINTS}, not a 256-code sweep")
     settle = sub.add_parser("settle")
     settle.add_argument("--edge", type=float, required=True, help="time of the code edge, s")
     settle.add_argument("--rload", type=float, default=50e3, help="the load, ohm, for the expected step")

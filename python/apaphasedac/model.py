@@ -4,10 +4,11 @@ Run under signoff as the model bench: the transistor deck trims the part as the 
 the code-0 current, each bit's current and the output conductance at full scale from operating
 points with the output on the 50 kOhm load line, and sweeps all 256 codes. The model, given those
 parameters, is swept the same way in a second deck, and the two INLs are compared code by code.
+The same sweep checks the linearity bench's sum of the code-0 and single-bit currents. With
+--no-sweep the transistors give only their points, and the model's own DNL and INL are printed.
 """
 
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -67,13 +68,15 @@ reset
 alterparam hold = 1
 reset
 {gout_points}
-alterparam hold = 0
+{sweep}.endc
+.end
+"""
+
+SWEEP = """alterparam hold = 0
 reset
 dc Vload {vload} {vlast:.12g} -{lsb:.12g}
 let iout_a = -i(vload)
 wrdata transistors.dat iout_a
-.endc
-.end
 """
 
 POINT = """alter vload dc = {volts:.12g}
@@ -101,15 +104,16 @@ wrdata model.dat iout_a
 """
 
 
-def transistor_deck(header, netlist):
+def transistor_deck(header, netlist, sweep=True):
     points = [POINT.format(volts=VLOAD, name="code0")]
     points += [POINT.format(volts=bit_volts(bit), name=f"bit{bit}") for bit in range(BITS)]
     gout_points = [POINT.format(volts=volts, name=f"full{index}")
                    for index, volts in enumerate(GOUT_VOLTS)]
+    vlast = VLOAD - (measure.CODES + 0.5) * LSB_VOLTS
     return TRANSISTOR_DECK.format(
         header=header, netlist=netlist, sources=code_sources("load_s", "{vsup}"),
         points="\n".join(points), gout_points="\n".join(gout_points),
-        vload=VLOAD, vlast=VLOAD - (measure.CODES + 0.5) * LSB_VOLTS, lsb=LSB_VOLTS)
+        sweep=SWEEP.format(vload=VLOAD, vlast=vlast, lsb=LSB_VOLTS) if sweep else "")
 
 
 def model_deck(vdd, trim_code, parameters):
@@ -122,30 +126,12 @@ def model_deck(vdd, trim_code, parameters):
         parameters=text, vload=VLOAD, vlast=VLOAD - (measure.CODES + 0.5) * LSB_VOLTS, lsb=LSB_VOLTS)
 
 
+POINT_NAMES = ("code0", "full0", "full1") + tuple(f"bit{bit}" for bit in range(BITS))
+
+
 def read_points(path):
     """The operating points that the transistor deck appended: {name: current in A}."""
-    path = Path(path)
-    if not path.exists():
-        raise ModelError(f"{path} is missing")
-    points = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        name = name.strip()
-        try:
-            current = float(value)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a reading: {line!r}") from None
-        if not equals or not math.isfinite(current):
-            raise ModelError(f"{path}:{number}: not a reading: {line!r}")
-        if name in points:
-            raise ModelError(f"{path}:{number}: {name} read twice")
-        points[name] = current
-    expected = {"code0", "full0", "full1"} | {f"bit{bit}" for bit in range(BITS)}
-    if set(points) != expected:
-        raise ModelError(f"{path}: readings {sorted(points)}, expected {sorted(expected)}")
-    return points
+    return measure.read_points(path, POINT_NAMES)
 
 
 def parameters(points):
@@ -186,6 +172,20 @@ def compare(transistors, model):
     }
 
 
+def superposition(points, swept):
+    """The linearity rows' sum of code 0 and each bit alone against the 256-code sweep (LSB)."""
+    summed = measure.superposed(points["code0"], [points[f"bit{bit}"] for bit in range(BITS)])
+    inl, dnl = measure.superposition_error(swept, summed)
+    dnl_sum, inl_sum = measure.linearity(summed)
+    return {
+        "superposition_lsb": max(inl, dnl),
+        "superposition_inl_lsb": inl,
+        "superposition_dnl_lsb": dnl,
+        "inl_sum_lsb": abs(measure.worst(inl_sum)),
+        "dnl_sum_lsb": abs(measure.worst(dnl_sum)),
+    }
+
+
 def read_sweep(path):
     volts, (currents,) = measure.read_wrdata(path, 1)
     measure.codes_on_load_line(volts, RLOAD, VLOAD)
@@ -205,6 +205,8 @@ def run(folder, name, text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the model bench")
     parser.add_argument("--osdi", default=str(OSDI), help="compiled model")
+    parser.add_argument("--no-sweep", action="store_true",
+                        help="the model's own figures only, without the transistors' 256-code sweep")
     args = parser.parse_args(argv)
     try:
         try:
@@ -221,14 +223,23 @@ def main(argv=None):
         (folder / "points.txt").unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(trim.SPICEINIT.format(root=root) + f"osdi {osdi}\n")
 
-        run(folder, "transistors", transistor_deck(header, netlist))
+        run(folder, "transistors", transistor_deck(header, netlist, sweep=not args.no_sweep))
         chosen, readings = measure.read_trim(folder / "trim.txt")
         measure.check_trim(chosen, readings)
-        values = parameters(read_points(folder / "points.txt"))
+        points = read_points(folder / "points.txt")
+        values = parameters(points)
         values["tcal"] = chosen
         run(folder, "model", model_deck(vdd, chosen, values))
 
-        figures = compare(read_sweep(folder / "transistors.dat"), read_sweep(folder / "model.dat"))
+        modelled = read_sweep(folder / "model.dat")
+        if args.no_sweep:
+            dnl, inl = measure.linearity(modelled)
+            figures = {"inl_model_lsb": abs(measure.worst(inl)),
+                       "dnl_model_lsb": abs(measure.worst(dnl))}
+        else:
+            swept = read_sweep(folder / "transistors.dat")
+            figures = compare(swept, modelled)
+            figures.update(superposition(points, swept))
     except (ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
