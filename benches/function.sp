@@ -17,7 +17,7 @@ VD0 d0_s 0 pwl(0 {vsup} 2u {vsup} 2.002u 0 5u 0 5.002u {vsup} 8u {vsup} 8.002u 0
 alterparam tcode = 16
 reset
 save i(vload)
-tran 1n 2u 0 5n
+tran 1n 2u 0 20n
 let iout_a = -i(vload)
 wrdata function_fs.dat iout_a
 
@@ -25,7 +25,7 @@ wrdata function_fs.dat iout_a
 alterparam tcode = $trim_best
 reset
 save i(vload)
-tran 1n 29u 0 5n
+tran 1n 29u 0 20n
 let iout_a = -i(vload)
 wrdata function.dat iout_a
 .endc

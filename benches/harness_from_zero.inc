@@ -17,15 +17,16 @@ Vref vref_s 0 0.4
 Rref vref_s vref 1k
 
 * trim pins: code tfirst until tswitch, then tcode, through 1 kOhm with 2 ns edges
-VT4 t4_s 0 pwl(0 {vsup*(floor(tfirst/16)-2*floor(tfirst/32))} {tswitch} {vsup*(floor(tfirst/16)-2*floor(tfirst/32))}
+* Each source's dc value is its first level, so a deck can move a pin by alter without a reset.
+VT4 t4_s 0 dc {vsup*(floor(tfirst/16)-2*floor(tfirst/32))} pwl(0 {vsup*(floor(tfirst/16)-2*floor(tfirst/32))} {tswitch} {vsup*(floor(tfirst/16)-2*floor(tfirst/32))}
 + {tswitch+2n} {vsup*(floor(tcode/16)-2*floor(tcode/32))})
-VT3 t3_s 0 pwl(0 {vsup*(floor(tfirst/8)-2*floor(tfirst/16))} {tswitch} {vsup*(floor(tfirst/8)-2*floor(tfirst/16))}
+VT3 t3_s 0 dc {vsup*(floor(tfirst/8)-2*floor(tfirst/16))} pwl(0 {vsup*(floor(tfirst/8)-2*floor(tfirst/16))} {tswitch} {vsup*(floor(tfirst/8)-2*floor(tfirst/16))}
 + {tswitch+2n} {vsup*(floor(tcode/8)-2*floor(tcode/16))})
-VT2 t2_s 0 pwl(0 {vsup*(floor(tfirst/4)-2*floor(tfirst/8))} {tswitch} {vsup*(floor(tfirst/4)-2*floor(tfirst/8))}
+VT2 t2_s 0 dc {vsup*(floor(tfirst/4)-2*floor(tfirst/8))} pwl(0 {vsup*(floor(tfirst/4)-2*floor(tfirst/8))} {tswitch} {vsup*(floor(tfirst/4)-2*floor(tfirst/8))}
 + {tswitch+2n} {vsup*(floor(tcode/4)-2*floor(tcode/8))})
-VT1 t1_s 0 pwl(0 {vsup*(floor(tfirst/2)-2*floor(tfirst/4))} {tswitch} {vsup*(floor(tfirst/2)-2*floor(tfirst/4))}
+VT1 t1_s 0 dc {vsup*(floor(tfirst/2)-2*floor(tfirst/4))} pwl(0 {vsup*(floor(tfirst/2)-2*floor(tfirst/4))} {tswitch} {vsup*(floor(tfirst/2)-2*floor(tfirst/4))}
 + {tswitch+2n} {vsup*(floor(tcode/2)-2*floor(tcode/4))})
-VT0 t0_s 0 pwl(0 {vsup*(tfirst-2*floor(tfirst/2))} {tswitch} {vsup*(tfirst-2*floor(tfirst/2))}
+VT0 t0_s 0 dc {vsup*(tfirst-2*floor(tfirst/2))} pwl(0 {vsup*(tfirst-2*floor(tfirst/2))} {tswitch} {vsup*(tfirst-2*floor(tfirst/2))}
 + {tswitch+2n} {vsup*(tcode-2*floor(tcode/2))})
 RT4 t4_s t4 1k
 RT3 t3_s t3 1k

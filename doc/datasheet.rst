@@ -198,7 +198,7 @@ conditions name trim codes. The netlist column says what was simulated:
      - %
      - extracted
    * - Largest \|DNL\|
-     - all 256 codes, DC
+     - all 256 codes, DC [#sum]_
      - 0.056 (ff)
      - 0.333 [#tt]_
      - 0.358 (ss)
@@ -206,7 +206,7 @@ conditions name trim codes. The netlist column says what was simulated:
      - LSB
      - extracted
    * - Largest \|INL\|, endpoint fit
-     - all 256 codes, DC
+     - all 256 codes, DC [#sum]_
      - 0.079 (ff)
      - 0.207 [#tt]_
      - 0.221 (ss)
@@ -363,6 +363,11 @@ conditions name trim codes. The netlist column says what was simulated:
    +20.00% rather than +20.50%.
 
 .. [#tt] The largest of the ten tt samples.
+.. [#sum] The figures in this table come from 256-code sweeps. The linearity rows now add the
+   code-0 current and each bit's current alone on the load line, which the project row
+   ``superposition`` holds within 0.05 LSB of the model bench's 256-code sweeps (0.016 to
+   0.026 LSB over tt, ss and ff; design notes, "CI time: the linearity rows from code 0 and
+   each bit").
 
 With the stated load the trimmed ss part sits at 0.497 V at code 255, just below the 0.5 V of
 the compliance range, because its full scale rises by about 1.2% at 0 C. The trimmed parts took

@@ -517,3 +517,59 @@ subcircuit, so in the edge runs of the extracted array named in "Off side: the k
 against the drawn track" the drivers' size was not the one intended, and it was not worked out
 what ngspice made of it. The parameter is now ``drive``; the whole sign-off run's figures come
 from the intended sizes.
+
+CI time: the linearity rows from code 0 and each bit
+----------------------------------------------------
+
+``make check`` took 2486 s on 8 cores at commit 0a9b9ae, about 16,000 CPU-seconds, so a 2-core
+machine would have needed some 135 minutes against CI's 120. The linearity bench was 6137 CPU-s of
+that (30 runs of about 205 s, each a 256-code DC sweep of the extracted array) and the array's own
+DNL bench 2189 (30 runs).
+
+Both benches now read the code-0 current and each bit's current alone, nine operating points a
+run, each with the output forced to its own code's place on the load line, and the post adds them
+into all 256 codes. The model bench keeps its 256-code sweep of the transistors at tt, ss and ff
+(three samples each) and compares the sum of the same part's nine points with it. The project row
+``superposition`` holds the largest code-by-code difference of INL or DNL to 0.05 LSB. In
+``signoff sim signoff/apaphasedac.toml linearity model --corner tt,ss,ff --samples 2`` on the
+extracted array the difference was 0.0188 to 0.0192 LSB at tt, 0.0158 to 0.0159 at ss and 0.0228
+to 0.0259 at ff, nearly all of it in the INL (the DNL differs by 0.003 to 0.008 LSB). It is the
+same in every sample of a corner, so it is not mismatch. Each bit is read at its own place on the
+load line and not at the place of the code that it joins, so the output conductance is the likely
+part, but the two were not separated. The same two samples at tt gave a DNL of 0.0699 and 0.0836
+LSB from the sum against 0.0705 and 0.0856 from the sweep, and an INL of 0.0581 and 0.0987 against
+0.0675 and 0.1098.
+
+The array's own bench has no such row. Its superposition error was measured once outside CI, with
+the 256-code sweep deck of commit 0a9b9ae run beside the new one on the same draws (three samples
+at each of tt, ss and ff): 0.016 to 0.019 LSB in INL and 0.003 to 0.008 LSB in DNL, and a largest
+DNL of 0.1793 against 0.1798 LSB (ss sample 3). A linearity run now takes about 56 s with its
+production trim instead of about 205 s, and an array run about 12 s instead of about 96 s
+(``make runtimes`` on those folders, 8 runs at a time).
+
+The planted fault that swaps D6 and D5 reran the model bench, 256-code sweep included, at every
+corner. The row that it fails, ``model_dnl``, needs only the model's own DNL, so it now reads a
+short command bench, ``model_bits``, that takes the same points without the sweep (about 55 s
+against about 240 s).
+
+Operating points that fall back on gmin stepping
+------------------------------------------------
+
+Most operating points of the production trim, and every one of the trim sweep's 32, fall back on
+dynamic gmin stepping (the run logs of ``signoff sim ... --corner tt``), several seconds each. The
+compliance sweep does the same at nearly every point from somewhere between 0.56 and 0.7 V up, so
+a compliance run takes about 300 s for 51 points. Tried, on copies of the run decks at tt, with the figures unchanged each time:
+
+- Newton's iteration limit for operating points raised from 100 to 200: compliance from 332 to
+  263 s and settle from 140 to 123 s at tt, but at ss a linearity run went from 50 s to 59 s
+  (500: 77 s; 1000: 99 s), because there the trim's operating points never converged without gmin
+  stepping, and each failure first spent the whole limit. Not kept.
+- The trim sweep's reltol at 1e-4 or 1e-3 instead of 1e-5, an rshunt of 1e12 or 1e14 ohm on every
+  node, and the trim code set by ``alter`` on the pins' sources without a reset: every code still
+  fell back on gmin stepping.
+- The trim sweep as one DC sweep of a source that holds the trim code, with B-sources for the five
+  pins: gmin stepping at half of the codes, 424 s against about 300 s. Not kept.
+- The compliance sweep with the limits for operating points and DC sweeps both at 400: 324 s
+  against 229 s, gmin stepping at 12 codes still.
+
+Not mended. The cause, which nodes Newton cycles on, was not found.

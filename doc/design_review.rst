@@ -214,9 +214,9 @@ Review of the built macro
 
 The macro as first signed off was reviewed as built: the whole CI on a clean clone, the extracted
 array in transients over the codes 0, 255, 0, 127, 128, 127 at ff and ss, an AC run from VDD to
-IOUT, a noise run, the layout script's placement and the model. Its findings D1 to D3, and the
-plan's faults P1 to P3 found when the repairs were planned, are below; the other findings of that
-review are not built yet and stand in ``signoff/pending``. Unless a row names another run, its
+IOUT, a noise run, the layout script's placement and the model. Its findings D1 to D3 and D5, and
+the plan's faults P1 to P3 found when the repairs were planned, are below; the other findings of
+that review are not built yet and stand in ``signoff/pending``. Unless a row names another run, its
 figures come from the whole sign-off run that the README's table names (array extracted).
 
 .. list-table::
@@ -270,6 +270,18 @@ figures come from the whole sign-off run that the README's table names (array ex
        ``tests/test_layout.py`` refuses two signal tracks side by side. In the edge runs SW7 and
        SWB7 stay within 32 mV of the rails, and SW7 rises in 1.23 ns at ff and 2.97 ns at ss
        (10 to 90%).
+   * - D5
+     - CI took 2133 s and 222 CPU-minutes on 8 cores, so a 2-core machine would need about 110 of
+       the 120 minutes that CI allows. The 256-code DC sweep was 130 s of a linearity run's 154 s.
+     - medium
+     - The linearity rows and the array's own DNL row add the code-0 current and each bit's
+       current alone, nine operating points a run on the load line. The model bench keeps the
+       256-code sweep at every corner (three samples) and the project row ``superposition`` holds
+       the sum to it within 0.05 LSB. The row that the swapped-data-pin fault fails reads a short
+       bench without the sweep (design notes, "CI time: the linearity rows from code 0 and each
+       bit").
+     - The whole CI run that the README names, on 8 cores and held to 2 (``make check`` times and
+       each bench's time in the README); ``superposition`` at tt, ss and ff.
    * - P1
      - A fixed gate on MD cannot hold the off side at the output's level: MD's current runs from
        39 nA to 10 uA, so its VGS moves 170 to 213 mV while IOUT moves 0.5 V the other way.
@@ -296,3 +308,30 @@ figures come from the whole sign-off run that the README's table names (array ex
      - ``tests/test_measure.py``: an ideal step delayed by 1 ns reads below 0.1 pV.s on the
        full-scale edges and 1.96 pV.s (one LSB for 1 ns, not aligned) on the one-LSB edges; an
        injected charge Q reads Q x 50 kOhm in both directions; a missing or short record fails.
+
+Review of the off side and the shielded array
+---------------------------------------------
+
+The first round of the off side and the shielded array was reviewed as built: the whole CI on a
+clean clone, the edge deck at tt with the steering nodes saved, the extracted netlist's couplings
+for all 255 units, supply rejection and noise. Its findings E1 to E5 are not built yet; the edge
+and off-side rows that they bear on stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E6
+     - ``make check`` took 2486 s on 8 cores at commit 0a9b9ae, about 16,000 CPU-seconds, so a
+       2-core machine would need some 135 minutes against CI's 120. The crossings record predates
+       the dump cascode, the drivers' scaling and the shields, and the README's results came from
+       a run that had not finished.
+     - medium
+     - As D5, with the same rows, corners and samples. The README's tables come from one finished
+       run. The crossings have not been run again on this circuit; that stays open.
+     - The whole CI run that the README names, on 8 cores and held to 2.

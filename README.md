@@ -11,8 +11,9 @@ string sets the full scale, and a 5-bit production trim, set by a tester procedu
 Every block is on transistors and every bench runs. The current-source array is drawn
 (`layout/dac_array.py`), passes DRC and LVS, and every row of the sign-off simulates its netlist
 extracted with capacitance; the other blocks are schematics, and only the OTA's sense node carries
-an estimated wire load (10 fF). The Verilog-A model of the macro is not built yet, so the
-verdict is `SIGNOFF OPEN` with the model's items listed in `signoff/pending`.
+an estimated wire load (10 fF). The Verilog-A model is built and judged against the transistors.
+The verdict is `SIGNOFF OPEN`: the code-edge and off-side rows listed in `signoff/pending` are
+still missed.
 
 ## Block diagram
 
@@ -208,10 +209,15 @@ The model bench (`python -m apaphasedac.model`, a command bench of `signoff/apap
 trims its own part as the tester does, reads the code-0 current, each bit's current and the
 output conductance from operating points with the output on the 50 kOhm load line, sweeps all
 256 codes on the transistors (array extracted) and on the model, and prints both INLs and DNLs
-and the largest code-by-code INL difference (`inl_diff_lsb`). In the whole run at commit c9665a0
+and the largest code-by-code INL difference (`inl_diff_lsb`). The same sweep checks the
+linearity rows: the linearity bench and the array's own bench add the code-0 current and each
+bit's current alone rather than sweeping 256 codes, and the project row `superposition` holds
+the largest code-by-code difference of INL or DNL between that sum and the sweep to 0.05 LSB
+(design notes, "CI time: the linearity rows from code 0 and each bit"). In the whole run at commit c9665a0
 (three fixed-seed samples at each of tt, ss and ff) the difference was at most 0.022 LSB (ff),
 against the specification's 0.3 LSB and our aim of 0.1 LSB. A project row (`model_dnl`) holds
-the model's own DNL at tt to 0.8 LSB, and the planted fault `tests/faults/drive_data_swapped.patch`
+the model's own DNL at tt to 0.8 LSB, read by the short bench `model_bits` (the same points
+without the 256-code sweep), and the planted fault `tests/faults/drive_data_swapped.patch`
 swaps D6 and D5 on the bit drivers, which that row catches in the same run (a `signoff sim` of a
 patched copy at tt printed 64.0 LSB).
 
@@ -251,7 +257,8 @@ make test       # the tests of the measurements, the model bench, the records, t
 `make check` runs both, and `.ci/run` installs what CI needs and calls `make check`. The Python
 packages (pytest, gdstk, matplotlib) go into a virtual environment under `build/venv`, which the posts of
 `signoff/` use too. `make signoff JOBS=n` runs n simulations at a time (the default is the
-number of cores).
+number of cores, which `taskset` limits too). After a sign-off run, `make runtimes` prints each
+bench's time, summed over its single-thread runs.
 
 ## Layout of the repository
 
