@@ -534,9 +534,12 @@ into all 256 codes. The model bench keeps its 256-code sweep of the transistors 
 ``signoff sim signoff/apaphasedac.toml linearity model --corner tt,ss,ff --samples 2`` on the
 extracted array the difference was 0.0188 to 0.0192 LSB at tt, 0.0158 to 0.0159 at ss and 0.0228
 to 0.0259 at ff, nearly all of it in the INL (the DNL differs by 0.003 to 0.008 LSB). It is the
-same in every sample of a corner, so it is not mismatch. Each bit is read at its own place on the
-load line and not at the place of the code that it joins, so the output conductance is the likely
-part, but the two were not separated. The same two samples at tt gave a DNL of 0.0699 and 0.0836
+same in every sample of a corner, so it is not mismatch. Read code by code (sample 1 at each
+corner), the sum's INL lies below the sweep's along a bow that is largest near mid-scale, with
+steps of 0.002 to 0.008 LSB at codes 64, 128 and 192, where the larger bits join. Each bit is read
+at its own place on the load line and not at the place of the code that it joins, so the bow is
+what the output conductance leaves; the steps are the larger bits not adding exactly, as the
+model's own comparison found at code 128. The same two samples at tt gave a DNL of 0.0699 and 0.0836
 LSB from the sum against 0.0705 and 0.0856 from the sweep, and an INL of 0.0581 and 0.0987 against
 0.0675 and 0.1098.
 
@@ -551,6 +554,20 @@ The planted fault that swaps D6 and D5 reran the model bench, 256-code sweep inc
 corner. The row that it fails, ``model_dnl``, needs only the model's own DNL, so it now reads a
 short command bench, ``model_bits``, that takes the same points without the sweep (about 55 s
 against about 240 s).
+
+The whole CI on a clean clone of commit f57ea04 then took 1679 s for ``make check`` on 8 cores,
+10,811 s summed over the macro's runs. The trim sweep's three runs came last in signoff's order
+and set the end (about 310 s each), and the function bench's two transients took 264 s a run.
+Two more changes followed, each with its figures unchanged in ``signoff sim`` at tt, ss and ff:
+
+- The trim sweep moves the five trim pins by ``alter`` on their sources' dc values instead of
+  ``alterparam`` and a reset, which reloads the circuit for every code. Its runs took 261, 273
+  and 50 s at tt, ss and ff (at ff every code now converges from the last one's solution), and
+  every printed step and range figure came out the same to the last digit.
+- The function bench's largest time step went from 5 to 20 ns. Its figures are window means of
+  settled codes: ``err_lsb`` moved from 0.21175 to 0.21169 LSB at tt, 0.051733 to 0.051731 at ss
+  and 0.11034 to 0.11073 at ff, and the ff records of both runs lie on each other. A run takes
+  about 175 s instead of 264 s.
 
 Operating points that fall back on gmin stepping
 ------------------------------------------------
