@@ -558,7 +558,7 @@ against about 240 s).
 The whole CI on a clean clone of commit f57ea04 then took 1679 s for ``make check`` on 8 cores,
 10,811 s summed over the macro's runs. The trim sweep's three runs came last in signoff's order
 and set the end (about 310 s each), and the function bench's two transients took 264 s a run.
-Two more changes followed, each with its figures unchanged in ``signoff sim`` at tt, ss and ff:
+Two more changes followed, each run in ``signoff sim`` at tt, ss and ff before and after:
 
 - The trim sweep moves the five trim pins by ``alter`` on their sources' dc values instead of
   ``alterparam`` and a reset, which reloads the circuit for every code. Its runs took 261, 273
@@ -567,7 +567,12 @@ Two more changes followed, each with its figures unchanged in ``signoff sim`` at
 - The function bench's largest time step went from 5 to 20 ns. Its figures are window means of
   settled codes: ``err_lsb`` moved from 0.21175 to 0.21169 LSB at tt, 0.051733 to 0.051731 at ss
   and 0.11034 to 0.11073 at ff, and the ff records of both runs lie on each other. A run takes
-  about 175 s instead of 264 s.
+  about 140 to 175 s instead of 264 s.
+
+With both, ``make check`` took 1391 s on 8 cores (clean clone of commit d5290c4) and 5063 s held to
+2 cores with ``taskset -c 0,1`` (commit f6a15d7, the same benches). Every locked row was met, and
+the linearity figures lay within the superposition row of the sweeps' (README, "Results" and
+"Run time").
 
 Operating points that fall back on gmin stepping
 ------------------------------------------------

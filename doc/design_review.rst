@@ -280,8 +280,10 @@ figures come from the whole sign-off run that the README's table names (array ex
        the sum to it within 0.05 LSB. The row that the swapped-data-pin fault fails reads a short
        bench without the sweep (design notes, "CI time: the linearity rows from code 0 and each
        bit").
-     - The whole CI run that the README names, on 8 cores and held to 2 (``make check`` times and
-       each bench's time in the README); ``superposition`` at tt, ss and ff.
+     - ``.ci/run`` on clean clones: ``make check`` took 5063 s held to 2 cores (commit f6a15d7)
+       and 1391 s on 8 cores (commit d5290c4), with each bench's time in the README.
+       ``superposition`` read 0.016 to 0.026 LSB at tt, ss and ff in the 2-core run, and the
+       array's own bench 0.016 to 0.019 LSB against its 256-code sweep, run once outside CI.
    * - P1
      - A fixed gate on MD cannot hold the off side at the output's level: MD's current runs from
        39 nA to 10 uA, so its VGS moves 170 to 213 mV while IOUT moves 0.5 V the other way.
@@ -334,4 +336,4 @@ and off-side rows that they bear on stand in ``signoff/pending``.
      - medium
      - As D5, with the same rows, corners and samples. The README's tables come from one finished
        run. The crossings have not been run again on this circuit; that stays open.
-     - The whole CI run that the README names, on 8 cores and held to 2.
+     - As D5 for the time. The README's tables come from the 2-core run at f6a15d7.

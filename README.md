@@ -100,34 +100,81 @@ The SPICE port order of `spice/apaphasedac.spice` is
 
 ## Results
 
-`.ci/run` was started on a clean clone of commit 0d4f943 (2026-12-25, 8 cores) and had not
-finished its `make check` when this was written: its tests passed, and in `signoff run -j 8
-signoff/apaphasedac.toml` the benches below had finished; the edge deck, the start-up slow ramp,
-the planted faults and `signoff/dac_array.toml` had not. The figures below are the posts' prints of
-those finished benches in that run (array extracted, other blocks schematics; corners tt 1.80 V
-27 C, ss 1.62 V 0 C res and cap high, ff 1.98 V 70 C res and cap low; 10 fixed-seed samples for
-linearity). The edge rows' figures come from `signoff sim signoff/apaphasedac.toml edges` at each
-corner on the same tree (next section); those rows are missed and stand in `signoff/pending`,
-so the verdict expected is `SIGNOFF OPEN`. The table of the whole run before this circuit change
-(commit c9665a0, `SIGNOFF PASS`) is in this file's history.
+The figures below come from one finished whole run: `.ci/run` on a clean clone of commit f6a15d7
+(2026-12-25) with an empty HOME, held to two cores (`taskset -c 0,1`, so `make signoff` ran two
+simulations at a time). Its tests passed (278), `signoff/apaphasedac.toml` gave `SIGNOFF OPEN`
+(23 of 27 rows met, the four rows of `signoff/pending` missed, both planted faults caught, the lock
+compared) and `signoff/dac_array.toml` gave `SIGNOFF PASS`. The array is extracted and the other
+blocks are schematics. The corners are tt 1.80 V 27 C, ss 1.62 V 0 C with resistors and
+capacitors high, and ff 1.98 V 70 C with resistors and capacitors low. Linearity runs 10
+fixed-seed samples and the model bench 3 at each corner.
 
 | Row | Limit | Worst | Where | Least | Unit |
 |---|---|---|---|---|---|
-| dnl: largest \|DNL\| over all codes | at most 0.8 (stretch 0.5) | 0.27166 | ss sample 8 | 0.063141 | LSB |
-| inl: largest \|INL\|, endpoint fit | at most 1.5 | 0.18254 | ss sample 6 | 0.067539 | LSB |
+| fs_trimmed: full scale after the production trim, 27 C, 1.80 V | -1.5 to 1.5 | -0.5657 | ss | -0.0602 (ff) | % |
+| fs_drift: full scale over supply and temperature against its trimmed value | -4 to 4 | -2.3012 | ss, 70 C, 1.62 V | 0.0104 | % |
+| dnl: largest \|DNL\| over all codes | at most 0.8 (stretch 0.5) | 0.26864 | ss sample 8 | 0.062447 | LSB |
+| inl: largest \|INL\|, endpoint fit | at most 1.5 | 0.17029 | ss sample 6 | 0.052108 | LSB |
 | compliance: change of the code-255 current over 0.5 to 1.0 V | at most 0.5 | 0.073598 | ff | 0.046136 | LSB |
 | settling: code 0 to 255 to within 0.5 LSB | at most 5 | 1.6896 | ff | 1.2328 | us |
+| supply_current: largest supply current over the codes, IOUTB on VDD | at most 30 | 15.26 | tt | | uA |
+| ota_phase_margin: least over trim codes 0, 16 and 31 | at least 55 | 85.57 | ss | 86.522 | deg |
+| startup: supply ramped from 0 V in 10 us, to 1% of final | at most 50 | 28.314 | ss | 23.025 | us |
+| function_fs: output current at code 255, trim code 16 (tt) | 9.7 to 10.3 | 10.009 | tt | | uA |
+| function_codes: largest settled code error, endpoint fit | at most 1 | 0.21169 | tt | 0.051731 | LSB |
+| model_inl: model's INL against the transistors', code by code | at most 0.3 | 0.02227 | ff sample 1 | 0.0064691 | LSB |
+| unit_sigma: sigma over mean of one unit, 100 samples | at most 0.011 | 0.0090 | ss | 0.0084 (tt) | |
+| headroom: least Vds - Vdsat in the reference stacks, 1.62 V | at least 50 | 63.496 | ss | 85.684 (ff) | mV |
+| startup_slow: 1 ms supply ramp, from VDD at the corner's supply | at most 50 | 0 | ss and ff | | us |
+| startup_branch: current left in the start-up branches | at most 50 | 33.131 | ff | 13.476 | nA |
+| trim_step: largest step between neighbouring trim codes | at most 1.3 | 1.252 | tt | | % |
+| trim_monotonic: smallest step between neighbouring trim codes | at least 1 | 1.2065 | ff | | % |
+| startup_excursion: any inner node of the array or the dump block beyond the rails | at most 300 | 1.9462 | ff | 0.35531 | mV |
 | glitch_peak: wrong-way excursion on code 0 to 255 | at most 1 | 0.12836 | tt | 0.12136 | LSB |
 | glitch_area: wrong-way area on code 0 to 255 | at most 1 | 0.13647 | ss | 0.11199 | pV.s |
-| supply_current: largest supply current over the codes, IOUTB on VDD | at most 30 | 15.26 | tt | 15.26 | uA |
-| startup: supply ramped from 0 V in 10 us, to 1% of final | at most 50 | 28.314 | ss | 23.025 | us |
-| startup_excursion: any inner node of the array or the dump block beyond the rails | at most 300 | 1.9462 | ff | 0.35531 | mV |
-| function_fs: output current at code 255, trim code 16 (tt) | 9.7 to 10.3 | 10.009 | tt | | uA |
-| function_codes: largest settled code error, endpoint fit | at most 1 | 0.21175 | tt | 0.051733 | LSB |
-| glitch_impulse: edge error area, largest of four edges | at most 200 (stretch 20) | 11125 | ff | 3842 (tt) | pV.s |
+| model_dnl: the model's own DNL with the trimmed part's bit currents | at most 0.8 | 0.0052586 | tt | | LSB |
+| superposition: the linearity rows' sum of bits against the 256-code sweep | at most 0.05 | 0.025908 | ff sample 1 | 0.015776 | LSB |
+| glitch_impulse: edge error area, largest of four edges | at most 200 (stretch 20) | 11125 | ff | 3841.5 (tt) | pV.s |
 | glitch_error_peak: edge error peak, largest of four edges | at most 5 | 46.221 | ff | 34.95 (tt) | LSB |
 | offside_error: off side against IOUT at the settled codes | at most 10 | 95.953 | ss | 4.1766 (ff) | mV |
 | offside_settle: off side to within 10 mV after an edge | at most 2 | 4 | ss | 3.614 (ff) | us |
+
+The last four rows are missed and stand in `signoff/pending`. In the same run the array alone
+gave a largest \|DNL\| of 0.28363 LSB (ss sample 9, limit 0.8). The linearity rows add the
+code-0 current and each bit's current alone (design notes, "CI time: the linearity rows from code
+0 and each bit"). The 256-code sweeps of the run before, at commit 0d4f943, gave 0.27166 and
+0.18254 LSB for DNL and INL on the same draws, and the array alone 0.28385 LSB.
+
+### Run time
+
+`make check` took 5063 s (84.4 minutes) in the run above, held to two cores, and 1391 s
+(23.2 minutes) on eight cores in `.ci/run` on a clean clone of commit d5290c4 (the same circuits,
+benches and measurements; only the pending list and the documents differ). The whole CI before these changes,
+at commit 0a9b9ae, took 2486 s on eight cores. The table gives each bench's time, summed over its
+single-thread runs (`make runtimes`: the span from a run folder's first file to its last), for
+both runs. With one run per core these sums are the benches' CPU time. The planted faults took
+147 s of the two-core run and 59 s of the eight-core one, and the array's DRC, LVS and extraction
+44 s and 28 s.
+
+| Bench | Runs | Seconds, 2 cores | Seconds, 8 cores |
+|---|---|---|---|
+| model | 9 | 1955 | 1912 |
+| linearity | 30 | 1365 | 1412 |
+| unit_mismatch | 200 | 1352 | 1326 |
+| trim | 21 | 1100 | 1184 |
+| compliance | 3 | 840 | 808 |
+| edges | 3 | 585 | 621 |
+| trim_sweep | 3 | 567 | 443 |
+| function | 3 | 411 | 431 |
+| settle | 3 | 305 | 308 |
+| startup | 3 | 175 | 172 |
+| ota_loop | 3 | 173 | 141 |
+| supply | 1 | 129 | 122 |
+| startup_slow | 2 | 127 | 124 |
+| headroom | 2 | 86 | 86 |
+| model_bits | 1 | 41 | 42 |
+| array_dnl (`signoff/dac_array.toml`) | 30 | 287 | 310 |
+| all benches | 317 | 9498 | 9442 |
 
 ## Code edges and the off side
 
@@ -213,9 +260,10 @@ and the largest code-by-code INL difference (`inl_diff_lsb`). The same sweep che
 linearity rows: the linearity bench and the array's own bench add the code-0 current and each
 bit's current alone rather than sweeping 256 codes, and the project row `superposition` holds
 the largest code-by-code difference of INL or DNL between that sum and the sweep to 0.05 LSB
-(design notes, "CI time: the linearity rows from code 0 and each bit"). In the whole run at commit c9665a0
-(three fixed-seed samples at each of tt, ss and ff) the difference was at most 0.022 LSB (ff),
-against the specification's 0.3 LSB and our aim of 0.1 LSB. A project row (`model_dnl`) holds
+(design notes, "CI time: the linearity rows from code 0 and each bit"). In the whole run of the
+results table (three fixed-seed samples at each of tt, ss and ff) the model's INL differed from
+the transistors' by at most 0.022 LSB (ff), against the specification's 0.3 LSB and our aim of
+0.1 LSB, and the sum of the bits differed from the sweep by at most 0.026 LSB (ff). A project row (`model_dnl`) holds
 the model's own DNL at tt to 0.8 LSB, read by the short bench `model_bits` (the same points
 without the 256-code sweep), and the planted fault `tests/faults/drive_data_swapped.patch`
 swaps D6 and D5 on the bit drivers, which that row catches in the same run (a `signoff sim` of a
