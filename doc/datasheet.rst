@@ -366,7 +366,7 @@ conditions name trim codes. The netlist column says what was simulated:
 .. [#sum] The figures in this table come from 256-code sweeps. The linearity rows now add the
    code-0 current and each bit's current alone on the load line, which the project row
    ``superposition`` holds within 0.05 LSB of the model bench's 256-code sweeps (0.016 to
-   0.026 LSB over tt, ss and ff; design notes, "CI time: the linearity rows from code 0 and
+   0.026 LSB over tt, ss and ff in the whole run at commit f6a15d7, array extracted; design notes, "CI time: the linearity rows from code 0 and
    each bit").
 
 With the stated load the trimmed ss part sits at 0.497 V at code 255, just below the 0.5 V of

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from apaphasedac import measure, trim
 
-BITS = 8
+BITS = measure.BITS
 RLOAD = 50e3
 VLOAD = 1.0
 LSB_VOLTS = RLOAD * measure.FULL_SCALE / measure.CODES
