@@ -1,4 +1,4 @@
-edges: the trimmed part through codes 0, 255, 0, 127, 128, 127, 4 us a code, 2 ns edges, stated load
+edges: the trimmed part through codes 127, 128, 127, 0, 255, 0, 4 us a code, 2 ns edges, stated load
 * edges at 2, 6, 10, 14 and 18 us; the record ends at 22 us
 .option reltol=1e-5
 .include benches/harness.inc
@@ -17,15 +17,15 @@ edges: the trimmed part through codes 0, 255, 0, 127, 128, 127, 4 us a code, 2 n
 .param fb1={floor(code_now/2) - 2*floor(code_now/4)}
 .param fb0={code_now - 2*floor(code_now/2)}
 
-* bit 7 over the sequence: 0 1 0 0 1 0; bits 6 to 0: 0 1 0 1 0 1
+* bit 7 over the sequence: 0 1 0 0 1 0; bits 6 to 0: 1 0 1 0 1 0
 VS7 d7_q 0 pwl(0 0 1.999u 0 2.001u {seq} 5.999u {seq} 6.001u 0 13.999u 0 14.001u {seq} 17.999u {seq} 18.001u 0)
-VS6 d6_q 0 pwl(0 0 1.999u 0 2.001u {seq} 5.999u {seq} 6.001u 0 9.999u 0 10.001u {seq} 13.999u {seq} 14.001u 0 17.999u 0 18.001u {seq})
-VS5 d5_q 0 pwl(0 0 1.999u 0 2.001u {seq} 5.999u {seq} 6.001u 0 9.999u 0 10.001u {seq} 13.999u {seq} 14.001u 0 17.999u 0 18.001u {seq})
-VS4 d4_q 0 pwl(0 0 1.999u 0 2.001u {seq} 5.999u {seq} 6.001u 0 9.999u 0 10.001u {seq} 13.999u {seq} 14.001u 0 17.999u 0 18.001u {seq})
-VS3 d3_q 0 pwl(0 0 1.999u 0 2.001u {seq} 5.999u {seq} 6.001u 0 9.999u 0 10.001u {seq} 13.999u {seq} 14.001u 0 17.999u 0 18.001u {seq})
-VS2 d2_q 0 pwl(0 0 1.999u 0 2.001u {seq} 5.999u {seq} 6.001u 0 9.999u 0 10.001u {seq} 13.999u {seq} 14.001u 0 17.999u 0 18.001u {seq})
-VS1 d1_q 0 pwl(0 0 1.999u 0 2.001u {seq} 5.999u {seq} 6.001u 0 9.999u 0 10.001u {seq} 13.999u {seq} 14.001u 0 17.999u 0 18.001u {seq})
-VS0 d0_q 0 pwl(0 0 1.999u 0 2.001u {seq} 5.999u {seq} 6.001u 0 9.999u 0 10.001u {seq} 13.999u {seq} 14.001u 0 17.999u 0 18.001u {seq})
+VS6 d6_q 0 pwl(0 {seq} 1.999u {seq} 2.001u 0 5.999u 0 6.001u {seq} 9.999u {seq} 10.001u 0 13.999u 0 14.001u {seq} 17.999u {seq} 18.001u 0)
+VS5 d5_q 0 pwl(0 {seq} 1.999u {seq} 2.001u 0 5.999u 0 6.001u {seq} 9.999u {seq} 10.001u 0 13.999u 0 14.001u {seq} 17.999u {seq} 18.001u 0)
+VS4 d4_q 0 pwl(0 {seq} 1.999u {seq} 2.001u 0 5.999u 0 6.001u {seq} 9.999u {seq} 10.001u 0 13.999u 0 14.001u {seq} 17.999u {seq} 18.001u 0)
+VS3 d3_q 0 pwl(0 {seq} 1.999u {seq} 2.001u 0 5.999u 0 6.001u {seq} 9.999u {seq} 10.001u 0 13.999u 0 14.001u {seq} 17.999u {seq} 18.001u 0)
+VS2 d2_q 0 pwl(0 {seq} 1.999u {seq} 2.001u 0 5.999u 0 6.001u {seq} 9.999u {seq} 10.001u 0 13.999u 0 14.001u {seq} 17.999u {seq} 18.001u 0)
+VS1 d1_q 0 pwl(0 {seq} 1.999u {seq} 2.001u 0 5.999u 0 6.001u {seq} 9.999u {seq} 10.001u 0 13.999u 0 14.001u {seq} 17.999u {seq} 18.001u 0)
+VS0 d0_q 0 pwl(0 {seq} 1.999u {seq} 2.001u 0 5.999u 0 6.001u {seq} 9.999u {seq} 10.001u 0 13.999u 0 14.001u {seq} 17.999u {seq} 18.001u 0)
 VD7 d7_s d7_q {fix*fb7}
 VD6 d6_s d6_q {fix*fb6}
 VD5 d5_s d5_q {fix*fb5}
@@ -55,13 +55,13 @@ foreach code 0 255 127 128
   echo "$code $level_text $&capacitance $&conductance" >> edges_op.txt
 end
 
-* the sequence, from the operating point at code 0
+* the sequence, from the operating point at code 127
 alterparam frozen = -1
 reset
-save v(iout) v(xdut.ioutbi) v(xdut.vbn) v(xdut.vbc) v(xdut.xdump.vbd) v(xdut.sw7) v(xdut.swb7) v(xdut.sw0) v(xdut.swb0)
+save v(iout) v(xdut.ioutbi) v(xdut.vbn) v(xdut.vbc) v(xdut.vbd) v(xdut.sw7) v(xdut.swb7) v(xdut.sw0) v(xdut.swb0)
 tran 1n 22u 0 5n
 wrdata edges.dat v(iout)
 * the inner nodes for the waveform review
-wrdata edges_nodes.dat v(xdut.ioutbi) v(xdut.vbn) v(xdut.vbc) v(xdut.xdump.vbd) v(xdut.sw7) v(xdut.swb7) v(xdut.sw0) v(xdut.swb0)
+wrdata edges_nodes.dat v(xdut.ioutbi) v(xdut.vbn) v(xdut.vbc) v(xdut.vbd) v(xdut.sw7) v(xdut.swb7) v(xdut.sw0) v(xdut.swb0)
 .endc
 .end

@@ -19,6 +19,6 @@
 + v(xdut.xbias.start)={guess15} v(xdut.xmirror.drain)={guess16} v(xdut.xmirror.high)={guess17}
 + v(xdut.xmirror.outhigh)={guess18} v(xdut.xota.tail)={guess19} v(xdut.xota.x)={guess20}
 + v(xdut.xota.y)={guess21} v(xdut.xota.z4)={guess22}
-+ v(xdut.ioutbi)={guess23} v(xdut.xdump.vbd)={guess24} v(xdut.xdump.tail)={guess25}
-+ v(xdut.xdump.t1)={guess26} v(xdut.xdump.na)={guess27} v(xdut.xdump.nb)={guess28}
-+ v(xdut.xdump.pd)={guess29} v(xdut.xdump.kmid)={guess30}
++ v(xdut.ioutbi)={guess23} v(xdut.vbd)={guess24} v(xdut.xservo.tail)={guess25}
++ v(xdut.xservo.t1)={guess26} v(xdut.xservo.na)={guess27} v(xdut.xservo.nb)={guess28}
++ v(xdut.xservo.pd)={guess29} v(xdut.xdump.kmid)={guess30}

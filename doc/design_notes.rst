@@ -595,3 +595,37 @@ a compliance run takes about 300 s for 51 points. Tried, on copies of the run de
   against 229 s, gmin stepping at 12 codes still.
 
 Not mended. The cause, which nodes Newton cycles on, was not found.
+
+Steering node: coupled to SWB, not to SW
+----------------------------------------
+
+In the extracted array at commit 0a9b9ae every unit's steering node coupled 127 aF to its own SWB
+line and 6 aF to its SW line. The poly bar that joins XM5's gate to XM4's ran over the top of the
+switch strip, and the steering node's li climbed over it and ran along it to XM2's drain, under
+the SWB stub's met1. A unit that turns on sees SWB fall and SW rise, so its steering node was
+kicked down by about 0.22 fC, which IOUT made up once SW conducted: 2.7 LSB low 20 ns after both
+carry edges at tt.
+
+The steering node now leaves the strip downwards, midway between the two gates, and runs under the
+strip to XM2's drain. SW's gate comes down past it to a poly bar that runs left, below XM5's gate
+end, to its pad under the SW stub. The SWB bar stays over the strip and has its own pad there, away
+from the steering node. Each step was read from ``signoff extract signoff/dac_array.toml`` (the
+largest difference over all 255 units, SW minus SWB):
+
+- steering li down, SW's pad under its gate with li out to the left, SWB's pad over XM4: 24 aF
+  against 18 aF. IOUT then coupled 23.7 fF to SW7 and 14.9 fF to SWB7, where it had coupled alike
+  before, because the SWB stub no longer stood next to IOUT's;
+- SWB's pad moved back beside IOUT's stub (x = 13.375 um) and SW's gate reached by a poly bar to
+  its pad under the stub: IOUT 17.2 fF to SW7 against 18.0 to SWB7, but the steering node 14 aF
+  against 25 aF, because the SWB pad then sits over the steering node's li;
+- SWB's pad at x = 13.55, 13.7 and 13.875 um: 10, 6.5 and 3.6 aF apart, and IOUT 0.7 to 2.3 fF
+  more to SW7 than to SWB7;
+- with SWB at 13.875 um, the steering li lowered to 6.0 um and SW's bar to 6.4 um: 0.8 aF. SW's stub
+  at 11.2 um left 255 units coupling 3.6 fF more to SW than to SWB (IOUT summed over the bits), and
+  at 10.4 um 2.2 fF less.
+
+The array as drawn puts SW's stub at 10.75 um: the steering node couples 15.5 aF to SW and 15.4 aF
+to SWB, at most 0.14 aF apart over all units, and IOUT takes 0.375 fF less from the SW lines
+than from the SWB lines over all bits (0.63 fF before). The major carry's share of that is 0.086
+fF. IOUT's own wiring capacitance fell from 1785 to 1763 fF. The project row ``steer_coupling``
+reads the figure from the extracted netlist that the benches simulate.

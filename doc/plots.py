@@ -345,13 +345,16 @@ def plot_startup(runs, out, label):
             + "/".join(folder.name for folder, *_ in runs), label, out / "plot_startup.png")
 
 
-# the four judged code edges at the corner with the largest error area
+# the carry edges against their ideal, and the full-scale edges' wrong-way excursion
 
-EDGE_CODES = (0, 255, 0, 127, 128, 127)
+EDGE_CODES = (127, 128, 127, 0, 255, 0)
 EDGE_START = 2e-6
 EDGE_HOLD = 4e-6
 EDGE_WINDOW = 2e-6
-JUDGED = ((0, 255), (255, 0), (127, 128), (128, 127))
+CARRY = ((127, 128), (128, 127))
+FULL_SCALE = ((0, 255), (255, 0))
+# the full-scale excursion lasts a few ns; the window shown after those edges
+WRONG_WAY_SHOWN = 60e-9
 
 
 def load_edges(run):
@@ -360,16 +363,17 @@ def load_edges(run):
     for folder in _corner_runs(run, "edges"):
         # the figures are the post's, in post.log
         figures = printed_figures(folder / "post.log")
-        if "glitch_impulse_pvs" not in figures:
-            raise PlotError(f"{folder / 'post.log'} holds no glitch_impulse_pvs")
+        for name in ("glitch_impulse_pvs", "glitch_wrong_way_lsb"):
+            if name not in figures:
+                raise PlotError(f"{folder / 'post.log'} holds no {name}")
         time, vout = _one_vector(folder / "edges.dat")
         runs.append((folder, figures, time, vout, measure.read_operating_points(folder / "edges_op.txt")))
     return runs
 
 
-def worst_edges(runs):
-    """The run with the largest glitch_impulse_pvs."""
-    return max(runs, key=lambda entry: entry[1]["glitch_impulse_pvs"])
+def worst_edges(runs, figure="glitch_impulse_pvs"):
+    """The run with the largest `figure`."""
+    return max(runs, key=lambda entry: entry[1][figure])
 
 
 def ideal_edge(time, vout, edge, before, after, points):
@@ -384,35 +388,58 @@ def ideal_edge(time, vout, edge, before, after, points):
     return np.array([measure.single_pole(t, points[before][0], points[after][0], t0, tau) for t in time])
 
 
+def wrong_way(time, vout, edge, before, after, points):
+    """Excursion of the output beyond its level at the edge, against the step (V, 0 where none)."""
+    start = measure.value_at(list(time), list(vout), edge)
+    direction = 1.0 if points[after][0] > points[before][0] else -1.0
+    return np.where(time >= edge, np.maximum(0.0, -direction * (vout - start)), 0.0), start
+
+
 def plot_edges(runs, out, label):
-    folder, figures, time, vout, points = worst_edges(runs)
-    lsb = abs(points[0][0] - points[measure.CODES][0]) / measure.CODES
-    fig, axes = plt.subplots(2, 4, figsize=(SIZE[0] * 1.6, SIZE[1] * 1.3), sharex="row")
+    carry_run = worst_edges(runs, "glitch_impulse_pvs")
+    full_run = worst_edges(runs, "glitch_wrong_way_lsb")
+    fig, axes = plt.subplots(2, 4, figsize=(SIZE[0] * 1.6, SIZE[1] * 1.3))
     steps = list(zip(EDGE_CODES, EDGE_CODES[1:]))
-    for column, judged in enumerate(JUDGED):
+    for column, judged in enumerate(CARRY + FULL_SCALE):
+        folder, figures, time, vout, points = carry_run if judged in CARRY else full_run
+        lsb = abs(points[0][0] - points[measure.CODES][0]) / measure.CODES
         edge = EDGE_START + steps.index(judged) * EDGE_HOLD
-        near = (time >= edge - 0.05e-6) & (time <= edge + EDGE_WINDOW)
-        t, v = time[near], vout[near]
-        ideal = ideal_edge(t, v, edge, *judged, points)
-        top, bottom = axes[0, column], axes[1, column]
-        top.plot((t - edge) * 1e6, v, color="black", lw=1, label="output")
-        top.plot((t - edge) * 1e6, ideal, color="tab:red", lw=0.8, ls="--", label="ideal")
-        bottom.plot((t - edge) * 1e6, np.where(t >= edge, (v - ideal) / lsb, 0.0), color="black", lw=0.8)
         before, after = judged
-        area = figures.get(f"impulse_{before}_{after}_pvs", float("nan"))
-        peak = figures.get(f"peak_{before}_{after}_lsb", float("nan"))
-        top.set_title(f"{before} to {after}", fontsize=7)
-        bottom.set_title(f"{area:.0f} pV.s, peak {peak:.1f} LSB", fontsize=6)
-        bottom.set_xlabel("time from code edge (us)")
+        top, bottom = axes[0, column], axes[1, column]
+        if judged in CARRY:
+            near = (time >= edge - 0.05e-6) & (time <= edge + EDGE_WINDOW)
+            t, v = time[near], vout[near]
+            ideal = ideal_edge(t, v, edge, *judged, points)
+            top.plot((t - edge) * 1e6, v, color="black", lw=1, label="output")
+            top.plot((t - edge) * 1e6, ideal, color="tab:red", lw=0.8, ls="--", label="ideal")
+            bottom.plot((t - edge) * 1e6, np.where(t >= edge, (v - ideal) / lsb, 0.0), color="black", lw=0.8)
+            area = figures.get(f"impulse_{before}_{after}_pvs", float("nan"))
+            peak = figures.get(f"peak_{before}_{after}_lsb", float("nan"))
+            bottom.set_title(f"{area:.0f} pV.s, peak {peak:.1f} LSB", fontsize=6)
+            bottom.set_xlabel("time from code edge (us)")
+        else:
+            near = (time >= edge - 5e-9) & (time <= edge + WRONG_WAY_SHOWN)
+            t, v = time[near], vout[near]
+            excursion, start = wrong_way(t, v, edge, *judged, points)
+            top.plot((t - edge) * 1e9, v, color="black", lw=1, label="output")
+            top.axhline(start, color="tab:red", lw=0.8, ls="--", label="level at the edge")
+            bottom.plot((t - edge) * 1e9, excursion / lsb, color="black", lw=0.8)
+            peak = figures.get(f"wrong_way_{before}_{after}_lsb", float("nan"))
+            area = figures.get(f"wrong_way_{before}_{after}_pvs", float("nan"))
+            bottom.set_title(f"wrong way {peak:.1f} LSB, {area:.0f} pV.s", fontsize=6)
+            bottom.set_xlabel("time from code edge (ns)")
+        top.set_title(f"{before} to {after}, {_corner_label(folder)}", fontsize=7)
         for ax in (top, bottom):
             ax.axvline(0, color="0.5", lw=0.5)
             ax.grid(alpha=0.3)
     axes[0, 0].set_ylabel("output voltage (V)")
     axes[1, 0].set_ylabel("output - ideal (LSB)")
+    axes[1, 2].set_ylabel("wrong-way excursion (LSB)")
     axes[0, 0].legend(loc="best", fontsize=5.5)
-    _finish(fig, f"Code edges into 50 kOhm to 1 V against the ideal single-pole step: {LEVEL}, "
-            f"{_corner_label(folder)}, the corner with the largest area", label, out / "plot_edges.png")
-    return folder.name
+    axes[0, 2].legend(loc="best", fontsize=5.5)
+    _finish(fig, f"Major carry against the ideal step (corner with the largest area) and full-scale "
+            f"edges' wrong-way excursion (largest): {LEVEL}", label, out / "plot_edges.png")
+    return f"{carry_run[0].name} (carry), {full_run[0].name} (full scale)"
 
 
 # drawing

@@ -69,16 +69,17 @@ TRUNK_PITCH = 0.80
 TRUNK_GAP = 2.0
 
 # met1 stub of each unit terminal: x in the cell and the y of its li landing
-# SWB's stub stands next to IOUT's because SW's gate and li already run close to IOUT in the
-# unit. With SWB's stub at 14.45 um, IOUT coupled about a third less to SWB than to SW.
+# SWB lands on the poly bar over the strip, away from the steering node. SW's stub stands 1.9 um
+# left of IOUT's so that IOUT couples to SW and SWB alike: at 11.2 um, 255 units coupled 3.6 fF more
+# to SW than to SWB, at 10.4 um 2.2 fF less.
 STUB_WIDTH = 0.32
 TERMINALS = {
     "VSS": (0.745, 0.35),
     "VBN": (3.0, 5.335),
-    "SW": (11.2, 6.735),
+    "SW": (10.75, 6.475),
     "IOUT": (12.645, 7.3),
     "IOUTBI": (15.0, 7.3),
-    "SWB": (13.375, 6.735),
+    "SWB": (13.875, 8.025),
     "VBC": (18.0, 7.585),
 }
 # the drain (OUT) of a replica or the keeper lands on its cascode's drain contacts
@@ -279,9 +280,6 @@ def draw_core(cell, switches=True):
     if not switches:
         return
 
-    # steer bridge over the top of the switches
-    draw.rect(LI, m2_drain - CONTACT / 2, 6.5, m2_drain + CONTACT / 2, 8.1)
-
     # XM5, XM3 and XM4: one strip IOUT | SWB | IOUT | SW | steer | SWB | IOUTBI
     x0, y0, width = 12.5, 7.09, 0.42
     gate_length, middle = 0.15, 0.85
@@ -294,26 +292,31 @@ def draw_core(cell, switches=True):
     iout_x = x0 + 0.06 + CONTACT / 2
     ioutb_x = x1 - 0.06 - CONTACT / 2
     half_x = half_gate - SOURCE_DRAIN + 0.06 + CONTACT / 2
-    for gate in (sw_gate, swb_gate):
-        draw.rect(POLY, gate, y0 - 0.3, gate + gate_length, y0 + width + ENDCAP)
     for x in (half_x, iout_x, ioutb_x, steer_x):
         draw.rect(LICON, x - CONTACT / 2, 7.215, x + CONTACT / 2, 7.385)
     draw.rect(LI, half_x - CONTACT / 2, 7.1, iout_x + CONTACT / 2, 7.6)
     draw.rect(LI, ioutb_x - CONTACT / 2, 7.1, TERMINALS["IOUTBI"][0] + 0.125, 7.6)
-    draw.rect(LI, steer_x - CONTACT / 2, 7.1, steer_x + CONTACT / 2, 8.1)
-    draw.rect(LI, steer_x - CONTACT / 2, 7.85, m2_drain + CONTACT / 2, 8.1)
 
-    # XM5's gate: up over the SW gate's end and across to the SWB gate, in poly
+    # The steering node leaves the strip downwards, midway between the SW and SWB gates, and no
+    # other SW or SWB shape comes near it: a unit that turns on sees SW rise and SWB fall, and
+    # any coupling that is not the same to both kicks the node and IOUT.
+    steer_low = 6.0
+    draw.rect(LI, steer_x - CONTACT / 2, steer_low, steer_x + CONTACT / 2, 7.465)
+    draw.rect(LI, steer_x - CONTACT / 2, steer_low, m2_drain + CONTACT / 2, steer_low + 0.25)
+    draw.rect(LI, m2_drain - CONTACT / 2, steer_low, m2_drain + CONTACT / 2, 7.0)
+
+    # SW's gate: down below XM5's gate end and left, in poly, to its pad under the stub
+    bar = 6.4
+    draw.rect(POLY, sw_gate, bar, sw_gate + gate_length, y0 + width + ENDCAP)
+    draw.rect(POLY, TERMINALS["SW"][0], bar, sw_gate + gate_length, bar + 0.15)
+    draw.poly_contacts(TERMINALS["SW"][0] - CONTACT / 2, TERMINALS["SW"][0] + CONTACT / 2, TERMINALS["SW"][1])
+
+    # SWB's gates, XM5's and XM4's: up over the SW gate's end into one bar, contacted on top
     bridge = y0 + width + ENDCAP + 0.22
+    draw.rect(POLY, swb_gate, y0 - ENDCAP, swb_gate + gate_length, bridge + 0.15)
     draw.rect(POLY, half_gate, y0 - ENDCAP, half_gate + gate_length, bridge + 0.15)
-    draw.rect(POLY, swb_gate, y0, swb_gate + gate_length, bridge + 0.15)
     draw.rect(POLY, half_gate, bridge, swb_gate + gate_length, bridge + 0.15)
-
-    # switch gates: pads under the strip, li out to the stubs
-    for gate, stub_x in ((sw_gate, TERMINALS["SW"][0]), (swb_gate, TERMINALS["SWB"][0])):
-        centre = gate + gate_length / 2
-        draw.poly_contacts(centre - CONTACT / 2, centre + CONTACT / 2, 6.735)
-        draw.rect(LI, min(centre, stub_x) - 0.125, 6.61, max(centre, stub_x) + 0.125, 6.86)
+    draw.poly_contacts(TERMINALS["SWB"][0] - CONTACT / 2, TERMINALS["SWB"][0] + CONTACT / 2, TERMINALS["SWB"][1])
 
 
 def draw_stubs(cell, role):

@@ -8,5 +8,6 @@ xdrive VDD VSS D7 D6 D5 D4 D3 D2 D1 D0 SW7 SW6 SW5 SW4 SW3 SW2 SW1 SW0
 + SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 SWB1 SWB0 dac_drive
 xarray VSS IOUT IOUTBI VBN VBC SW7 SW6 SW5 SW4 SW3 SW2 SW1 SW0
 + SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 SWB1 SWB0 dac_array
-xdump VDD VSS IOUT IOUTBI IOUTB PGATE VBN VBC SWB7 SWB6 SWB5 SWB4 dac_dump
+xservo VDD VSS IOUTBI IOUT VBD PGATE dac_servo
+xdump VSS IOUTBI IOUTB VBD VBN VBC SWB7 SWB6 SWB5 SWB4 dac_dump
 .ends apaphasedac

@@ -1,6 +1,6 @@
-* dac_dump: off-side cascode with a slow servo that holds the units' off side at the output's level
+* dac_dump: off-side cascode, driven from VBD by dac_servo, with its keepers, pull-down and VBD's capacitors
 
-.subckt dac_dump VDD VSS IOUT IOUTBI IOUTB PGATE VBN VBC SWB7 SWB6 SWB5 SWB4
+.subckt dac_dump VSS IOUTBI IOUTB VBD VBN VBC SWB7 SWB6 SWB5 SWB4
 
 * dump cascode
 * Native device, a source follower from VBD to IOUTBI. Its gate runs from about 0.17 V (ff, code 255,
@@ -15,32 +15,6 @@ XMD IOUTB VBD IOUTBI VSS sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.5 ad=0.145 as=0.1
 XK1 KMID VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XK2 IOUTBI VBC KMID VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XKM VSS KMID VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* servo: symmetrical OTA, lvt PMOS pair, gain 3 into VBD
-* tail: two W=1 L=8 in series from the bias block's PGATE (its W=2 L=8 mirror devices carry
-* 0.23 uA), about 57 nA
-XT1 T1 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2 TAIL PGATE T1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.2 pF on the tail: before the supply is up, the load pulls IOUT towards 1 V and the pair's gate
-* and body capacitance carried it into the tail, 0.27 V above a 19 mV supply at tt (ramp from 0 V)
-XCT TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* pair with bodies on the tail: inputs run from 0.1 to 1 V; W=2 L=1 in weak inversion
-XPA NA IOUTBI TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB NB IOUT TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* NMOS diodes, L=4 for matching with the output copies
-XNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* NA's current turned round through a PMOS diode
-XNC PD NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output: three copies of the unit device each side, not one W=3 device, so that each side's copy
-* matches its diode; the W=3 version left a 60 mV systematic offset from the narrow-width effect
-XPO1 VBD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPO2 VBD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPO3 VBD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNO1 VBD NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNO2 VBD NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNO3 VBD NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dominant pole on VBD: 0.2 pF here and the feed-forward capacitors' 0.21 pF. With twice this
 * (0.39 pF here, 0.32 pF of feed-forward) the servo's 85 nA slewed VBD at about 0.1 V/us and the

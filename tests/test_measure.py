@@ -306,12 +306,15 @@ def write_raw(path, time, vectors, flags="real"):
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
 
 
-def write_startup(folder, time, current, bias, first=0.0, inner=None, dump=None, blocks=None):
+STARTUP_BLOCKS = ("xarray", "xdump", "xservo", "ioutbi", "vbd")
+
+
+def write_startup(folder, time, current, bias, first=0.0, inner=None, dump=None, servo=None, blocks=None):
     """startup.dat with VBN, VBC, NGATE and VDD - PGATE all following `bias` after `first`, and
     startup_nodes.raw with a 1.8 V supply, `inner` as array nodes (one at 0.1 V by default), `dump`
-    as the dump block's nodes (one at 0.2 V by default), the off side at 0.3 V and a bias-block
-    node 0.5 V above the supply, which the excursion must leave out. `blocks` leaves out those
-    of "xarray", "xdump" and "ioutbi" that it does not name."""
+    and `servo` as those blocks' nodes (one at 0.2 and one at 0.25 V by default), the off side at
+    0.3 V, VBD at 0.35 V and a bias-block node 0.5 V above the supply, which the excursion must
+    leave out. `blocks` leaves out those of STARTUP_BLOCKS that it does not name."""
     rows = []
     for k, (t, i, v) in enumerate(zip(time, current, bias)):
         level = first if k == 0 else v
@@ -320,15 +323,21 @@ def write_startup(folder, time, current, bias, first=0.0, inner=None, dump=None,
     inner = inner or [[0.1] * len(time)]
     vectors = {"v(vdd_n)": [1.8] * len(time), "v(xdut.xbias.start)": [2.3] * len(time)}
     dump = dump or [[0.2] * len(time)]
-    blocks = blocks or ("xarray", "xdump", "ioutbi")
+    servo = servo or [[0.25] * len(time)]
+    blocks = blocks or STARTUP_BLOCKS
     if "xarray" in blocks:
         for k, node in enumerate(inner):
             vectors[f"v(xdut.xarray.net_{k})"] = node
     if "xdump" in blocks:
         for k, node in enumerate(dump):
             vectors[f"v(xdut.xdump.net_{k})"] = node
+    if "xservo" in blocks:
+        for k, node in enumerate(servo):
+            vectors[f"v(xdut.xservo.net_{k})"] = node
     if "ioutbi" in blocks:
         vectors["v(xdut.ioutbi)"] = [0.3] * len(time)
+    if "vbd" in blocks:
+        vectors["v(xdut.vbd)"] = [0.35] * len(time)
     write_raw(folder / "startup_nodes.raw", time, vectors)
 
 
@@ -340,11 +349,20 @@ def test_startup_judges_the_dump_block_nodes(tmp_path, capsys):
     assert "excursion_mv = 250" in capsys.readouterr().out
 
 
-def test_startup_fails_without_the_dump_block_or_the_array(tmp_path):
+def test_startup_judges_the_servo_nodes(tmp_path, capsys):
+    write_startup(tmp_path, [0, 1e-6, 2e-6], [0, 1e-5, 1e-5], [0, 0.5, 0.5],
+                  servo=[[0.25, -0.17, 0.25]])
     (tmp_path / "live.txt").write_text("1e-05\n")
-    for kept in (("xarray", "ioutbi"), ("xdump", "ioutbi"), ("xarray", "xdump")):
-        write_startup(tmp_path, [0, 1e-6, 2e-6], [0, 1e-5, 1e-5], [0, 0.5, 0.5], blocks=kept)
-        assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 0
+    assert "excursion_mv = 170" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("dropped", STARTUP_BLOCKS)
+def test_startup_fails_without_a_block(tmp_path, dropped):
+    (tmp_path / "live.txt").write_text("1e-05\n")
+    kept = tuple(block for block in STARTUP_BLOCKS if block != dropped)
+    write_startup(tmp_path, [0, 1e-6, 2e-6], [0, 1e-5, 1e-5], [0, 0.5, 0.5], blocks=kept)
+    assert measure.main(["--dir", str(tmp_path), "startup"]) == 1
 
 
 def test_startup_command_needs_the_live_current(tmp_path):
@@ -490,6 +508,16 @@ def test_loop_command_picks_the_least_margin(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "pm_deg = 51.9" in out and "pm_t16_deg = 72.4" in out
     assert measure.main(["--dir", str(tmp_path), "loop", "--codes", "0,31"]) == 1
+
+
+def test_loop_command_labels_data_codes(tmp_path, capsys):
+    for code, poles in (("0", [1e3, 3e6]), ("255", [1e3, 1e6])):
+        freq, voltage, current = injection_records(poles)
+        write_complex(tmp_path / f"loop_v_{code}.dat", freq, voltage)
+        write_complex(tmp_path / f"loop_i_{code}.dat", freq, current)
+    assert measure.main(["--dir", str(tmp_path), "loop", "--codes", "0,255", "--label", "c"]) == 0
+    out = capsys.readouterr().out
+    assert "pm_c0_deg = 72.4" in out and "pm_c255_deg = 51.9" in out and "pm_deg = 51.9" in out
 
 
 def test_loop_command_refuses_a_garbled_record(tmp_path):
@@ -889,7 +917,7 @@ def test_startup_figures_of_a_real_record():
 
 # code edges against the output's own pole (0.5 V full scale, 1.96 mV an LSB, 20 uS load)
 
-EDGE_CODES = (0, 255, 0, 127, 128, 127)
+EDGE_CODES = (127, 128, 127, 0, 255, 0)
 LOAD_SIEMENS = 20e-6
 
 
@@ -923,20 +951,26 @@ def plateau(height, at, rise=5e-9, flat=20e-9):
 
 
 def edge_records(folder, codes=EDGE_CODES, tau=100e-9, op_tau=None, delay=0.0, extras=(), step=2e-9,
-                 start=2e-6, hold=4e-6, stop=None):
-    """edges.dat of single-pole steps `delay` after each edge plus `extras`, and edges_op.txt."""
-    edges = [(start + k * hold, output_level(after) - output_level(before))
+                 start=2e-6, hold=4e-6, stop=None, shifts=None):
+    """edges.dat of single-pole steps `delay` after each edge plus `extras`, and edges_op.txt.
+
+    `shifts` moves some codes' levels, in record and operating point alike, by so many volts.
+    """
+    def level(code):
+        return output_level(code) + (shifts or {}).get(code, 0.0)
+
+    edges = [(start + k * hold, level(after) - level(before))
              for k, (before, after) in enumerate(zip(codes, codes[1:]))]
     rows = []
     for t in uneven_grid(stop or start + (len(codes) - 1) * hold, step):
-        v = output_level(codes[0]) + sum(extra(t) for extra in extras)
+        v = level(codes[0]) + sum(extra(t) for extra in extras)
         for edge, change in edges:
             if t > edge + delay:
                 v += change * (1 - math.exp(-(t - edge - delay) / tau))
         rows.append(f"{t:.12e} {v:.12e}\n")
     (folder / "edges.dat").write_text("".join(rows))
     capacitance = (op_tau or tau) * LOAD_SIEMENS
-    op = [f"{code} {output_level(code):.9f} {capacitance:.6e} {LOAD_SIEMENS:.6e}\n"
+    op = [f"{code} {level(code):.9f} {capacitance:.6e} {LOAD_SIEMENS:.6e}\n"
           for code in sorted(set(codes) | {0, 255})]
     (folder / "edges_op.txt").write_text("".join(op))
 
@@ -960,18 +994,21 @@ def test_delayed_ideal_step_reads_no_glitch(tmp_path, capsys, step):
     assert status == 0
     assert figures["tau_0_ns"] == pytest.approx(100) and figures["tau_128_ns"] == pytest.approx(100)
     assert figures["impulse_0_255_pvs"] < 0.1 and figures["impulse_255_0_pvs"] < 0.1
-    assert figures["impulse_0_127_pvs"] < 0.1
+    assert figures["impulse_127_0_pvs"] < 0.1
     assert figures["peak_0_255_lsb"] < 0.001 and figures["peak_255_0_lsb"] < 0.001
     # the small steps are not aligned: 1 LSB for 1 ns
     assert figures["impulse_127_128_pvs"] == pytest.approx(1.961, rel=0.01)
     assert figures["glitch_impulse_pvs"] == pytest.approx(1.961, rel=0.01)
+    assert figures["glitch_wrong_way_lsb"] == 0 and figures["glitch_wrong_way_pvs"] == 0
+    # 2 pF from tau and the load's conductance, less the 1 pF load
+    assert figures["cout_0_pf"] == pytest.approx(1.0) and figures["cout_255_pf"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("codes,judge,at", [
-    ((0, 255, 0, 127, 128, 127), "0-255", 2.3e-6),
-    ((0, 255, 0, 127, 128, 127), "255-0", 6.3e-6),
-    ((0, 255, 0, 127, 128, 127), "127-128", 14e-6),
-    ((0, 255, 0, 127, 128, 127), "128-127", 18e-6),
+    (EDGE_CODES, "0-255", 14.3e-6),
+    (EDGE_CODES, "255-0", 18.3e-6),
+    (EDGE_CODES, "127-128", 2e-6),
+    (EDGE_CODES, "128-127", 6e-6),
     ((255, 0, 255), "0-255", 6.3e-6)])
 @pytest.mark.parametrize("q", [0.2e-15, -0.2e-15])
 def test_injected_charge_reads_q_times_the_load(tmp_path, capsys, codes, judge, at, q):
@@ -987,7 +1024,7 @@ def test_injected_charge_reads_q_times_the_load(tmp_path, capsys, codes, judge, 
 def test_charge_at_a_full_scale_edge_reads_as_delay(tmp_path, capsys):
     # a charge with the output's own time constant before the 50% crossing shifts the step
     # exactly as a delay would, so the alignment takes it out
-    edge_records(tmp_path, extras=[charge(0.2e-15, 2e-6)])
+    edge_records(tmp_path, extras=[charge(0.2e-15, 14e-6)])
     status, figures = edge_figures(tmp_path, capsys)
     assert status == 0
     assert figures["impulse_0_255_pvs"] < 0.1
@@ -995,7 +1032,7 @@ def test_charge_at_a_full_scale_edge_reads_as_delay(tmp_path, capsys):
 
 @pytest.mark.parametrize("first,second", [(0.3e-15, 0.1e-15), (0.1e-15, 0.3e-15)])
 def test_worst_of_two_judged_edges(tmp_path, capsys, first, second):
-    edge_records(tmp_path, extras=[charge(first, 14e-6), charge(second, 18e-6)])
+    edge_records(tmp_path, extras=[charge(first, 2e-6), charge(second, 6e-6)])
     status, figures = edge_figures(tmp_path, capsys)
     assert status == 0
     assert figures["impulse_127_128_pvs"] == pytest.approx(first * 50e3 * 1e12, rel=0.03)
@@ -1004,15 +1041,15 @@ def test_worst_of_two_judged_edges(tmp_path, capsys, first, second):
 
 
 @pytest.mark.parametrize("first,second", [(0.3e-15, 0.1e-15), (0.1e-15, 0.3e-15)])
-def test_worst_of_full_scale_edges_and_an_unjudged_one(tmp_path, capsys, first, second):
-    # the larger charge on 0 -> 127 is printed but judged only on request
-    extras = [charge(first, 2.3e-6), charge(second, 6.3e-6), charge(0.6e-15, 10.3e-6)]
+def test_worst_of_carry_edges_and_an_unjudged_one(tmp_path, capsys, first, second):
+    # the larger charge on 0 -> 255 is printed but judged only on request
+    extras = [charge(first, 2e-6), charge(second, 6e-6), charge(0.6e-15, 14.3e-6)]
     edge_records(tmp_path, extras=extras)
     status, figures = edge_figures(tmp_path, capsys)
     assert status == 0
-    assert figures["impulse_0_127_pvs"] == pytest.approx(30.0, rel=0.03)
+    assert figures["impulse_0_255_pvs"] == pytest.approx(30.0, rel=0.03)
     assert figures["glitch_impulse_pvs"] == pytest.approx(15.0, rel=0.03)
-    status, figures = edge_figures(tmp_path, capsys, "--judge", "0-255,0-127")
+    status, figures = edge_figures(tmp_path, capsys, "--judge", "127-128,0-255")
     assert figures["glitch_impulse_pvs"] == pytest.approx(30.0, rel=0.03)
 
 
@@ -1026,14 +1063,17 @@ def test_repeated_edge_counts_its_worst(tmp_path, capsys, which):
     assert figures["impulse_255_0_pvs"] < 0.1
 
 
-@pytest.mark.parametrize("at,name", [(2.3e-6, "0_255"), (6.3e-6, "255_0"), (14.05e-6, "127_128")])
+@pytest.mark.parametrize("at,name", [(14.3e-6, "0_255"), (18.3e-6, "255_0"), (2.05e-6, "127_128"),
+                                     (6.05e-6, "128_127")])
 def test_peak_of_known_height(tmp_path, capsys, at, name):
     lsb = 0.5 / 255
     edge_records(tmp_path, extras=[plateau(-3 * lsb, at)])
     status, figures = edge_figures(tmp_path, capsys)
     assert status == 0
     assert figures[f"peak_{name}_lsb"] == pytest.approx(3.0, abs=0.01)
-    assert figures["glitch_error_peak_lsb"] == pytest.approx(3.0, abs=0.01)
+    # only the carry edges are judged
+    carry = name in ("127_128", "128_127")
+    assert figures["glitch_error_peak_lsb"] == pytest.approx(3.0 if carry else 0.0, abs=0.01)
     # 25 ns of the full height
     assert figures[f"impulse_{name}_pvs"] == pytest.approx(3 * lsb * 25e-9 * 1e12, rel=0.03)
 
@@ -1047,7 +1087,49 @@ def test_wrong_time_constant_is_caught(tmp_path, capsys, tau, op_tau):
     assert figures["peak_0_255_lsb"] > 50
     # the 1-LSB steps too, a hundred times their 1 ns delay
     assert figures["impulse_127_128_pvs"] > 150 and figures["impulse_128_127_pvs"] > 150
-    assert figures["glitch_impulse_pvs"] > 10000
+    assert figures["glitch_impulse_pvs"] > 150
+
+
+@pytest.mark.parametrize("shift", [-0.3, 0.3])
+def test_clean_step_of_uneven_height_reads_no_glitch(tmp_path, capsys, shift):
+    # code 128 sits 0.3 LSB off its nominal level, so the carry steps 1.3 or 0.7 LSB cleanly
+    lsb = 0.5 / 255
+    edge_records(tmp_path, shifts={128: shift * lsb})
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["impulse_127_128_pvs"] < 1 and figures["impulse_128_127_pvs"] < 1
+    assert figures["glitch_error_peak_lsb"] < 0.01
+
+
+# the excursion before the step has started: 25 ns of the full height
+@pytest.mark.parametrize("rising,falling", [(2, 3), (3, 2)])
+def test_wrong_way_of_known_height_in_each_direction(tmp_path, capsys, rising, falling):
+    lsb = 0.5 / 255
+    # 0 -> 255 falls, so the output's wrong way there is up; 255 -> 0 rises
+    extras = [plateau(falling * lsb, 14.005e-6), plateau(-rising * lsb, 18.005e-6)]
+    edge_records(tmp_path, delay=50e-9, extras=extras)
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["wrong_way_0_255_lsb"] == pytest.approx(falling, abs=0.01)
+    assert figures["wrong_way_255_0_lsb"] == pytest.approx(rising, abs=0.01)
+    assert figures["wrong_way_0_255_pvs"] == pytest.approx(falling * lsb * 25e-9 * 1e12, rel=0.02)
+    assert figures["glitch_wrong_way_lsb"] == pytest.approx(3, abs=0.01)
+    assert figures["glitch_wrong_way_pvs"] == pytest.approx(3 * lsb * 25e-9 * 1e12, rel=0.02)
+
+
+def test_excursion_with_the_step_is_not_wrong_way(tmp_path, capsys):
+    lsb = 0.5 / 255
+    extras = [plateau(-4 * lsb, 14.005e-6), plateau(4 * lsb, 18.005e-6)]
+    edge_records(tmp_path, delay=50e-9, extras=extras)
+    status, figures = edge_figures(tmp_path, capsys)
+    assert status == 0
+    assert figures["glitch_wrong_way_lsb"] == 0
+    assert figures["peak_0_255_lsb"] > 3.9
+
+
+def test_wrong_way_needs_the_whole_window(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="before the window ends"):
+        measure.glitch([0.0, 1.0, 2.0], [1.0, 1.0, 0.0], 0.5, 0.0, stop=2.5)
 
 
 def test_edges_with_the_trim_check(tmp_path, capsys):
@@ -1074,7 +1156,8 @@ def test_edges_need_the_whole_last_window(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("options", [["--window", "4.1e-6"], ["--window", "0"], ["--judge", "0-128"],
-                                     ["--judge", "0-255,127"], ["--judge", ""]])
+                                     ["--judge", "0-255,127"], ["--judge", ""], ["--wrong-way", "0-128"],
+                                     ["--wrong-way", "255"], ["--cload", "2e-12"]])
 def test_edges_refuse_bad_options(tmp_path, capsys, options):
     edge_records(tmp_path)
     assert edge_figures(tmp_path, capsys, *options) == (1, {})
@@ -1096,8 +1179,8 @@ def test_edges_refuse_a_full_scale_far_from_the_load(tmp_path, capsys):
 
 
 def test_edges_refuse_a_record_that_moves_before_its_edge(tmp_path, capsys):
-    # the output stands at 0.5 V at the first edge, so there is no crossing to align on
-    edge_records(tmp_path, extras=[lambda t: -0.5 if t < 2.2e-6 else 0.0])
+    # the output stands at 1.05 V at the edge 127 -> 0, so there is no crossing to align on
+    edge_records(tmp_path, extras=[lambda t: 0.3 if 9.5e-6 < t < 10.2e-6 else 0.0])
     assert edge_figures(tmp_path, capsys) == (1, {})
 
 
@@ -1231,3 +1314,72 @@ def test_offside_refuses_a_short_record(tmp_path, capsys):
     path.write_text("".join(lines[: len(lines) * 9 // 10]))
     status, _ = offside_figures(tmp_path, capsys)
     assert status == 1
+
+
+# steering nodes of the extracted array
+
+STEERING_CASE = Path(__file__).parent / "cases" / "steering" / "two_bits.spice"
+
+
+def steering_units(path, bits=2):
+    transistors, capacitances = measure.read_subcircuit(path, "dac_array")
+    return measure.steering_couplings(transistors, capacitances, bits=bits), capacitances
+
+
+def test_steering_couplings_of_each_unit():
+    units, capacitances = steering_units(STEERING_CASE)
+    found = {node: (bit, sw, swb) for node, bit, sw, swb in units}
+    assert set(found) == {"NET_A", "NET_B", "NET_C"}
+    assert found["NET_A"] == (0, pytest.approx(6e-18), pytest.approx(127e-18))
+    assert found["NET_B"] == (1, pytest.approx(20e-18), pytest.approx(18e-18))
+    # two capacitors between the same nets add up
+    assert found["NET_C"] == (1, pytest.approx(9e-18), pytest.approx(9e-18))
+    assert measure.line_balance(capacitances, "IOUT", bits=2) == pytest.approx(-100e-18)
+
+
+@pytest.mark.parametrize("first, second", [("6e-18", "127e-18"), ("127e-18", "6e-18")])
+def test_steering_worst_unit_in_either_order(tmp_path, capsys, first, second):
+    text = STEERING_CASE.read_text()
+    text = text.replace("Cw1 net_a SW0 6e-18", f"Cw1 net_a SW0 {first}")
+    text = text.replace("Cw2 SWB0 net_a 127e-18", f"Cw2 SWB0 net_a {second}")
+    text = text.replace("Cw3 net_b SW1 20a", "Cw3 net_b SW1 140a")
+    path = tmp_path / "case.spice"
+    path.write_text(text)
+    units, _ = steering_units(path)
+    assert max(abs(sw - swb) for _, _, sw, swb in units) == pytest.approx(122e-18)
+
+
+def test_line_balance_follows_the_sign(tmp_path):
+    text = STEERING_CASE.read_text().replace("Cw10 IOUT SW1 3e-16", "Cw10 IOUT SW1 7e-16")
+    path = tmp_path / "case.spice"
+    path.write_text(text)
+    _, capacitances = steering_units(path)
+    assert measure.line_balance(capacitances, "IOUT", bits=2) == pytest.approx(300e-18)
+
+
+def test_steering_command_prints_the_worst_unit(capsys):
+    assert measure.main(["steering", "--netlist", str(STEERING_CASE)]) == 1
+    # the command judges all eight bits, which the two-bit case lacks
+    assert "bit 2 has 0 units" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X4 net_c SW1 IOUT", "X4 net_c SW1 IOUTBI"), "bit 1 has 1 units"),
+    (("X3 IOUT SW1 net_b", "X3 IOUT SW1 net_a"), "two switches"),
+    (("Cw5 net_c SWB1 9e-18", "Cw5 net_c SWB1 nine"), "not a SPICE number"),
+    (("Cw5 net_c SWB1 9e-18", "Cw5 net_c SWB1"), "without two nets"),
+    ((".subckt dac_array", ".subckt other_array"), "no subcircuit dac_array"),
+    ((".ends", ""), "no .ends"),
+])
+def test_steering_refuses_a_broken_netlist(tmp_path, change, message):
+    path = tmp_path / "case.spice"
+    path.write_text(STEERING_CASE.read_text().replace(*change))
+    with pytest.raises(MeasureError, match=message):
+        steering_units(path)
+
+
+def test_steering_without_a_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert measure.main(["steering"]) == 1
+    assert measure.main(["steering", "--netlist", str(tmp_path / "missing.spice")]) == 1
+    assert "missing" in capsys.readouterr().err

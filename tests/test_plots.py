@@ -92,7 +92,8 @@ def write_edges(folder, impulse):
     (folder / "edges.dat").write_text("".join(f" {k * 1e-8:.6e} 1.0 \n" for k in range(2300)))
     (folder / "edges_op.txt").write_text("".join(
         f"{code} {1.0 - 0.5 * code / 255:.6f} 2e-12 2e-05\n" for code in (0, 127, 128, 255)))
-    (folder / "post.log").write_text(f"glitch_impulse_pvs = {impulse}\nimpulse_0_255_pvs = {impulse}\n")
+    (folder / "post.log").write_text(f"glitch_impulse_pvs = {impulse}\nimpulse_127_128_pvs = {impulse}\n"
+                                     f"glitch_wrong_way_lsb = {1000 - impulse}\n")
 
 
 @pytest.mark.parametrize("worse", ["tt", "ff"])
@@ -102,12 +103,30 @@ def test_the_edge_plot_takes_the_corner_with_the_largest_area(tmp_path, worse):
     runs = plots.load_edges(tmp_path)
     assert plots.worst_edges(runs)[0].name == worse
     assert plots.worst_edges(runs[::-1])[0].name == worse
+    # the other corner has the larger wrong-way excursion
+    other = "tt" if worse == "ff" else "ff"
+    assert plots.worst_edges(runs, "glitch_wrong_way_lsb")[0].name == other
+    assert plots.worst_edges(runs[::-1], "glitch_wrong_way_lsb")[0].name == other
+
+
+@pytest.mark.parametrize("before, after, sign", [(0, 255, 1.0), (255, 0, -1.0)])
+def test_wrong_way_excursion_follows_the_step(before, after, sign):
+    points = {0: (1.0, 1e-12, 1e-5), 255: (0.5, 1e-12, 1e-5)}
+    time = plots.np.array([1e-6, 2e-6, 2.001e-6, 2.002e-6])
+    # 0 to 255 falls, so up is wrong; 255 to 0 rises, so down is
+    vout = plots.np.array([0.7, 0.7, 0.7 + sign * 0.004, 0.7 - sign * 0.004])
+    excursion, start = plots.wrong_way(time, vout, 2e-6, before, after, points)
+    assert start == pytest.approx(0.7)
+    assert list(excursion) == pytest.approx([0.0, 0.0, 0.004, 0.0])
 
 
 def test_an_edge_run_without_its_figures_fails(tmp_path):
     write_edges(tmp_path / "spec" / "edges" / "tt", 300.0)
     (tmp_path / "spec" / "edges" / "tt" / "post.log").write_text("nothing printed\n")
     with pytest.raises(plots.PlotError, match="glitch_impulse_pvs"):
+        plots.load_edges(tmp_path)
+    (tmp_path / "spec" / "edges" / "tt" / "post.log").write_text("glitch_impulse_pvs = 300\n")
+    with pytest.raises(plots.PlotError, match="glitch_wrong_way_lsb"):
         plots.load_edges(tmp_path)
 
 

@@ -299,17 +299,22 @@ def check_record_end(time, value, final, tolerance, stretch):
     return slope
 
 
-def glitch(time, value, edge, final):
-    """Wrong-way peak (V) and area (V s) of a step after `edge`.
+def glitch(time, value, edge, final, stop=None):
+    """Wrong-way peak (V) and area (V s) of a step after `edge`, up to `stop` (default: the record's end).
 
     Wrong-way is any excursion beyond the level at the edge, away from `final`.
     """
     before = value_at(time, value, edge)
     if final == before:
         raise MeasureError("the step has no direction")
+    if stop is None:
+        stop = time[-1]
+    if not edge < stop <= time[-1]:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before the window ends at {stop:g} s")
     direction = 1.0 if final > before else -1.0
     points = [(edge, 0.0)]
-    points += [(t, -direction * (v - before)) for t, v in zip(time, value) if t > edge]
+    points += [(t, -direction * (v - before)) for t, v in zip(time, value) if edge < t < stop]
+    points.append((stop, -direction * (value_at(time, value, stop) - before)))
     peak, area = 0.0, 0.0
     for (t0, e0), (t1, e1) in zip(points, points[1:]):
         peak = max(peak, e1)
@@ -733,6 +738,117 @@ def check_trim(chosen, readings):
     return code
 
 
+# the extracted array's couplings
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """A SPICE value such as 1.2e-16, 0.12f or 3meg."""
+    lowered = text.lower()
+    for suffix in sorted(SPICE_SCALE, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            number, scale = lowered[:-len(suffix)], SPICE_SCALE[suffix]
+            break
+    else:
+        number, scale = lowered, 1.0
+    try:
+        value = float(number) * scale
+    except ValueError:
+        raise MeasureError(f"{text!r} is not a SPICE number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{text!r} is not finite")
+    return value
+
+
+def read_subcircuit(path, cell):
+    """Transistors [(drain, gate, source)] and capacitances {frozenset of two nets: F} of one subcircuit.
+
+    Net names are upper-cased, as ngspice reads them. Continuation lines are joined. A capacitor
+    between a net and itself is left out.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, found, ended = False, False, False
+    transistors, capacitances = [], {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            ended = ended or inside
+            inside = False
+            continue
+        if not inside:
+            continue
+        kind = keyword[0]
+        if kind in "xm":
+            if len(fields) < 5:
+                raise MeasureError(f"{path}: a device with under four nets: {line!r}")
+            drain, gate, source = (field.upper() for field in fields[1:4])
+            transistors.append((drain, gate, source))
+        elif kind == "c":
+            if len(fields) < 4:
+                raise MeasureError(f"{path}: a capacitor without two nets and a value: {line!r}")
+            first, second = fields[1].upper(), fields[2].upper()
+            if first != second:
+                pair = frozenset((first, second))
+                capacitances[pair] = capacitances.get(pair, 0.0) + spice_number(fields[3])
+    if not found:
+        raise MeasureError(f"{path} holds no subcircuit {cell}")
+    if not ended:
+        raise MeasureError(f"{path}: subcircuit {cell} has no .ends")
+    return transistors, capacitances
+
+
+def steering_couplings(transistors, capacitances, bits=BITS):
+    """Every unit's steering node and its coupling to its own SW and SWB lines.
+
+    A unit's switch has its gate on SWk and one end on IOUT; its other end is the steering node.
+    Returns [(node, bit, C to SWk, C to SWBk)] in F, one for each of the 2**bits - 1 units.
+    """
+    units = {}
+    for drain, gate, source in transistors:
+        if not (gate.startswith("SW") and gate[2:].isdigit() and int(gate[2:]) < bits):
+            continue
+        ends = {drain, source}
+        if "IOUT" not in ends or len(ends) != 2:
+            continue
+        (node,) = ends - {"IOUT"}
+        if node in units:
+            raise MeasureError(f"steering node {node} has two switches")
+        units[node] = int(gate[2:])
+    for bit in range(bits):
+        count = sum(1 for found in units.values() if found == bit)
+        if count != 2 ** bit:
+            raise MeasureError(f"bit {bit} has {count} units with a switch from IOUT, not {2 ** bit}")
+
+    def coupling(first, second):
+        return capacitances.get(frozenset((first, second)), 0.0)
+
+    return [(node, bit, coupling(node, f"SW{bit}"), coupling(node, f"SWB{bit}"))
+            for node, bit in sorted(units.items())]
+
+
+def line_balance(capacitances, net, bits=BITS):
+    """Sum over the bits of C(net, SWk) - C(net, SWBk), in F: the charge per volt that a full-scale step moves onto the net."""
+    return sum(capacitances.get(frozenset((net, f"SW{bit}")), 0.0)
+               - capacitances.get(frozenset((net, f"SWB{bit}")), 0.0) for bit in range(bits))
+
+
 # command line, one subcommand a bench
 
 def _run_folder(args):
@@ -795,7 +911,7 @@ def cmd_supply(args):
 
 
 # the blocks whose every node the start-up run judges against the rails
-STARTUP_BLOCKS = ("v(xdut.xarray.", "v(xdut.xdump.", "v(xdut.ioutbi)")
+STARTUP_BLOCKS = ("v(xdut.xarray.", "v(xdut.xdump.", "v(xdut.xservo.", "v(xdut.ioutbi)", "v(xdut.vbd)")
 
 
 def cmd_startup(args):
@@ -870,10 +986,14 @@ def cmd_edges(args):
     codes = parse_codes(args.codes)
     edges = list(zip(codes, codes[1:]))
     judged = parse_edges(args.judge)
-    strangers = [edge for edge in judged if edge not in edges]
-    if strangers:
-        named = ", ".join(f"{before}-{after}" for before, after in strangers)
-        raise MeasureError(f"--judge names {named}, which the sequence does not step through")
+    wrong_way = parse_edges(args.wrong_way) if args.wrong_way else []
+    for option, named in (("--judge", judged), ("--wrong-way", wrong_way)):
+        strangers = [edge for edge in named if edge not in edges]
+        if strangers:
+            listed = ", ".join(f"{before}-{after}" for before, after in strangers)
+            raise MeasureError(f"{option} names {listed}, which the sequence does not step through")
+    if any(before == after for before, after in wrong_way):
+        raise MeasureError("--wrong-way names an edge that does not change the code")
     if not (args.hold > 0 and args.window > 0):
         raise MeasureError("the hold and the window must be positive")
     if len(edges) > 1 and args.window > args.hold:
@@ -894,11 +1014,15 @@ def cmd_edges(args):
                            f"not near {expected:.4g} V")
     lsb = full_scale / CODES
     tau = {code: points[code][1] / points[code][2] for code in codes}
+    own = {code: points[code][1] - args.cload for code in (0, CODES)}
+    if not all(value > 0 for value in own.values()):
+        raise MeasureError(f"the output's capacitance at code 0 or {CODES} is not above the "
+                           f"{args.cload:g} F load")
 
     # every edge, the worst of repeats
     time, (vout,) = read_wrdata(folder / "edges.dat", 1)
     _increasing(time, "time")
-    impulses, peaks = {}, {}
+    impulses, peaks, wrong_peaks, wrong_areas = {}, {}, {}, {}
     for k, (before, after) in enumerate(edges):
         edge = args.start + k * args.hold
         stop = edge + args.window
@@ -919,14 +1043,26 @@ def cmd_edges(args):
                                 lambda t: single_pole(t, v_before, v_after, t0, tau[after]))
         impulses[before, after] = max(impulses.get((before, after), 0.0), area)
         peaks[before, after] = max(peaks.get((before, after), 0.0), peak)
+        if (before, after) in wrong_way:
+            peak, area = glitch(time, vout, edge, v_after, stop)
+            wrong_peaks[before, after] = max(wrong_peaks.get((before, after), 0.0), peak)
+            wrong_areas[before, after] = max(wrong_areas.get((before, after), 0.0), area)
 
     for code in dict.fromkeys(codes):
         _print(f"tau_{code}_ns", tau[code] * 1e9)
+    for code in own:
+        _print(f"cout_{code}_pf", own[code] * 1e12)
     for before, after in impulses:
         _print(f"impulse_{before}_{after}_pvs", impulses[before, after] * 1e12)
         _print(f"peak_{before}_{after}_lsb", peaks[before, after] / lsb)
+    for before, after in wrong_peaks:
+        _print(f"wrong_way_{before}_{after}_lsb", wrong_peaks[before, after] / lsb)
+        _print(f"wrong_way_{before}_{after}_pvs", wrong_areas[before, after] * 1e12)
     _print("glitch_impulse_pvs", max(impulses[edge] for edge in judged) * 1e12)
     _print("glitch_error_peak_lsb", max(peaks[edge] for edge in judged) / lsb)
+    if wrong_way:
+        _print("glitch_wrong_way_lsb", max(wrong_peaks.values()) / lsb)
+        _print("glitch_wrong_way_pvs", max(wrong_areas.values()) * 1e12)
 
     if args.offside:
         # the deck's first column there is IOUTBI; the others are for the waveform review
@@ -937,6 +1073,18 @@ def cmd_edges(args):
         _print("offside_settle_us", settle * 1e6)
 
 
+def cmd_steering(args):
+    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasureError("no netlist: give --netlist or set SIGNOFF_NETLIST")
+    transistors, capacitances = read_subcircuit(netlist, args.cell)
+    units = steering_couplings(transistors, capacitances)
+    _print("steer_imbalance_af", max(abs(sw - swb) for _, _, sw, swb in units) * 1e18)
+    _print("steer_sw_af", max(sw for _, _, sw, _ in units) * 1e18)
+    _print("steer_swb_af", max(swb for _, _, _, swb in units) * 1e18)
+    _print("iout_line_balance_ff", line_balance(capacitances, "IOUT") * 1e15)
+
+
 def cmd_loop(args):
     folder = _run_folder(args)
     margins, crossings, gains = [], [], []
@@ -944,10 +1092,10 @@ def cmd_loop(args):
         freq, voltage_ratios = read_complex(folder / f"loop_v_{code}.dat")
         freq_i, current_ratios = read_complex(folder / f"loop_i_{code}.dat")
         if freq_i != freq:
-            raise MeasureError(f"trim code {code}: the two injections have different frequency points")
+            raise MeasureError(f"code {code}: the two injections have different frequency points")
         gain_db, phase_deg = middlebrook(voltage_ratios, current_ratios)
         margin, ugf, gain = loop_figures(freq, gain_db, phase_deg)
-        print(f"pm_t{code}_deg = {margin:.6g}")
+        print(f"pm_{args.label}{code}_deg = {margin:.6g}")
         margins.append(margin)
         crossings.append(ugf)
         gains.append(gain)
@@ -995,7 +1143,8 @@ def main(argv=None):
     sub.add_parser("trim", help="only the check of --trimmed")
     sub.add_parser("trim_sweep")
     loop = sub.add_parser("loop")
-    loop.add_argument("--codes", required=True, help="trim codes, files loop_v_CODE.dat and loop_i_CODE.dat each")
+    loop.add_argument("--codes", required=True, help="codes, files loop_v_CODE.dat and loop_i_CODE.dat each")
+    loop.add_argument("--label", default="t", help="each code's margin is printed as pm_LABELCODE_deg")
     function = sub.add_parser("function")
     function.add_argument("--codes", required=True)
     function.add_argument("--start", type=float, required=True, help="end of the code-255 segment, s")
@@ -1006,12 +1155,19 @@ def main(argv=None):
     edges.add_argument("--start", type=float, required=True, help="time of the first code edge, s")
     edges.add_argument("--hold", type=float, required=True, help="time a code is held, s")
     edges.add_argument("--window", type=float, default=2e-6, help="time judged after each edge, s")
-    edges.add_argument("--judge", default="0-255,255-0,127-128,128-127",
-                       help="edges behind the glitch figures, such as 127-128")
+    edges.add_argument("--judge", default="127-128,128-127",
+                       help="edges behind the glitch impulse and error peak, such as 127-128")
+    edges.add_argument("--wrong-way", default="0-255,255-0",
+                       help="edges whose excursion against the step is judged; empty for none")
+    edges.add_argument("--cload", type=float, default=1e-12,
+                       help="the load's capacitance, F, taken off the output's own")
     edges.add_argument("--rload", type=float, default=50e3,
                        help="the load, ohm, for the expected full scale")
     edges.add_argument("--offside", action="store_true",
                        help="also judge the off side against the output from edges_nodes.dat")
+    steering = sub.add_parser("steering")
+    steering.add_argument("--netlist", help="extracted netlist (default: $SIGNOFF_NETLIST)")
+    steering.add_argument("--cell", default="dac_array")
     args = parser.parse_args(argv)
     try:
         if args.trimmed:

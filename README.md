@@ -31,14 +31,14 @@ VREF -+-> (+) dac_ota (-) <-- SENSE --+                         VBN (replica dio
                                                                   dummy ring (drawn)
  dac_bias: beta multiplier, start-up,                               |        | IOUTBI
  IB for the OTA, VBC and VBCP,          D7..D0 -> dac_drive -> SW/SWB       |    dac_dump: cascode MD,
- VBN and VBC pre-charge,                                            |       |    slow servo from IOUT,
- 14.6 pF MIM reservoir on VBC                                      IOUT   IOUTB  keepers
+ VBN and VBC pre-charge,                                            |       |    keepers; VBD from
+ 14.6 pF MIM reservoir on VBC                                      IOUT   IOUTB  dac_servo
 ```
 
 The OTA forces the selected tap of the string to VREF, so the pass device M1 carries
 IREF = VREF / R_tap(T). The PMOS mirror copies IREF into the replica of 32 unit cells, whose gate
 voltage VBN biases the 255 units of the array. Bit k steers 2^k units to IOUT or to the off side
-IOUTBI, which reaches the IOUTB pin through the dump cascode MD of `dac_dump`; a slow servo holds
+IOUTBI, which reaches the IOUTB pin through the dump cascode MD of `dac_dump`; a slow servo (`dac_servo`) holds
 IOUTBI at IOUT's level, so that a unit's steering node sits at the same voltage on either side and
 a code edge moves no stored charge into the output. The full scale is 255 / 32 x VREF / R_tap(T).
 
@@ -64,10 +64,13 @@ A few parts of the circuit answer faults found by running it:
   0 to 255 edge. The device that only holds a line low is the size of the one that pulls it, and
   each bit's pair is scaled with its drawn line's capacitance (x4 for bits 7 and 6 down to x1 for
   bits 3 to 0).
-- `dac_dump` holds the off side: MD, a native device whose gate VBD a symmetrical OTA drives from
-  V(IOUT) - V(IOUTBI); four keeper units (one in the array, three in the block) so that MD conducts
-  at code 255; MIM feed-forward from SWB7..SWB4 into VBD, so that VBD follows a code step at once;
-  and an lvt pfet that pulls the off side down when VBD falls below it.
+- `dac_dump` holds the off side: MD, a native device whose gate VBD a symmetrical OTA
+  (`dac_servo`) drives from V(IOUT) - V(IOUTBI); four keeper units (one in the array, three in the
+  block) so that MD conducts at code 255; MIM feed-forward from SWB7..SWB4 into VBD, so that VBD
+  follows a code step at once; and an lvt pfet that pulls the off side down when VBD falls below it.
+- Each unit's steering node leaves its switch strip midway between the SW and SWB gates, away from
+  every other SW and SWB shape, so it couples to both lines alike (0.14 aF apart at most over the
+  255 units of the extracted array, against 121 aF when it ran along the SWB poly bar).
 - VBC, the cascode gate line, has a 14.6 pF MIM reservoir (eight 30 x 30 um cap_mim_m3_1) that the
   pre-charge fills at start-up, so a full-scale edge moves it by millivolts only. Its diode stack
   stands on three long triode devices, which hold the unit sources' drains at 0.27 V (ss) to
