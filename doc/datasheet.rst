@@ -381,18 +381,20 @@ bench yet.
 Code edges and the off side
 ---------------------------
 
-The receiver changes codes while it runs, so four edges are judged against the ideal step: the
-stated load's single-pole response to the code step, with the time constant of the output's own
-capacitance and conductance at the new code (an AC run at that code's operating point), and on
-steps over 8 LSB shifted so that its 50% point lies on the output's first 50% crossing. The edge
-deck (``benches/edges.sp``) steps the trimmed part through 0, 255, 0, 127, 128, 127, 4 us a code,
-2 ns edges through 1 kOhm, IOUTB on VDD. The figures below come from ``signoff sim
-signoff/apaphasedac.toml edges --corner CORNER`` at tt, ss and ff on the tree of commit 0d4f943
-(array extracted). Every row here is missed and stands in ``signoff/pending``.
+The receiver changes codes while it runs. The edge deck (``benches/edges.sp``) starts the trimmed
+part from its operating point at code 127 and steps it through 128, 127, 0, 255 and 0, 4 us a
+code, 2 ns edges through 1 kOhm, IOUTB on VDD. Glitch impulse is judged on the major carry, 127
+to 128 and back: the area of the output's difference from the single-pole step between the two
+codes' operating-point levels, with the output's own time constant at the new code, starting at
+the edge. The full-scale edges are judged by their excursion beyond the output's level at the
+edge against the step, and by settling (the ``settle`` bench). The same run judges the off side
+IOUTBI against IOUT, and the servo's loop is measured at VBD (``benches/servo_loop.sp``, trim
+code 16). The figures come from the whole run that the electrical characteristics name (array
+extracted). Rows marked pending are missed and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 12 10 8
+   :widths: 34 11 11 11 11 8
 
    * - Figure
      - tt
@@ -400,64 +402,121 @@ signoff/apaphasedac.toml edges --corner CORNER`` at tt, ss and ff on the tree of
      - ff
      - Limit
      - Unit
-   * - Error area, 0 to 255
-     - 3842
-     - 4014
-     - 11125
+   * - Glitch impulse, 127 to 128 (pending)
+     - 262
+     - 195
+     - 356
      - 200 (stretch 20)
      - pV.s
-   * - Error area, 255 to 0
-     - 513
-     - 763
-     - 704
-     - 200
+   * - Glitch impulse, 128 to 127 (pending)
+     - 280
+     - 183
+     - 348
+     - 200 (stretch 20)
      - pV.s
-   * - Error area, 127 to 128
-     - 1113
-     - 1392
-     - 991
-     - 200
-     - pV.s
-   * - Error area, 128 to 127
-     - 1172
-     - 1425
-     - 1051
-     - 200
-     - pV.s
-   * - Error peak, largest of the four edges
-     - 35.0 (255 to 0)
-     - 40.0 (0 to 255)
-     - 46.2 (0 to 255)
+   * - Error peak on the carry edges (pending)
+     - 20.7
+     - 15.8
+     - 27.3
      - 5
      - LSB
-   * - Off side against IOUT, settled, codes 0, 255, 127, 128
-     - 5.1
-     - 96.0
+   * - Wrong-way excursion, 255 to 0 (pending)
+     - 20.3
+     - 14.9
+     - 23.5
+     - 5
+     - LSB
+   * - Wrong-way area, 255 to 0 [#edgeprint]_
+     - 60
+     - 56
+     - 53
+     -
+     - pV.s
+   * - Wrong-way excursion, 0 to 255
+     - 0
+     - 0
+     - 0
+     - 5
+     - LSB
+   * - Area against the aligned ideal, 0 to 255 [#edgeprint]_
+     - 3901
+     - 4427
+     - 11205
+     -
+     - pV.s
+   * - Area against the aligned ideal, 255 to 0 [#edgeprint]_
+     - 455
+     - 691
+     - 795
+     -
+     - pV.s
+   * - Off side against IOUT, settled, codes 127, 128, 0 and 255 (pending at ss)
+     - 4.6
+     - 93.7
      - 4.2
      - 10
      - mV
-   * - Off side settling to within 10 mV, longest after an edge
-     - 3.86
+   * - Off side settling to within 10 mV, longest after an edge (pending)
+     - 3.85
      - 4 (not within the 4 us code)
-     - 3.61
+     - 3.62
      - 2
      - us
+   * - Servo phase margin, least of codes 0, 127 and 255 (pending)
+     - 26.2
+     - 33.0
+     - 36.5
+     - 55 min
+     - deg
+   * - Output capacitance, code 0, load not included [#edgeprint]_
+     - 2.13
+     - 2.10
+     - 2.14
+     -
+     - pF
+   * - Output capacitance, code 255, load not included [#edgeprint]_
+     - 3.12
+     - 3.00
+     - 4.11
+     -
+     - pF
+   * - Steering node: coupling to SW less coupling to SWB, largest unit
+     - 0.14
+     - 0.14
+     - 0.14
+     - 5
+     - aF
 
-Most of each full-scale edge's area is one step: within the first nanoseconds the output falls
-about 40 mV on 0 to 255, as the SWB edges of 255 units couple into the off side and the steering
-nodes, and the aligned ideal then starts some 20 ns before the edge. The off side settles slowly
-after 0 to 255 because the dump cascode can only pull it up; it comes down on the keepers' current
-and a small lvt pull-down (design notes, "Off side: the keepers' current against the drawn
-track"). In the same runs VBN moves at most 0.20 mV and VBC at most 6.8 mV (ff) on an edge, SW7
-and SWB7 stay within 32 mV of the rails, and SW7 rises in 1.23 ns (ff) to 2.97 ns (ss).
+.. [#edgeprint] Bench prints of the edge run, which no row judges.
 
-A static deck on the schematic with IOUTB held at 1.2 V instead of VDD put the off side within
--5.0 to +1.5 mV of IOUT at ss and -2.7 to +3.6 mV at tt over codes 0 to 255 (the worst at code
-0, where the dump cascode carries 10 uA).
+The output's own capacitance sets its pole with the 50 kOhm load (157 ns at code 0 and 201 ns at
+code 255 at tt, 1 pF load included). Most of it is wiring: in the extracted array IOUT carries
+1.76 pF, 1.67 pF of it to VSS (shields and tracks). At code 255 the steering nodes of all 255
+units join it through their switches.
+
+On the carry at tt, 88 to 91 pV.s come in the first 10 ns, where every switching unit's falling
+switch line dumps its charge into IOUT one NOR delay before the rising line takes it back, and
+about 110 to 125 pV.s after the first 100 ns, while the off side lies 20 to 30 mV from IOUT. The
+same first-nanosecond dip is the wrong-way excursion on 255 to 0. The off side settles slowly
+after 0 to 255 because the dump cascode can only pull it up; it comes down on the keepers'
+current and a small lvt pull-down (design notes, "Off side: the keepers' current against the
+drawn track"). The servo's margin is least at code 255, where only the keepers' current runs
+through the dump cascode (design notes, "Servo loop: too little margin at code 255").
+
+The worst run of each corner was run again with the inner nodes saved (IOUT, IOUTBI, VBD, VBN,
+VBC, SW7, SWB7, SW6, SWB6, SW0, SWB0 and the steering nodes of a bit-7 unit and of the bit-0
+unit). Every code starts from its operating point. VBN moves at most 0.4 mV and VBC at most
+10.1 mV (ff) over the run. The switch lines stay within 49 mV of the rails (SWB0 at ff). After 255
+to 0 the off side overshoots IOUT by up to 247 mV (ff) and the steering nodes follow it. At ss,
+code 0, the steering nodes sit about 0.2 V below the output on either side, because the
+switches' gates at 1.62 V leave little overdrive with IOUT at 1.0 V; at the carry's level they
+sit 11 to 13 mV below it, the same on both sides. The output moves at most 0.01 mV over the record's
+last 200 ns.
 
 .. figure:: plot_edges.png
 
-   The four judged edges at ff, the corner with the largest area, against their ideal steps.
+   The carry edges against their ideal step at the corner with the largest area, and the
+   full-scale edges' wrong-way excursion at the corner with the largest one.
 
 Trim procedure
 --------------

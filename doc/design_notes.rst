@@ -629,3 +629,38 @@ to SWB, at most 0.14 aF apart over all units, and IOUT takes 0.375 fF less from 
 than from the SWB lines over all bits (0.63 fF before). The major carry's share of that is 0.086
 fF. IOUT's own wiring capacitance fell from 1785 to 1763 fF. The project row ``steer_coupling``
 reads the figure from the extracted netlist that the benches simulate.
+
+Edge rows that measured their own reference
+-------------------------------------------
+
+The first edge rows judged all four edges against a single-pole step with the output's time
+constant at the new code, aligned on the output's 50% crossing for steps over 8 LSB. On a 0.5 V
+step that ideal is not the output's large-signal response: the output's own capacitance runs
+from 2.13 pF at code 0 to 3.12 pF at code 255 at tt (the steering nodes of the units that are on
+join it through their switches), so the full-scale areas of 3.8 to 11 nV.s were mostly the
+reference's error. The glitch rows now judge the major carry, 127 to 128 and back, against the
+step between the two codes' own operating-point levels from the edge, and the full-scale edges by
+their excursion against the step (``glitch_wrong_way``). The edge deck starts from the operating
+point at code 127 and runs 127, 128, 127, 0, 255, 0, so the carry edges start settled: in the
+review runs the output's mean over the 100 ns before each carry edge lies within 0.002 LSB of the
+code's operating point. The aligned full-scale areas are still printed (3901 pV.s at tt on
+0 to 255).
+
+With the steering node drawn symmetric, the carry edges at tt read 262 and 280 pV.s. Split in time
+(review run at tt with the inner nodes saved): 88 and 91 pV.s in the first 10 ns, where a 20 LSB
+dip comes from the switches' charge (each unit's falling line first, one NOR delay before the
+rising line), 49 and 77 pV.s from 10 to 100 ns, and 124 and 112 pV.s after that, while the off
+side lies 20 to 30 mV from IOUT for about 300 ns. At ss the carry reads 195 pV.s and at ff 356.
+The steering node of a bit-7 unit that turns on still dips 82 mV in the first 3 ns at tt: with
+both switches off during the break, its own switch's channel charge has nowhere else to go.
+
+Servo loop: too little margin at code 255
+-----------------------------------------
+
+The first run of the servo's loop bench (``signoff sim signoff/apaphasedac.toml servo_loop`` at
+tt, ss and ff) gave 26.2, 33.0 and 36.5 degrees at code 255, and 49.9 to 63.3 degrees at codes 0
+and 127, against the row's 55. The dominant pole is VBD's (0.2 pF and the feed-forward
+capacitors), and at code 255 only the keepers' 157 nA runs through MD, whose follower pole on the
+drawn IOUTBI track lies near 0.4 MHz, at the loop's crossover of 0.31 to 0.48 MHz. A standing
+sink of at least 0.25 uA at IOUTBI would raise MD's current at code 255 and move that pole up.
+Not mended yet: the row stands in ``signoff/pending``.

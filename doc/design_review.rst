@@ -316,8 +316,11 @@ Review of the off side and the shielded array
 
 The first round of the off side and the shielded array was reviewed as built: the whole CI on a
 clean clone, the edge deck at tt with the steering nodes saved, the extracted netlist's couplings
-for all 255 units, supply rejection and noise. Its findings E1 to E5 are not built yet; the edge
-and off-side rows that they bear on stand in ``signoff/pending``.
+for all 255 units, supply rejection and noise. E2 (the switch's charge at the edge) and E4 (an off
+side that can only be pulled up) are not built yet; the edge and off-side rows that they bear on
+stand in ``signoff/pending``. The review runs named below are copies of the whole run's edge decks
+with IOUT, IOUTBI, VBD, SW7, SWB7, SW0, SWB0 and the steering nodes of one bit-7 unit and the
+bit-0 unit saved, one a corner.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +331,43 @@ and off-side rows that they bear on stand in ``signoff/pending``.
      - Severity
      - Fix
      - Test or run that covers it
+   * - E1
+     - Every unit's steering node coupled 127 aF to its own SWB line and 6 aF to its SW line: the
+       poly bar joining the two SWB gates ran under the steering node's li. A unit that turns on
+       was kicked down by about 0.22 fC, and both carry edges left IOUT 2.7 LSB low 20 ns after
+       the edge at tt (1113 and 1172 pV.s).
+     - high
+     - The steering node leaves the strip downwards between the two gates, SW's gate reaches its
+       pad by a poly bar below, and the SWB bar over the strip has its own pad (Design notes,
+       "Steering node: coupled to SWB, not to SW").
+     - The project row ``steer_coupling`` (at most 5 aF) reads every unit's couplings from the
+       extracted netlist that the benches simulate: 0.14 aF at every corner, against 121 aF for the
+       old drawing (``measure steering`` run by hand on its extraction). In the edge review runs IOUT
+       sits 0.37 to 0.49 LSB high 20 ns after the carry edges at tt and 0.60 to 0.76 LSB high at
+       ff, and 0.19 to 0.28 LSB low at ss, where it sat 2.7 LSB low; the carry areas are 262 and 280
+       pV.s at tt.
+   * - E3
+     - The full-scale edge rows measured their reference: a single-pole ideal with the final
+       code's time constant does not follow a 0.5 V step on an output whose capacitance runs from
+       2.15 to 3.20 pF over the codes.
+     - high
+     - ``glitch_impulse`` and ``glitch_error_peak`` judge the major carry, 127 to 128 and back,
+       against the single-pole step between the two codes' operating-point levels, from the edge.
+       The full-scale edges are judged by their wrong-way excursion (``glitch_wrong_way``, at most
+       5 LSB) and by settling; their aligned area is printed with no row.
+     - ``tests/test_measure.py`` runs a delayed ideal step, a charge in both directions on every
+       edge, a wrong-way excursion of known height in each full-scale direction in both orders, an
+       excursion with the step that must read no wrong way, and missing or short records. The
+       rows stand in ``signoff/pending`` with their figures (E2).
+   * - E5
+     - The macro's own output capacitance, 2.15 pF at code 0 and 3.20 pF at code 255 at tt, was
+       reported nowhere, although it sets the output pole and most of the settling time.
+     - medium
+     - The edge bench prints it at codes 0 and 255 (``cout_0_pf`` and ``cout_255_pf``, the 1 pF
+       load taken off), and the datasheet gives it.
+     - Whole run: 2.13 and 3.12 pF at tt, 2.10 and 3.00 pF at ss, 2.14 and 4.11 pF at ff. The old
+       drawing's extraction in the same ff deck, run by hand, gave 2.16 and 4.20 pF, so the new
+       strip lowered it.
    * - E6
      - ``make check`` took 2486 s on 8 cores at commit 0a9b9ae, about 16,000 CPU-seconds, so a
        2-core machine would need some 135 minutes against CI's 120. The crossings record predates
@@ -337,3 +377,55 @@ and off-side rows that they bear on stand in ``signoff/pending``.
      - As D5, with the same rows, corners and samples. The README's tables come from one finished
        run. The crossings have not been run again on this circuit; that stays open.
      - As D5 for the time. The README's tables come from the 2-core run at f6a15d7.
+
+Review of the plan's second round
+---------------------------------
+
+One reviewer with only the specification and the plan worked cases through the second round of
+the off side by hand. Q3 (the switch's channel charge) is not built yet, nor Q4 apart from the
+servo's loop bench and its row; the rows that they bear on stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - Q1
+     - An ideal step of nominal height counts any static error of the step as glitch: 0.18 LSB of
+       DNL at the carry reads about 640 pV.s.
+     - medium
+     - Every ideal runs between the two codes' own operating-point levels in the same deck.
+     - ``tests/test_measure.py`` steps cleanly by 1.3 and by 0.7 LSB at the carry and expects under
+       1 pV.s and 0.01 LSB.
+   * - Q2
+     - Each part's tolerance would spend the carry's 200 pV.s alone: 10 mV of off-side error over
+       128 units of 4.1 fF, an overlapping crossing, or 10% of a 0.127 fF coupling.
+     - high
+     - The budget is shared: the steering node's two couplings within 5 aF of each other, the
+       crossing break-before-make, and the off side within 3 mV at settled codes with its own
+       offset row.
+     - ``steer_coupling`` (0.14 aF). The drivers stay cross-coupled NORs. The off side's 3 mV and
+       the offset row are not built yet.
+   * - Q5
+     - The carry edge came 4 us after 0 to 127, whose tail was still moving, so about 0.3 LSB left
+       at the edge read some 200 pV.s against the pre-edge level.
+     - medium
+     - The edge deck starts from the operating point at code 127 and runs 127, 128, 127, 0, 255, 0.
+     - In the review runs the output's mean over the 100 ns before each carry edge lies within
+       0.002 LSB of the code's operating point at tt, ss and ff.
+   * - Q4
+     - A sink at IOUTBI fights the follower MD, and a loop compensated at IOUTBI moves its
+       crossover some 160-fold between codes 255 and 0; the servo, a feedback amplifier, had no
+       stability row.
+     - high
+     - Compensate at VBD, turn the keepers into a standing sink of at least 0.25 uA, boost VBD's
+       slew, and show the loop stable. So far only the last: ``dac_servo`` is its own block, so
+       ``benches/servo_loop.sp`` breaks the loop at VBD and injects voltage and current there
+       (Middlebrook) at codes 0, 127 and 255, and the row ``servo_phase_margin`` asks for 55 degrees
+       at every corner.
+     - 26.2 degrees at tt, 33.0 at ss and 36.5 at ff, each at code 255; codes 0 and 127 read 49.9
+       to 63.3 degrees, under 55 at ff. The row stands in ``signoff/pending``.
