@@ -3,7 +3,7 @@ apaphasedac datasheet
 
 apaphasedac is an 8-bit binary-weighted current-steering DAC, built as an analog hard macro for
 SKY130. It sinks 0 to 10 uA from its output, with an LSB of 39.2 nA. It sets the weights of the
-phase shifters in a wearable zero-IF diversity receiver, and it draws 14.9 uA from the supply at
+phase shifters in a wearable zero-IF diversity receiver, and it draws 15.3 uA from the supply at
 the typical corner. The full scale is set by a reference of 0.400 V from outside the macro,
 applied across a res_high_po string. A 5-bit trim in 1.25% steps takes out the resistor's
 process spread. The trim is set once for each part by a tester procedure in Python. The circuit
@@ -102,13 +102,11 @@ The part is trimmed at 27 C and 1.80 V. The characterisation corners are tt (1.8
 Electrical characteristics
 --------------------------
 
-The figures below come from the whole sign-off run at commit be709a1 unless a note says
-otherwise: ``make check`` by ``.ci/run`` on a clean clone, which ran ``signoff run`` on
-``signoff/apaphasedac.toml``. That run predates the dump cascode and its servo, the drivers'
-scaling and the array's shields between every two tracks, and this table has not yet been
-brought forward: the README's table gives the figures of the finished benches of the CI run of
-commit 0d4f943, and "Code edges and the off side" below gives the edge runs of that tree. Its results are in ``spec/values.csv`` and ``spec/table.md``. A few
-figures that no row judges are bench prints of the same run, and they are marked as such.
+The figures below come from one whole sign-off run: ``make check`` by ``.ci/run`` on a clean
+clone of commit 4536a11 with an empty HOME, which ran ``signoff run`` on
+``signoff/apaphasedac.toml`` and ``signoff/dac_array.toml``. Its results are in
+``build/signoff/apaphasedac/spec/values.csv`` and ``table.md`` beside it. A few figures that no
+row judges are bench prints of the same run, and they are marked as such.
 
 Typical is the tt corner. Min and max are taken over tt, ss and ff and, where a row runs them,
 over the fixed-seed mismatch samples (10 for DNL and INL, 100 for the unit's mismatch). The
@@ -137,14 +135,14 @@ conditions name trim codes. The netlist column says what was simulated:
      - code 255, 27 C, 1.80 V
      - 9.943 (ss, -0.566 %)
      - 10.009
-     - 10.009 (tt, +0.089 %)
+     - 10.009 (tt, +0.088 %)
      - 10 ± 1.5 %
      - uA
      - extracted
    * - Full-scale change, 0 C against 27 C
      - code 255, VDD 1.62 and 1.98 V
      - +1.224 (ss)
-     - +1.227 to +1.278
+     - +1.228 to +1.279
      - +1.294 (ss)
      - ±4
      - %
@@ -152,7 +150,7 @@ conditions name trim codes. The netlist column says what was simulated:
    * - Full-scale change, 70 C against 27 C
      - code 255, VDD 1.62 and 1.98 V
      - -2.301 (ss)
-     - -2.282 to -2.259
+     - -2.281 to -2.258
      - -2.231 (ff)
      - ±4
      - %
@@ -160,7 +158,7 @@ conditions name trim codes. The netlist column says what was simulated:
    * - Full-scale change with supply
      - code 255, 27 C, VDD 1.62 and 1.98 V against 1.80 V
      - -0.029 (ss)
-     - -0.023 to +0.014
+     - -0.022 to +0.015
      - +0.021 (ss)
      - ±4
      - %
@@ -199,33 +197,33 @@ conditions name trim codes. The netlist column says what was simulated:
      - extracted
    * - Largest \|DNL\|
      - all 256 codes, DC [#sum]_
-     - 0.056 (ff)
-     - 0.333 [#tt]_
-     - 0.358 (ss)
+     - 0.062 (ff)
+     - 0.245 [#tt]_
+     - 0.269 (ss)
      - 0.8 (stretch 0.5)
      - LSB
      - extracted
    * - Largest \|INL\|, endpoint fit
      - all 256 codes, DC [#sum]_
-     - 0.079 (ff)
-     - 0.207 [#tt]_
-     - 0.221 (ss)
+     - 0.052 (ff)
+     - 0.161 [#tt]_
+     - 0.170 (ss)
      - 1.5
      - LSB
      - extracted
    * - Largest settled code error, endpoint fit
      - transient, codes 0, 255, 128, 127, 64, 63, 1, 170, 85
-     - 0.172 (ss)
-     - 0.186
-     - 0.197 (ff)
+     - 0.026 (ss)
+     - 0.105
+     - 0.105 (tt)
      - 1
      - LSB
      - extracted
    * - Output current change over compliance
      - code 255, IOUT held from 0.5 to 1.0 V
      - 0.046 (ss)
-     - 0.063
-     - 0.073 (ff)
+     - 0.062
+     - 0.074 (ff)
      - 0.5
      - LSB
      - extracted
@@ -239,32 +237,32 @@ conditions name trim codes. The netlist column says what was simulated:
      - extracted
    * - Settling time to 0.5 LSB
      - code 0 to 255, stated load
-     - 1.410 (ss)
-     - 1.599
-     - 1.865 (ff)
+     - 1.123 (ss)
+     - 1.192
+     - 1.422 (ff)
      - 5
      - us
      - extracted
    * - Glitch peak, wrong way
      - code 0 to 255, stated load
-     - 0.087 (ss)
-     - 0.096
-     - 0.096 (tt)
+     - 0.102 (ss)
+     - 0.115
+     - 0.117 (ff)
      - 1
      - LSB
      - extracted
    * - Glitch area, wrong way
      - code 0 to 255, stated load
-     - 0.087 (ff)
-     - 0.103
-     - 0.104 (ss)
+     - 0.103 (ff)
+     - 0.119
+     - 0.119 (tt)
      - 1
      - pV.s
      - extracted
    * - Supply current, largest over codes
      - IOUTB returned to VDD, tt only
      -
-     - 14.905
+     - 15.260
      -
      - 30
      - uA
@@ -295,9 +293,9 @@ conditions name trim codes. The netlist column says what was simulated:
      - extracted
    * - Start-up time
      - VDD ramped from 0 V in 10 us at code 255, every node from 0 V, to 1% of final
-     - 23.83 (tt)
-     - 23.83
-     - 27.90 (ss)
+     - 23.02 (tt)
+     - 23.02
+     - 28.34 (ss)
      - 50
      - us
      - extracted
@@ -318,10 +316,11 @@ conditions name trim codes. The netlist column says what was simulated:
      - nA
      - extracted
    * - Inner-node excursion beyond the rails
-     - 10 us ramp, every unit's mid and steering node
-     - 0.205 (ss)
-     - 0.486
-     - 1.046 (ff)
+     - 10 us ramp, every unit's mid and steering node, the dump cascode, its servo and
+       the off side
+     - 0.349 (ss)
+     - 0.831
+     - 2.013 (ff)
      - 300
      - mV
      - extracted
@@ -336,24 +335,20 @@ conditions name trim codes. The netlist column says what was simulated:
      - extracted
    * - Unit current mismatch, sigma over mean
      - one LSB unit, 100 samples, array alone, tt and ss only
-     - 0.990 (tt)
-     - 0.990
-     - 1.065 (ss)
+     - 0.838 (tt)
+     - 0.838
+     - 0.901 (ss)
      - 1.1
      - %
      - extracted
-   * - Model INL against transistor INL [#model]_
-     - largest code-by-code difference, 3 samples a corner
+   * - Model INL against transistor INL
+     - largest code-by-code difference, 3 samples a corner, Typ the largest at tt
      - 0.0065 (tt)
-     - 0.0072
+     - 0.0073
      - 0.022 (ff)
      - 0.3
      - LSB
      - model
-
-.. [#model] This row comes from the next whole sign-off run, at commit c9665a0, which added the
-   model bench and gave every other figure of this table unchanged. Three fixed-seed samples a
-   corner, array extracted. Typical is the largest of the tt samples.
 
 .. [#print] Bench prints of the same run, which no row judges. The untrimmed full scale is judged
    at tt only, and its ss and ff figures come from the ``function`` bench at those corners'
@@ -363,20 +358,20 @@ conditions name trim codes. The netlist column says what was simulated:
    +20.00% rather than +20.50%.
 
 .. [#tt] The largest of the ten tt samples.
-.. [#sum] The figures in this table come from 256-code sweeps. The linearity rows now add the
-   code-0 current and each bit's current alone on the load line, which the project row
-   ``superposition`` holds within 0.05 LSB of the model bench's 256-code sweeps (0.016 to
-   0.026 LSB over tt, ss and ff in the whole run at commit f6a15d7, array extracted; design notes, "CI time: the linearity rows from code 0 and
-   each bit").
+.. [#sum] The linearity rows add the code-0 current and each bit's current alone on the load
+   line. The project row ``superposition`` holds that sum within 0.05 LSB of the model bench's
+   256-code sweeps of the same parts: 0.016 to 0.026 LSB over tt, ss and ff, three samples each
+   (design notes, "CI time: the linearity rows from code 0 and each bit").
 
 With the stated load the trimmed ss part sits at 0.497 V at code 255, just below the 0.5 V of
 the compliance range, because its full scale rises by about 1.2% at 0 C. The trimmed parts took
 trim code 16 at tt (two measurements), 25 at ss and 4 at ff (three measurements each).
 
 In the same run ``signoff/dac_array.toml`` gave ``SIGNOFF PASS`` for the drawn array alone. The
-array was DRC and LVS clean, and its largest \|DNL\| over 256 codes was 0.373 LSB (ss). The
-verdict of ``signoff/apaphasedac.toml`` was ``SIGNOFF OPEN``, because the model's row had no
-bench yet.
+array was DRC and LVS clean, and its largest \|DNL\| over 256 codes was 0.284 LSB (ss). The
+verdict of ``signoff/apaphasedac.toml`` was ``SIGNOFF OPEN``: every row of the specification was
+met, and the project's rows on the code edges, the off side and the servo's loop that stand in
+``signoff/pending`` were missed ("Code edges and the off side" below).
 
 Code edges and the off side
 ---------------------------
@@ -597,7 +592,7 @@ Figures
 -------
 
 The plots are PNG files in ``doc/`` beside this document. ``make plots`` drew them from the
-outputs of the whole sign-off run at commit be709a1 (transistor level, array extracted).
+outputs of the whole sign-off run at commit 4536a11 (transistor level, array extracted).
 
 .. figure:: plot_linearity.png
 
@@ -627,11 +622,11 @@ What is not characterised
 -------------------------
 
 - Noise is not characterised. No bench runs a noise analysis.
-- The edge rows judge 0 to 255, 255 to 0, 127 to 128 and 128 to 127 against the ideal
-  single-pole step; other code changes are not judged. On steps over 8 LSB the ideal's 50% point
-  is put on the output's, so charge that arrives early in a full-scale step and decays with the
-  output's own pole reads as delay and is not counted (``tests/test_measure.py``, "charge at a
-  full-scale edge reads as delay").
+- Glitch impulse is judged on the major carry, 127 to 128 and back, and the full-scale edges by
+  their wrong-way excursion and by settling; other code changes are not judged. The full-scale
+  areas against an ideal aligned on the output's 50% point are printed only: charge that arrives
+  early in a full-scale step and decays with the output's own pole reads there as delay
+  (``tests/test_measure.py``, "charge at a full-scale edge reads as delay").
 - IOUTB was run at 1.2 V only in a static deck on the schematic at tt and ss (codes 0, 1, 15,
   16, 127, 128, 254 and 255: the off side within -2.7 to +3.6 mV of IOUT at tt and -5.0 to
   +1.5 mV at ss); every row runs with IOUTB on VDD.
@@ -639,8 +634,8 @@ What is not characterised
 - At power-up VBC overshoots its final value before it settles within the start-up time, and
   the reference mirror's OUTHIGH node dips below VSS at ff during the ramp. No row is missed,
   and both stay open in the design notes.
-- Changing the trim code while the part runs, supply rejection, output capacitance and VREF
-  other than 0.400 V are not characterised.
+- Changing the trim code while the part runs, supply rejection and VREF other than 0.400 V are
+  not characterised. The output capacitance is a bench print at codes 0 and 255 only.
 - Only the array is drawn. The other blocks are simulated as schematics, with an estimated
   10 fF on the OTA's sense node as their only wire load.
 - DNL and INL rest on 10 fixed-seed mismatch draws, with the same seeds at each corner.

@@ -318,9 +318,10 @@ The first round of the off side and the shielded array was reviewed as built: th
 clean clone, the edge deck at tt with the steering nodes saved, the extracted netlist's couplings
 for all 255 units, supply rejection and noise. E2 (the switch's charge at the edge) and E4 (an off
 side that can only be pulled up) are not built yet; the edge and off-side rows that they bear on
-stand in ``signoff/pending``. The review runs named below are copies of the whole run's edge decks
-with IOUT, IOUTBI, VBD, SW7, SWB7, SW0, SWB0 and the steering nodes of one bit-7 unit and the
-bit-0 unit saved, one a corner.
+stand in ``signoff/pending``. The review runs named below are copies of the edge decks of
+``signoff sim`` runs at commit e9e4e23, whose circuit and benches are those of the whole run, with
+IOUT, IOUTBI, VBD, VBN, VBC, SW7, SWB7, SW6, SWB6, SW0, SWB0 and the steering nodes of one bit-7
+unit and the bit-0 unit saved, one a corner.
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +377,8 @@ bit-0 unit saved, one a corner.
      - medium
      - As D5, with the same rows, corners and samples. The README's tables come from one finished
        run. The crossings have not been run again on this circuit; that stays open.
-     - As D5 for the time. The README's tables come from the 2-core run at f6a15d7.
+     - As D5 for the time: 5063 s held to 2 cores at f6a15d7, and 1402 s on 8 cores at 4536a11
+       with the servo's loop bench added. The README's tables come from the run at 4536a11.
 
 Review of the plan's second round
 ---------------------------------

@@ -12,8 +12,8 @@ Every block is on transistors and every bench runs. The current-source array is 
 (`layout/dac_array.py`), passes DRC and LVS, and every row of the sign-off simulates its netlist
 extracted with capacitance; the other blocks are schematics, and only the OTA's sense node carries
 an estimated wire load (10 fF). The Verilog-A model is built and judged against the transistors.
-The verdict is `SIGNOFF OPEN`: the code-edge and off-side rows listed in `signoff/pending` are
-still missed.
+The verdict is `SIGNOFF OPEN`: the code-edge, off-side and servo-loop rows listed in
+`signoff/pending` are still missed.
 
 ## Block diagram
 
@@ -103,104 +103,116 @@ The SPICE port order of `spice/apaphasedac.spice` is
 
 ## Results
 
-The figures below come from one finished whole run: `.ci/run` on a clean clone of commit f6a15d7
-(2026-12-25) with an empty HOME, held to two cores (`taskset -c 0,1`, so `make signoff` ran two
-simulations at a time). Its tests passed (278), `signoff/apaphasedac.toml` gave `SIGNOFF OPEN`
-(23 of 27 rows met, the four rows of `signoff/pending` missed, both planted faults caught, the lock
-compared) and `signoff/dac_array.toml` gave `SIGNOFF PASS`. The array is extracted and the other
-blocks are schematics. The corners are tt 1.80 V 27 C, ss 1.62 V 0 C with resistors and
-capacitors high, and ff 1.98 V 70 C with resistors and capacitors low. Linearity runs 10
-fixed-seed samples and the model bench 3 at each corner.
+The figures below come from one finished whole run: `.ci/run` on a clean clone of commit 4536a11
+(2026-12-25) with an empty HOME on eight cores. Its tests passed (308), `signoff/apaphasedac.toml`
+gave `SIGNOFF OPEN` (24 of 30 rows met, the six rows of `signoff/pending` missed, both planted
+faults caught, the lock compared) and `signoff/dac_array.toml` gave `SIGNOFF PASS`. The array is
+extracted and the other blocks are schematics. The corners are tt 1.80 V 27 C, ss 1.62 V 0 C with
+resistors and capacitors high, and ff 1.98 V 70 C with resistors and capacitors low. Linearity
+runs 10 fixed-seed samples and the model bench 3 at each corner.
 
 | Row | Limit | Worst | Where | Least | Unit |
 |---|---|---|---|---|---|
 | fs_trimmed: full scale after the production trim, 27 C, 1.80 V | -1.5 to 1.5 | -0.5657 | ss | -0.0602 (ff) | % |
 | fs_drift: full scale over supply and temperature against its trimmed value | -4 to 4 | -2.3012 | ss, 70 C, 1.62 V | 0.0104 | % |
-| dnl: largest \|DNL\| over all codes | at most 0.8 (stretch 0.5) | 0.26864 | ss sample 8 | 0.062447 | LSB |
+| dnl: largest \|DNL\| over all codes | at most 0.8 (stretch 0.5) | 0.26863 | ss sample 8 | 0.06245 | LSB |
 | inl: largest \|INL\|, endpoint fit | at most 1.5 | 0.17029 | ss sample 6 | 0.052108 | LSB |
-| compliance: change of the code-255 current over 0.5 to 1.0 V | at most 0.5 | 0.073598 | ff | 0.046136 | LSB |
-| settling: code 0 to 255 to within 0.5 LSB | at most 5 | 1.6896 | ff | 1.2328 | us |
+| compliance: change of the code-255 current over 0.5 to 1.0 V | at most 0.5 | 0.073598 | ff | 0.046138 | LSB |
+| settling: code 0 to 255 to within 0.5 LSB | at most 5 | 1.4219 | ff | 1.1233 | us |
 | supply_current: largest supply current over the codes, IOUTB on VDD | at most 30 | 15.26 | tt | | uA |
 | ota_phase_margin: least over trim codes 0, 16 and 31 | at least 55 | 85.57 | ss | 86.522 | deg |
-| startup: supply ramped from 0 V in 10 us, to 1% of final | at most 50 | 28.314 | ss | 23.025 | us |
+| startup: supply ramped from 0 V in 10 us, to 1% of final | at most 50 | 28.341 | ss | 23.024 | us |
 | function_fs: output current at code 255, trim code 16 (tt) | 9.7 to 10.3 | 10.009 | tt | | uA |
-| function_codes: largest settled code error, endpoint fit | at most 1 | 0.21169 | tt | 0.051731 | LSB |
-| model_inl: model's INL against the transistors', code by code | at most 0.3 | 0.02227 | ff sample 1 | 0.0064691 | LSB |
+| function_codes: largest settled code error, endpoint fit | at most 1 | 0.10453 | tt | 0.025985 | LSB |
+| model_inl: model's INL against the transistors', code by code | at most 0.3 | 0.022281 | ff sample 1 | 0.0064772 | LSB |
 | unit_sigma: sigma over mean of one unit, 100 samples | at most 0.011 | 0.0090 | ss | 0.0084 (tt) | |
 | headroom: least Vds - Vdsat in the reference stacks, 1.62 V | at least 50 | 63.496 | ss | 85.684 (ff) | mV |
 | startup_slow: 1 ms supply ramp, from VDD at the corner's supply | at most 50 | 0 | ss and ff | | us |
 | startup_branch: current left in the start-up branches | at most 50 | 33.131 | ff | 13.476 | nA |
 | trim_step: largest step between neighbouring trim codes | at most 1.3 | 1.252 | tt | | % |
 | trim_monotonic: smallest step between neighbouring trim codes | at least 1 | 1.2065 | ff | | % |
-| startup_excursion: any inner node of the array or the dump block beyond the rails | at most 300 | 1.9462 | ff | 0.35531 | mV |
-| glitch_peak: wrong-way excursion on code 0 to 255 | at most 1 | 0.12836 | tt | 0.12136 | LSB |
-| glitch_area: wrong-way area on code 0 to 255 | at most 1 | 0.13647 | ss | 0.11199 | pV.s |
-| model_dnl: the model's own DNL with the trimmed part's bit currents | at most 0.8 | 0.0052586 | tt | | LSB |
-| superposition: the linearity rows' sum of bits against the 256-code sweep | at most 0.05 | 0.025908 | ff sample 1 | 0.015776 | LSB |
-| glitch_impulse: edge error area, largest of four edges | at most 200 (stretch 20) | 11125 | ff | 3841.5 (tt) | pV.s |
-| glitch_error_peak: edge error peak, largest of four edges | at most 5 | 46.221 | ff | 34.95 (tt) | LSB |
-| offside_error: off side against IOUT at the settled codes | at most 10 | 95.953 | ss | 4.1766 (ff) | mV |
-| offside_settle: off side to within 10 mV after an edge | at most 2 | 4 | ss | 3.614 (ff) | us |
+| startup_excursion: any inner node of the array, the dump cascode or its servo beyond the rails | at most 300 | 2.0127 | ff | 0.34944 | mV |
+| glitch_peak: wrong-way excursion on code 0 to 255 | at most 1 | 0.11721 | ff | 0.1023 | LSB |
+| glitch_area: wrong-way area on code 0 to 255 | at most 1 | 0.11928 | tt | 0.10331 | pV.s |
+| model_dnl: the model's own DNL with the trimmed part's bit currents | at most 0.8 | 0.0052557 | tt | | LSB |
+| superposition: the linearity rows' sum of bits against the 256-code sweep | at most 0.05 | 0.025906 | ff sample 1 | 0.015778 | LSB |
+| steer_coupling: a unit's steering node to SW less to SWB, largest unit, extracted netlist | at most 5 | 0.14 | one run | | aF |
+| glitch_impulse: major carry 127 to 128 and back against the operating-point step | at most 200 (stretch 20) | 355.89 | ff | 195.46 (ss) | pV.s |
+| glitch_error_peak: the same edges' largest error | at most 5 | 27.303 | ff | 15.839 (ss) | LSB |
+| glitch_wrong_way: 0 to 255 and 255 to 0, excursion against the step | at most 5 | 23.488 | ff | 14.935 (ss) | LSB |
+| offside_error: off side against IOUT at the settled codes | at most 10 | 93.685 | ss | 4.2136 (ff) | mV |
+| offside_settle: off side to within 10 mV after an edge | at most 2 | 3.9999 | ss | 3.6212 (ff) | us |
+| servo_phase_margin: the servo's loop at codes 0, 127 and 255 | at least 55 | 26.159 | tt | 36.484 (ff) | deg |
 
-The last four rows are missed and stand in `signoff/pending`. In the same run the array alone
+The last six rows are missed and stand in `signoff/pending`. In the same run the array alone
 gave a largest \|DNL\| of 0.28363 LSB (ss sample 9, limit 0.8). The linearity rows add the
 code-0 current and each bit's current alone (design notes, "CI time: the linearity rows from code
-0 and each bit"). The 256-code sweeps of the run before, at commit 0d4f943, gave 0.27166 and
-0.18254 LSB for DNL and INL on the same draws, and the array alone 0.28385 LSB.
+0 and each bit"). With the switch strip redrawn for the steering node the settling time fell from 1.23 to
+1.69 us to 1.12 to 1.42 us and the settled code error from 0.21 to 0.10 LSB (tt), against the
+whole run at commit f6a15d7.
 
 ### Run time
 
-`make check` took 5063 s (84.4 minutes) in the run above, held to two cores, and 1391 s
-(23.2 minutes) on eight cores in `.ci/run` on a clean clone of commit d5290c4 (the same circuits,
-benches and measurements; only the pending list and the documents differ). The whole CI before these changes,
-at commit 0a9b9ae, took 2486 s on eight cores. The table gives each bench's time, summed over its
-single-thread runs (`make runtimes`: the span from a run folder's first file to its last), for
-both runs. With one run per core these sums are the benches' CPU time. The planted faults took
-147 s of the two-core run and 59 s of the eight-core one, and the array's DRC, LVS and extraction
-44 s and 28 s.
+`make check` took 1402 s (23.4 minutes) on eight cores in the run above. The last whole run held
+to two cores (`taskset -c 0,1`) was at commit f6a15d7 and took 5063 s (84.4 minutes). Since then
+the servo's loop bench (210 s over its three runs) and the steering bench (under a second) were
+added, and the edge deck runs its codes in another order in a record of the same length, so a
+two-core run of this tree should take about 5200 s; it has not been made. The table gives each
+bench's time, summed over its single-thread runs (`make runtimes`: the span from a run folder's
+first file to its last), for both runs. With one run per core these sums are the benches' CPU
+time. The planted faults took 55 s of the eight-core run and the array's DRC, LVS and extraction
+25 s.
 
-| Bench | Runs | Seconds, 2 cores | Seconds, 8 cores |
+| Bench | Runs | Seconds, 8 cores (4536a11) | Seconds, 2 cores (f6a15d7) |
 |---|---|---|---|
-| model | 9 | 1955 | 1912 |
-| linearity | 30 | 1365 | 1412 |
-| unit_mismatch | 200 | 1352 | 1326 |
-| trim | 21 | 1100 | 1184 |
-| compliance | 3 | 840 | 808 |
-| edges | 3 | 585 | 621 |
-| trim_sweep | 3 | 567 | 443 |
-| function | 3 | 411 | 431 |
-| settle | 3 | 305 | 308 |
-| startup | 3 | 175 | 172 |
-| ota_loop | 3 | 173 | 141 |
-| supply | 1 | 129 | 122 |
-| startup_slow | 2 | 127 | 124 |
-| headroom | 2 | 86 | 86 |
-| model_bits | 1 | 41 | 42 |
-| array_dnl (`signoff/dac_array.toml`) | 30 | 287 | 310 |
-| all benches | 317 | 9498 | 9442 |
+| model | 9 | 1839 | 1955 |
+| linearity | 30 | 1415 | 1365 |
+| trim | 21 | 1307 | 1100 |
+| unit_mismatch | 200 | 1203 | 1352 |
+| compliance | 3 | 756 | 840 |
+| edges | 3 | 738 | 585 |
+| function | 3 | 437 | 411 |
+| trim_sweep | 3 | 379 | 567 |
+| settle | 3 | 263 | 305 |
+| servo_loop | 3 | 210 | |
+| startup | 3 | 155 | 175 |
+| startup_slow | 2 | 149 | 127 |
+| ota_loop | 3 | 125 | 173 |
+| supply | 1 | 112 | 129 |
+| headroom | 2 | 97 | 86 |
+| model_bits | 1 | 50 | 41 |
+| steering | 3 | 0 | |
+| array_dnl (`signoff/dac_array.toml`) | 30 | 285 | 287 |
+| all benches | 323 | 9520 | 9498 |
 
 ## Code edges and the off side
 
-![code edges at ff](doc/plot_edges.png)
+![code edges](doc/plot_edges.png)
 
-The edge deck (`benches/edges.sp`) steps the trimmed part through the codes 0, 255, 0, 127, 128,
-127 (4 us a code, 2 ns edges through 1 kOhm, IOUTB on VDD) and judges 0 to 255, 255 to 0, 127 to
-128 and 128 to 127 against the stated load's ideal single-pole step, whose time constant is the
-output's own at the new code and which, on steps over 8 LSB, is shifted so that its 50% point
-lies on the output's. The same run judges the off side IOUTBI against IOUT. The plot above comes
-from `signoff sim signoff/apaphasedac.toml edges` at tt, ss and ff on the tree of commit 0d4f943
-(array extracted), drawn at ff, the corner with the largest area. The carry edges 127 to 128 and
-back read 0.99 to 1.43 nV.s against 6.2 to 6.7 nV.s at ff before the off side was held; every
-glitch row and the off side's settling are still missed and stand in `signoff/pending` with
-their best figures (`doc/datasheet.rst`, "Code edges and the off side").
+The edge deck (`benches/edges.sp`) starts the trimmed part from its operating point at code 127
+and steps it through 128, 127, 0, 255 and 0 (4 us a code, 2 ns edges through 1 kOhm, IOUTB on
+VDD). Glitch impulse is judged on the major carry, 127 to 128 and back, against the single-pole
+step between the two codes' operating-point levels from the edge, with the output's own time
+constant at the new code; the full-scale edges are judged by their excursion against the step.
+The same run judges the off side IOUTBI against IOUT and prints the output's own capacitance at
+codes 0 and 255 (2.13 and 3.12 pF at tt, the 1 pF load not included). The servo's loop is
+measured at VBD by `benches/servo_loop.sp`. In the whole run of the results table the carry reads
+195 to 356 pV.s, its error peak 15.8 to 27.3 LSB, the wrong-way excursion on 255 to 0 14.9 to
+23.5 LSB (0 to 255 has none), and the servo's margin 26.2 to 36.5 degrees at code 255; these rows
+and the off side's settling stand in `signoff/pending`, with the datasheet's table ("Code edges
+and the off side") and the design notes ("Edge rows that measured their own reference", "Servo
+loop: too little margin at code 255"). Before the steering node was drawn symmetric the carry
+read 1113 and 1172 pV.s at tt.
 
-The worst runs were looked at with the inner nodes saved (VBN, VBC, VBD, IOUTBI, SW7, SWB7, SW0,
-SWB0 in `edges_nodes.dat`): every code starts from its operating point; VBN moves at most
-0.20 mV and VBC at most 6.8 mV (ff, full-scale edges), and VBC still drifts by up to 0.16 mV
-over the last 0.5 us of a code after a full-scale edge; no saved node leaves the rails by more than 49 mV (SWB0 at ff); the output moves
-under 0.4 uV over the record's last 0.5 us. At ss after 0 to 255 the servo runs VBD to 0 V while
-the off side comes down slowly, and the off side then overshoots below IOUT; it is 96 mV off when
-the code ends.
+The worst run of each corner was run again with the inner nodes saved (IOUT, IOUTBI, VBD, VBN,
+VBC, the SW and SWB lines of bits 7, 6 and 0, and the steering nodes of a bit-7 unit and of the
+bit-0 unit): every code starts from its operating point; VBN moves at most 0.4 mV and VBC at most
+10.1 mV (ff); the switch lines stay within 49 mV of the rails; the output moves at most 0.01 mV
+over the record's last 200 ns. The carry's area splits into about 90 pV.s in the first 10 ns,
+where each switching unit's falling line dumps its switch's charge into IOUT before the rising
+line takes it back, and most of the rest after 100 ns, while the off side lies 20 to 30 mV from
+IOUT for about 300 ns. At ss after 0 to 255 the servo runs VBD to 0 V and the off side is still
+94 mV off when the code ends.
 
 ## The drawn array
 
@@ -213,9 +225,11 @@ placed so that every bit's centroid and the replica's lie at the array's centre,
 dummies surrounds them. Each row has a fixed plan of metal 2 tracks: VSS, VBC and VBN over the
 source devices, then IOUT, IOUTBI and the sixteen switch lines above them with a VSS shield under
 the lowest and between every two of them. Each net has one metal 3 trunk at the left edge, and
-each shield its own VSS trunk. In the extracted array IOUT couples 23.65 fF to SW7 and 23.93 fF
-to SWB7, within 3% of each other on every bit; SW7 to SWB7 is 23 fF and IOUT to IOUTBI 13 fF,
-where the unshielded rows had 0.75 pF and 0.52 pF. Every port is labelled on metal 3 in the top cell. `make layout` writes
+each shield its own VSS trunk. Each unit's steering node leaves its switch strip midway between
+the SW and SWB gates, so it couples 15.5 aF to SW and 15.4 aF to SWB (at most 0.14 aF apart over
+the 255 units, the row `steer_coupling`). In the extracted array IOUT couples 14.79 fF to SW7 and
+14.94 fF to SWB7, and over all bits 0.375 fF less to the SW lines than to the SWB lines; SW7 to
+SWB7 is 15 fF and IOUT to IOUTBI 18 fF, where the unshielded rows had 0.75 pF and 0.52 pF. Every port is labelled on metal 3 in the top cell. `make layout` writes
 `build/layout/dac_array.gds` (never committed), and `make layout-plot` draws the picture above.
 
 `signoff/dac_array.toml` signs off the array alone: Magic's full DRC rules and the kit's KLayout
@@ -225,14 +239,13 @@ which stands for the reference mirror's output resistance, on 10 fixed-seed samp
 and ff. Its planted layout fault (`tests/faults/replica_vbc_open.patch`)
 leaves the replica's VBC strap open, and the LVS stage catches it.
 
-`signoff run signoff/dac_array.toml` on the working tree that became commit 0d4f943 (the layout
-script and the array's netlist as committed) gave `SIGNOFF PASS` (DRC, LVS, extraction, the row
-and the fault; area 0.251 mm2, against 0.172 mm2 before the shields between every two tracks);
-the couplings above are from its extracted netlist:
+In the whole run of the results table `signoff run signoff/dac_array.toml` gave `SIGNOFF PASS`
+(DRC, LVS, extraction, the row and the fault; area 0.251 mm2, against 0.172 mm2 before the
+shields between every two tracks); the couplings above are from its extracted netlist:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the array alone, extracted: largest \|DNL\| over all 256 codes, replica fed with 1.255 uA through 50 MOhm | at most 0.8 | 0.28385 | LSB | ss sample 9 | 0.036118 | 0.28385 | met |
+| the array alone, extracted: largest \|DNL\| over all 256 codes, replica fed with 1.255 uA through 50 MOhm | at most 0.8 | 0.28363 | LSB | ss sample 9 | 0.035967 | 0.28363 | met |
 
 ## Crossings
 
