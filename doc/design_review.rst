@@ -377,8 +377,9 @@ unit and the bit-0 unit saved, one a corner.
      - medium
      - As D5, with the same rows, corners and samples. The README's tables come from one finished
        run. The crossings have not been run again on this circuit; that stays open.
-     - As D5 for the time: 5063 s held to 2 cores at f6a15d7, and 1402 s on 8 cores at 4536a11
-       with the servo's loop bench added. The README's tables come from the run at 4536a11.
+     - As D5 for the time: with the servo's loop bench added, 1402 s on 8 cores at 4536a11 and
+       4594 s held to 2 cores at 3c70ab8 (documents only changed). The README's tables come
+       from the run at 4536a11.
 
 Review of the plan's second round
 ---------------------------------

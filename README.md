@@ -153,37 +153,35 @@ whole run at commit f6a15d7.
 
 ### Run time
 
-`make check` took 1402 s (23.4 minutes) on eight cores in the run above. The last whole run held
-to two cores (`taskset -c 0,1`) was at commit f6a15d7 and took 5063 s (84.4 minutes). Since then
-the servo's loop bench (210 s over its three runs) and the steering bench (under a second) were
-added, and the edge deck runs its codes in another order in a record of the same length, so a
-two-core run of this tree should take about 5200 s; it has not been made. The table gives each
-bench's time, summed over its single-thread runs (`make runtimes`: the span from a run folder's
-first file to its last), for both runs. With one run per core these sums are the benches' CPU
-time. The planted faults took 55 s of the eight-core run and the array's DRC, LVS and extraction
-25 s.
+`make check` took 1402 s (23.4 minutes) on eight cores in the run above. The same benches held to
+two cores (`taskset -c 0,1`, `.ci/run` on a clean clone of commit 3c70ab8, which changed only
+documents) took 4594 s (76.6 minutes), and gave every figure of the table above unchanged. The
+table gives each bench's time, summed over its single-thread runs (`make runtimes`: the span from
+a run folder's first file to its last), for both runs. With one run per core these sums are the
+benches' CPU time. The planted faults took 55 s of the eight-core run and 139 s of the two-core
+one, and the array's DRC, LVS and extraction 25 s on eight cores.
 
-| Bench | Runs | Seconds, 8 cores (4536a11) | Seconds, 2 cores (f6a15d7) |
+| Bench | Runs | Seconds, 8 cores (4536a11) | Seconds, 2 cores (3c70ab8) |
 |---|---|---|---|
-| model | 9 | 1839 | 1955 |
-| linearity | 30 | 1415 | 1365 |
-| trim | 21 | 1307 | 1100 |
-| unit_mismatch | 200 | 1203 | 1352 |
-| compliance | 3 | 756 | 840 |
-| edges | 3 | 738 | 585 |
-| function | 3 | 437 | 411 |
-| trim_sweep | 3 | 379 | 567 |
-| settle | 3 | 263 | 305 |
-| servo_loop | 3 | 210 | |
-| startup | 3 | 155 | 175 |
-| startup_slow | 2 | 149 | 127 |
-| ota_loop | 3 | 125 | 173 |
-| supply | 1 | 112 | 129 |
-| headroom | 2 | 97 | 86 |
-| model_bits | 1 | 50 | 41 |
-| steering | 3 | 0 | |
-| array_dnl (`signoff/dac_array.toml`) | 30 | 285 | 287 |
-| all benches | 323 | 9520 | 9498 |
+| model | 9 | 1839 | 1777 |
+| linearity | 30 | 1415 | 1242 |
+| trim | 21 | 1307 | 941 |
+| unit_mismatch | 200 | 1203 | 1235 |
+| compliance | 3 | 756 | 685 |
+| edges | 3 | 738 | 645 |
+| function | 3 | 437 | 396 |
+| trim_sweep | 3 | 379 | 335 |
+| settle | 3 | 263 | 282 |
+| servo_loop | 3 | 210 | 167 |
+| startup | 3 | 155 | 180 |
+| startup_slow | 2 | 149 | 131 |
+| ota_loop | 3 | 125 | 145 |
+| supply | 1 | 112 | 125 |
+| headroom | 2 | 97 | 93 |
+| model_bits | 1 | 50 | 46 |
+| steering | 3 | 0 | 0 |
+| array_dnl (`signoff/dac_array.toml`) | 30 | 285 | 298 |
+| all benches | 323 | 9520 | 8723 |
 
 ## Code edges and the off side
 
