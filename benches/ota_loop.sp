@@ -26,9 +26,10 @@ Iinj 0 g_m1 dc 0 ac 0
 xtrim vdd_n 0 top sense t4 t3 t2 t1 t0 dac_trim
 xmirror vdd_n 0 g_m1 top vbcp vbn dac_mirror
 xdrive vdd_n 0 dall dall dall dall dall dall dall dall sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+ swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 dac_drive
++ swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 swd7 swd6 swd5 swd4 swd3 swd2 swd1 swd0 dac_drive
 xarray 0 iout vdd_n vbn vbc sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 + swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 dac_array
+xcancel 0 iout swd7 swd6 swd5 swd4 swd3 swd2 swd1 swd0 swb7 swb6 swb5 swb4 swb3 dac_cancel
 
 * stated load
 Vload load_s 0 1.0

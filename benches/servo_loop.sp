@@ -47,9 +47,10 @@ xota vdd_n 0 vref sense g ib dac_ota
 xtrim vdd_n 0 top sense t4 t3 t2 t1 t0 dac_trim
 xmirror vdd_n 0 g top vbcp vbn dac_mirror
 xdrive vdd_n 0 d7 d6 d5 d4 d3 d2 d1 d0 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+ swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 dac_drive
++ swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 swd7 swd6 swd5 swd4 swd3 swd2 swd1 swd0 dac_drive
 xarray 0 iout ioutbi vbn vbc sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 + swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 dac_array
+xcancel 0 iout swd7 swd6 swd5 swd4 swd3 swd2 swd1 swd0 swb7 swb6 swb5 swb4 swb3 dac_cancel
 xservo vdd_n 0 ioutbi iout vbd_servo pgate dac_servo
 Vinj vbd vbd_servo dc 0 ac 1
 Iinj 0 vbd dc 0 ac 0

@@ -69,14 +69,14 @@ TRUNK_PITCH = 0.80
 TRUNK_GAP = 2.0
 
 # met1 stub of each unit terminal: x in the cell and the y of its li landing
-# SWB lands on the poly bar over the strip, away from the steering node. SW's stub stands 1.9 um
-# left of IOUT's so that IOUT couples to SW and SWB alike: at 11.2 um, 255 units coupled 3.6 fF more
-# to SW than to SWB, at 10.4 um 2.2 fF less.
+# SWB lands on its gate's pad over the strip, away from the steering node. SW's stub stands 4.2 um
+# left of IOUT's so that IOUT couples to SW and SWB alike: at 10.75 um, 255 units coupled 5.8 fF
+# more to SW than to SWB, at 9.1 um 1.4 fF more.
 STUB_WIDTH = 0.32
 TERMINALS = {
     "VSS": (0.745, 0.35),
     "VBN": (3.0, 5.335),
-    "SW": (10.75, 6.475),
+    "SW": (8.4, 6.475),
     "IOUT": (12.645, 7.3),
     "IOUTBI": (15.0, 7.3),
     "SWB": (13.875, 8.025),
@@ -280,21 +280,19 @@ def draw_core(cell, switches=True):
     if not switches:
         return
 
-    # XM5, XM3 and XM4: one strip IOUT | SWB | IOUT | SW | steer | SWB | IOUTBI
+    # XM3 and XM4: one strip IOUT | SW | steer | SWB | IOUTBI
     x0, y0, width = 12.5, 7.09, 0.42
     gate_length, middle = 0.15, 0.85
     x1 = x0 + 2 * SOURCE_DRAIN + 2 * gate_length + middle
-    half_gate = x0 - 0.16 - gate_length
-    draw.rect(DIFF, half_gate - SOURCE_DRAIN, y0, x1, y0 + width)
+    draw.rect(DIFF, x0, y0, x1, y0 + width)
     sw_gate = x0 + SOURCE_DRAIN
     swb_gate = sw_gate + gate_length + middle
     steer_x = sw_gate + gate_length + middle / 2
     iout_x = x0 + 0.06 + CONTACT / 2
     ioutb_x = x1 - 0.06 - CONTACT / 2
-    half_x = half_gate - SOURCE_DRAIN + 0.06 + CONTACT / 2
-    for x in (half_x, iout_x, ioutb_x, steer_x):
+    for x in (iout_x, ioutb_x, steer_x):
         draw.rect(LICON, x - CONTACT / 2, 7.215, x + CONTACT / 2, 7.385)
-    draw.rect(LI, half_x - CONTACT / 2, 7.1, iout_x + CONTACT / 2, 7.6)
+    draw.rect(LI, iout_x - CONTACT / 2, 7.1, iout_x + CONTACT / 2, 7.6)
     draw.rect(LI, ioutb_x - CONTACT / 2, 7.1, TERMINALS["IOUTBI"][0] + 0.125, 7.6)
 
     # The steering node leaves the strip downwards, midway between the SW and SWB gates, and no
@@ -305,17 +303,15 @@ def draw_core(cell, switches=True):
     draw.rect(LI, steer_x - CONTACT / 2, steer_low, m2_drain + CONTACT / 2, steer_low + 0.25)
     draw.rect(LI, m2_drain - CONTACT / 2, steer_low, m2_drain + CONTACT / 2, 7.0)
 
-    # SW's gate: down below XM5's gate end and left, in poly, to its pad under the stub
+    # SW's gate: down and left, in poly, to its pad under the stub
     bar = 6.4
     draw.rect(POLY, sw_gate, bar, sw_gate + gate_length, y0 + width + ENDCAP)
     draw.rect(POLY, TERMINALS["SW"][0], bar, sw_gate + gate_length, bar + 0.15)
     draw.poly_contacts(TERMINALS["SW"][0] - CONTACT / 2, TERMINALS["SW"][0] + CONTACT / 2, TERMINALS["SW"][1])
 
-    # SWB's gates, XM5's and XM4's: up over the SW gate's end into one bar, contacted on top
+    # SWB's gate: straight up to its pad over the strip
     bridge = y0 + width + ENDCAP + 0.22
     draw.rect(POLY, swb_gate, y0 - ENDCAP, swb_gate + gate_length, bridge + 0.15)
-    draw.rect(POLY, half_gate, y0 - ENDCAP, half_gate + gate_length, bridge + 0.15)
-    draw.rect(POLY, half_gate, bridge, swb_gate + gate_length, bridge + 0.15)
     draw.poly_contacts(TERMINALS["SWB"][0] - CONTACT / 2, TERMINALS["SWB"][0] + CONTACT / 2, TERMINALS["SWB"][1])
 
 

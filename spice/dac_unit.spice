@@ -14,8 +14,6 @@ XCM VSS mid VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4
 * Minimum switches: 39 nA drops only millivolts, and small gates keep the driver load and the kick into steer low.
 XM3 IOUT SW steer VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4 IOUTB SWB steer VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* half-switch on IOUT, gate on SWB: SWB's edge cancels what SW's edge couples into IOUT through XM3
-XM5 IOUT SWB IOUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac_unit
 
 .subckt dac_unit_ref VSS OUT VBN VBC

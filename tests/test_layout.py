@@ -275,9 +275,9 @@ def test_rows_draw_only_the_tracks_they_use(roles):
         assert max(columns) * layout.CELL_WIDTH < end <= (max(columns) + 1) * layout.CELL_WIDTH
 
 
-@pytest.mark.parametrize("name, gates", [("dac_array_core", 6), ("dac_array_core_ref", 3)])
+@pytest.mark.parametrize("name, gates", [("dac_array_core", 5), ("dac_array_core_ref", 3)])
 def test_unit_draws_every_device(name, gates):
-    # one channel where poly crosses diffusion: XM1, XM2, XCM, and in the unit XM3, XM4, XM5
+    # one channel where poly crosses diffusion: XM1, XM2, XCM, and in the unit XM3 and XM4
     import gdstk
     cells = {cell.name: cell for cell in layout.build_library().cells}
     shapes = cells[name].polygons
