@@ -304,10 +304,22 @@ def draw_core(cell, switches=True):
     draw.rect(LI, m2_drain - CONTACT / 2, steer_low, m2_drain + CONTACT / 2, 7.0)
 
     # SW's gate: down and left, in poly, to its pad under the stub
+    # The bar reaches 0.15 um past the gate towards the steering node, which then couples about
+    # 3 aF more to SW than to SWB. A unit that turns on is lifted by that much as SW rises, which
+    # gives back part of what its current takes from the steering node while both switches are off.
     bar = 6.4
     draw.rect(POLY, sw_gate, bar, sw_gate + gate_length, y0 + width + ENDCAP)
-    draw.rect(POLY, TERMINALS["SW"][0], bar, sw_gate + gate_length, bar + 0.15)
+    draw.rect(POLY, TERMINALS["SW"][0], bar, sw_gate + gate_length + 0.15, bar + 0.15)
     draw.poly_contacts(TERMINALS["SW"][0] - CONTACT / 2, TERMINALS["SW"][0] + CONTACT / 2, TERMINALS["SW"][1])
+
+    # VSS poly shield between SW's bar and the source's gate
+    # SW rises on every unit that turns on while SWB falls, so any coupling of SW's bar to VBN that
+    # SWB lacks kicks VBN on a large step. Without the shield 255 units coupled 17.9 fF more to SW
+    # than to SWB (5.0 fF with it), a full-scale step lifted VBN by 0.3 mV and settling took 3.7 us
+    # at ff.
+    draw.rect(POLY, 8.3, 5.5, 12.45, 5.65)
+    draw.poly_contacts(12.2 - CONTACT / 2, 12.2 + CONTACT / 2, 5.575)
+    draw.rect(LI, 12.2 - CONTACT / 2, 0.25, 12.2 + CONTACT / 2, 5.66)
 
     # SWB's gate: straight up to its pad over the strip
     bridge = y0 + width + ENDCAP + 0.22

@@ -56,11 +56,12 @@ A few parts of the circuit answer faults found by running it:
 
 - Each unit has, beside its source (W = 4 um, L = 20 um), cascode and steering pair, a small
   gate capacitor on the cascode's source, which keeps that node below the supply while VBN comes
-  up at power-up, and a half-switch on IOUT driven by the complement line, which cancels the charge
-  that the switch's own edge couples into the output.
+  up at power-up.
 - The bit drivers are cross-coupled NOR pairs, so a switch gate rises only after the other has
-  fallen (break before make), and the half-switch on IOUT cancels what SW's rise couples in.
-  Cross-coupled NANDs (make before break) were tried and put a 10 LSB wrong-way glitch on the
+  fallen (break before make). Dummy switches on IOUT (`dac_cancel`) take back the charge that
+  the switches move on an edge: most sit on a third line of each driver, NAND(D, SW), whose edges
+  come over the part of SW's edge where the switch's channel forms or vanishes, and about one in
+  ten on SWB. Cross-coupled NANDs (make before break) were tried and put a 10 LSB wrong-way glitch on the
   0 to 255 edge. The device that only holds a line low is the size of the one that pulls it, and
   each bit's pair is scaled with its drawn line's capacitance (x4 for bits 7 and 6 down to x1 for
   bits 3 to 0).
