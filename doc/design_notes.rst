@@ -664,3 +664,84 @@ capacitors), and at code 255 only the keepers' 157 nA runs through MD, whose fol
 drawn IOUTBI track lies near 0.4 MHz, at the loop's crossover of 0.31 to 0.48 MHz. A standing
 sink of at least 0.25 uA at IOUTBI would raise MD's current at code 255 and move that pole up.
 Not mended yet: the row stands in ``signoff/pending``.
+
+Switch charge at the code edge
+------------------------------
+
+Each unit's switch (nfet, W = 0.42 um, L = 0.15 um) moves charge through IOUT on every edge of
+SW. Measured on one device in ngspice with its source and drain held, the gate-drain overlap and
+fringe is 0.104 fF and follows the whole swing, and the channel holds 0.125 fC at tt with the output
+at 0.75 V and a 1.8 V gate, about 0.2 fC at ff and none at ss with the output near 1.0 V. So the
+overlap dominates, not the channel. The half-switch XM5 on SWB came one NOR delay after the edge
+that it cancelled, and IOUT dipped 20.7 and 20.4 LSB on the two carry edges and 20.4 LSB the wrong
+way on 255 to 0 (a short copy of the edge deck at tt, carry and full-scale edges only). The
+attempts, in that deck unless named:
+
+- Dummy switches on IOUT on a line of their own per bit, SWD = NAND(D, SW), which rises as SW
+  falls and falls once SW has risen. With the gate's strength scaled 4, 2 and 1 over the bits the
+  carry read 6.1 LSB at tt. A weaker, slower NAND (L = 0.3 um) gave 3.7 and 4.5 LSB at tt but 7.4
+  and 8.0 at ff, where the dummies let go before the switches took their charge. With L = 0.6 um:
+  2.9 LSB at tt, 3.7 at ff and 3.7 at ss. Timing SWD from the driver's complement instead put it
+  too late, 14.7 LSB on 255 to 0.
+- All dummies lumped at the array's IOUT pin (``dac_cancel``), each SWD line padded to 128 gates so
+  that every bit has bit 7's edge, NAND with L = 0.6 um. The whole edge bench read 3.75, 4.56 and
+  3.31 LSB of carry peak at tt, ss and ff and 0.32 to 0.97 LSB the wrong way, but the settle bench's
+  glitch_peak read 1.14 LSB at ss against its 1 LSB: the switch's IOUT-side overlap follows SW's
+  whole edge, which at ss takes about 5 ns, while SWD falls late.
+- Capacitors from IOUT to a gate of SW and SWD (NAND(SW, SWD)) brought 0 to 255 at ss to 0.3 LSB
+  but the carry at ff to 5.9 LSB. Capacitors on INV(D) and INV(SWD): INV(D) fell 1 ns ahead of SW at
+  ff, 6.5 LSB. On INV(SW): 5.1 to 6.6 LSB on the carry and up to 7 LSB on 255 to 0.
+- About one dummy in ten on SWB (bits 7 to 3), the rest on SWD. One in four gave 7.0 LSB at ff,
+  where the channel is largest, and one in eight 3.2 and 2.7 LSB at ss and 4.6 and 4.2 at ff.
+
+The last went in. With it the whole edge bench (``signoff sim signoff/apaphasedac.toml edges``,
+array extracted, commit 2d625fc) reads a carry peak of 2.81, 3.56 and 4.04 LSB at tt, ss and ff
+and 0.016, 0.10 and 0 LSB the wrong way, and the settle bench's glitch_peak 0.17 to 0.26 LSB.
+
+VBN kicked by SW's bar
+----------------------
+
+Moving SW's stub from 10.75 to 8.4 um, which balanced IOUT's couplings to SW and SWB, lengthened
+SW's poly bar, which runs 1.2 um above the unit source's gate. The 255 units then coupled 17.9 fF
+more into VBN from the SW lines than from the SWB lines (8.6 fF before). A full-scale step lifted
+VBN by 0.32 mV at ff, and because VBN recovers with a time constant of a few microseconds the
+output lay 0.6 LSB low 2 us after 0 to 255: settling rose from 1.42 to 3.70 us at ff and from
+about 1.2 to 3.07 us at ss (``settle``, review copies with VBN and VBC saved). Raising the bar by
+0.35 um gave 13.8 fF. A VSS poly strip between the bar and the source's gate, tied down to the
+tap strip in li, gave 3.3 fF with the raised bar and 5.0 fF with the bar back at 6.4 um and
+reaching 0.15 um past SW's gate (below). Settling is 1.57 us at ff and 1.24 us at ss again.
+
+Carry impulse: where the charge comes from
+------------------------------------------
+
+With the switch charge cancelled, the carry's error peak is met but its area is not: 200 pV.s at
+tt, 267 at ss and 235 at ff on the worse carry edge (the edge runs of the first bullet list's
+design). The area is a net charge that decays through the output's own time constant, about
+50 kOhm x 3.4 pF, and both carry edges leave IOUT low, so the output loses about 4 fC on each.
+Split in time at tt, 15 to 21 pV.s falls in the first 10 ns and the rest from 10 ns to 1 us. Three
+review runs on copies of the tt edge deck, each to 10.5 us. The first two have the array of commit
+b1d681e, whose edges read 174 and 200 pV.s, the third the raised bar below (202 and 235 pV.s):
+
+- data edges of 0.2 ns instead of 2 ns: 173 and 205 pV.s, no change;
+- the servo's feed-forward capacitors taken out: 153 and 176 pV.s;
+- 20 pF from IOUTBI to VSS, as a probe only: 149 and 135 pV.s.
+
+A unit that turns on leaves the off side when its SWB crosses about 1.35 V, early in SWB's fall,
+and its steering node keeps the off side's level from then. By that moment the falling lines
+(SWB of the bits that turn on, SW of those that turn off, 28 fF of wiring to IOUTBI either way,
+and the switches' own overlap) and the feed-forward have pulled IOUTBI some 20 mV down, and 128
+steering nodes carry that offset into IOUT when their SW rises. The current that a unit takes
+from its steering node while both switches are off counts from its falling line for both groups,
+so it cancels between the bits that turn on and those that turn off as long as the falling lines
+move together, and sharper data edges did not change the area. What remains was not split
+further.
+
+Moving the SW bar to cure VBN first lowered the steering node's coupling to SW, from 1.9 aF above
+SWB's to 1.3 aF below, and the carry areas rose by 30 to 35 pV.s at every corner (235, 301 and
+269 pV.s). With the bar reaching 0.15 um past SW's gate the node now couples 3.2 aF more to SW
+(the row ``steer_coupling`` allows 5), so a unit that turns on is lifted a little as SW rises:
+188, 255 and 224 pV.s at tt, ss and ff (commit 2d625fc). Moving IOUTBI's stub away from SWB's
+would short it to the cascode's drain, so a VSS stub now stands between the two, down over
+IOUTBI's li. It takes the falling lines' coupling to IOUTBI on a carry edge from 27.8 to 20.1 fF,
+and the carry reads 179, 256 and 202 pV.s at tt, ss and ff. At ss the output still lies 0.6 LSB
+low 20 ns after either carry edge.

@@ -347,6 +347,18 @@ unit and the bit-0 unit saved, one a corner.
        sits 0.37 to 0.49 LSB high 20 ns after the carry edges at tt and 0.60 to 0.76 LSB high at
        ff, and 0.19 to 0.28 LSB low at ss, where it sat 2.7 LSB low; the carry areas are 262 and 280
        pV.s at tt.
+   * - E2
+     - With break before make every code change begins with its falling lines, and each
+       half-switch came one NOR delay after the edge that it cancelled: IOUT and IOUTBI dipped about
+       45 mV for 2 to 3 ns on both carry edges, and 255 to 0 went 24 LSB the wrong way.
+     - high
+     - The half-switch is gone. Dummy switches at the array's IOUT pin (``dac_cancel``) sit on a
+       line NAND(D, SW) of each driver, whose edges come over the part of SW's edge where the
+       switch's charge moves, and about one in ten on SWB (Design notes, "Switch charge at the code
+       edge").
+     - ``glitch_error_peak`` on the carry edges and ``glitch_wrong_way`` on both full-scale edges,
+       every corner: 2.81, 3.56 and 4.04 LSB and 0.016, 0.10 and 0 LSB at tt, ss and ff in the edge
+       runs at commit 2d625fc. ``glitch_impulse`` stays in ``signoff/pending``.
    * - E3
      - The full-scale edge rows measured their reference: a single-pole ideal with the final
        code's time constant does not follow a 0.5 V step on an output whose capacitance runs from
@@ -413,6 +425,19 @@ servo's loop bench and its row; the rows that they bear on stand in ``signoff/pe
        offset row.
      - ``steer_coupling`` (0.14 aF). The drivers stay cross-coupled NORs. The off side's 3 mV and
        the offset row are not built yet.
+   * - Q3
+     - Aligned edges cancel only the overlap. The switch's channel vanishes early in SW's fall and
+       the half-switch's forms late in SWB's rise, about 0.36 fC a unit at full swing.
+     - high
+     - Cancel overlap and channel over the same part of the edge. The dummies' line rises as SW
+       falls and falls once SW has risen. It carries 128 gates on every bit, so all eight lines have
+       one edge, and its slow pull-down (L = 0.6 um) holds the dummies until the switches have
+       taken their charge. Measured on one device, the overlap (0.104 fF a terminal) moves more
+       than the channel (0.125 fC at tt, about 0.2 fC at ff).
+     - The carry's peak at ff, 4.04 LSB, is about 27 fC held on the output's 3.4 pF for a moment,
+       about 0.1 fC for each of the 255 switching units, against the 0.08 fC a unit that the review
+       asked for. No bench measures the residual a unit directly. The rows that judge it, as E2,
+       are met.
    * - Q5
      - The carry edge came 4 us after 0 to 127, whose tail was still moving, so about 0.3 LSB left
        at the edge read some 200 pV.s against the pre-edge level.

@@ -332,6 +332,14 @@ def draw_stubs(cell, role):
     for terminal, net in connections(role).items():
         x, y = REPLICA_OUT if terminal == "OUT" else TERMINALS[terminal]
         draw.stub(x, y, track_y(net))
+    # VSS stub between SWB's stub and IOUTBI's, down over IOUTBI's li
+    # A unit that turns on leaves the off side early in SWB's fall, and what the falling lines have
+    # pulled out of IOUTBI by then its steering node carries into IOUT. The stub takes the falling
+    # lines' coupling to IOUTBI on a carry edge from 27.8 to 20.1 fF.
+    if role[0] == "bit":
+        shield_x, shield_y = 14.44, slot_y(2)
+        draw.rect(MET1, shield_x - STUB_WIDTH / 2, 7.2, shield_x + STUB_WIDTH / 2, shield_y + STUB_WIDTH / 2)
+        draw.via1(shield_x, shield_y)
 
 
 def role_name(role):
