@@ -84,6 +84,8 @@ TERMINALS = {
 }
 # the drain (OUT) of a replica or the keeper lands on its cascode's drain contacts
 REPLICA_OUT = (15.745, 6.8)
+# a unit's VSS stub between SWB's and IOUTBI's stubs: x and the VSS slot it lands on
+SHIELD_STUB = (14.44, 2)
 
 
 # placement
@@ -337,7 +339,7 @@ def draw_stubs(cell, role):
     # pulled out of IOUTBI by then its steering node carries into IOUT. The stub takes the falling
     # lines' coupling to IOUTBI on a carry edge from 27.8 to 20.1 fF.
     if role[0] == "bit":
-        shield_x, shield_y = 14.44, slot_y(2)
+        shield_x, shield_y = SHIELD_STUB[0], slot_y(SHIELD_STUB[1])
         draw.rect(MET1, shield_x - STUB_WIDTH / 2, 7.2, shield_x + STUB_WIDTH / 2, shield_y + STUB_WIDTH / 2)
         draw.via1(shield_x, shield_y)
 

@@ -259,6 +259,10 @@ def test_stubs_land_on_their_tracks(roles, library):
         for terminal, net in layout.connections(role).items():
             x, _ = layout.REPLICA_OUT if terminal == "OUT" else layout.TERMINALS[terminal]
             wanted.add((round(x, 3), round(layout.track_y(net), 3)))
+        if role[0] == "bit":
+            x, slot = layout.SHIELD_STUB
+            assert layout.SIGNAL_SLOTS[slot] == "VSS"
+            wanted.add((round(x, 3), round(layout.slot_y(slot), 3)))
         assert vias == wanted, role
 
 
