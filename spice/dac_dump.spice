@@ -9,12 +9,14 @@
 * native bin, and W at 0.5 because the narrow-width rise of the threshold starts below it.
 XMD IOUTB VBD IOUTBI VSS sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* keeper: three unit sinks in one device (W and L of the unit's source, cascode and mid load, times
-* three), with the array's keeper unit four units, about 157 nA always on the off side. At code 255
-* only the keepers' current runs through MD; with one unit MD's gate had to sit at 0 V at ff.
-XK1 KMID VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XK2 IOUTBI VBC KMID VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XKM VSS KMID VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* standing sink
+* Five and a half unit sinks in one device (W of the unit's source, cascode and mid load, times
+* 5.5): 230 to 260 nA, so with the array's keeper unit at least 0.25 uA leaves the off side at
+* every code. It keeps MD's follower pole at code 255 near 600 kHz on the drawn IOUTBI track's
+* 1.84 pF, well above the servo's crossover.
+XK1 KMID VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XK2 IOUTBI VBC KMID VSS sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XKM VSS KMID VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * dominant pole on VBD: 0.2 pF here and the feed-forward capacitors' 0.21 pF. With twice this
 * (0.39 pF here, 0.32 pF of feed-forward) the servo's 85 nA slewed VBD at about 0.1 V/us and the
@@ -26,17 +28,16 @@ XCC VBD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * down about as far as the output falls, so MD follows the edge and the servo trims only the rest.
 * Sizes fall with the bit's weight. Against XCC, bits 7 to 4 together move VBD by about half the
 * supply, 0.79 V at ss and 0.97 V at ff, against the 0.85 V that the output's step for 240 units
-* and MD's VGS change between 10 uA and the keepers' 157 nA need.
+* and MD's VGS change between 10 uA and the sinks' 0.28 uA need.
 XF7 VBD SWB7 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 XF6 VBD SWB6 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 XF5 VBD SWB5 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
 XF4 VBD SWB4 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 
-* pull-down: MD only sources current, so when VBD falls the off side came down only on the keepers'
-* 157 nA, 1.84 pF of the drawn IOUTBI track, 0.4 V in 4 us at ss. This pfet follower conducts
-* once VBD lies a threshold below IOUTBI: 0.96 to 2.4 uA (ss to ff, 27 C) with VBD 0.8 V below the off
-* side after a falling step. lvt because the pfet_01v8 gave only 0.12 uA there at ff. W=1 L=2 keeps
-* its standing current at code 255, where VBD sits 0.34 V below the off side at ff, to about
-* 45 nA (the device alone at those voltages), which MD supplies from the IOUTB pin.
-XPC VSS VBD IOUTBI IOUTBI sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down
+* MD only sources current, so after a falling step the off side would come down on the sinks'
+* 0.28 uA alone. This lvt follower conducts once VBD lies a threshold below IOUTBI. W=10 L=1
+* gives it microamps with VBD 0.5 V below the off side. Note that at code 255 it also carries a
+* standing current, 4 nA at tt but about 0.6 uA at ff (hot), which MD supplies from the IOUTB pin.
+XPC VSS VBD IOUTBI IOUTBI sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends dac_dump

@@ -1316,6 +1316,49 @@ def test_offside_refuses_a_short_record(tmp_path, capsys):
     assert status == 1
 
 
+
+# the off side's operating points
+
+OFFSIDE_POINTS = "0 1.0021 1.0000\n127 0.7498 0.7510\n128 0.7492 0.7480\n255 0.4955 0.5000\n"
+
+
+def offside_offset_figures(folder, capsys, text, codes="0,127,128,255"):
+    (folder / "offside_op.txt").write_text(text)
+    status = measure.main(["--dir", str(folder), "offside_offset", "--codes", codes])
+    captured = capsys.readouterr()
+    figures = {name: float(number) for name, number in
+               (line.split(" = ") for line in captured.out.splitlines())}
+    return status, figures, captured.err
+
+
+def test_offside_offset_is_the_largest_distance_of_either_sign(tmp_path, capsys):
+    status, figures, _ = offside_offset_figures(tmp_path, capsys, OFFSIDE_POINTS)
+    assert status == 0
+    assert figures["offset_0_mv"] == pytest.approx(2.1, abs=1e-6)
+    assert figures["offset_127_mv"] == pytest.approx(-1.2, abs=1e-6)
+    assert figures["offset_255_mv"] == pytest.approx(-4.5, abs=1e-6)
+    assert figures["offside_offset_mv"] == pytest.approx(4.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("128 0.7492 0.7480\n", ""), "no operating point for code 128"),
+    (("128 0.7492", "64 0.7492"), "not one of the codes"),
+    (("128 0.7492", "127 0.7492"), "listed twice"),
+    (("0.4955 0.5000", "0.4955"), "expected code, off side and output"),
+    (("0.4955", "nan"), "not finite"),
+    (("0.4955", "0.49x5"), "not a number"),
+])
+def test_offside_offset_refuses_a_lost_or_garbled_point(tmp_path, capsys, change, message):
+    status, figures, error = offside_offset_figures(tmp_path, capsys, OFFSIDE_POINTS.replace(*change))
+    assert status == 1 and "offside_offset_mv" not in figures
+    assert error.startswith("measure offside_offset: ") and message in error
+
+
+def test_offside_offset_needs_its_file(tmp_path, capsys):
+    assert measure.main(["--dir", str(tmp_path), "offside_offset", "--codes", "0,255"]) == 1
+    assert "offside_op.txt is missing" in capsys.readouterr().err
+
+
 # steering nodes of the extracted array
 
 STEERING_CASE = Path(__file__).parent / "cases" / "steering" / "two_bits.spice"

@@ -593,7 +593,41 @@ def edge_error(time, value, start, stop, ideal):
     return area, max(abs(e) for _, e in points)
 
 
-# loop gain
+# the off side
+
+def read_offside_points(path, codes):
+    """The off side's operating points from `CODE V(IOUTBI) V(IOUT)` lines: {code: V(IOUTBI) - V(IOUT)}.
+
+    Every code in `codes` must be listed exactly once and no other, so a point that the deck lost
+    fails the figure rather than leaving it out.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    offsets = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"{path}:{number}: expected code, off side and output: {line!r}")
+        try:
+            code, offside_level, output_level = (float(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in (code, offside_level, output_level)):
+            raise MeasureError(f"{path}:{number}: not finite: {line!r}")
+        if not code.is_integer() or int(code) not in codes:
+            raise MeasureError(f"{path}:{number}: {fields[0]} is not one of the codes {codes}")
+        code = int(code)
+        if code in offsets:
+            raise MeasureError(f"{path}:{number}: code {code} is listed twice")
+        offsets[code] = offside_level - output_level
+    missing = [code for code in codes if code not in offsets]
+    if missing:
+        raise MeasureError(f"{path} holds no operating point for code {missing[0]}")
+    return offsets
+
 
 def offside(time, vout, time_n, voff, edges, hold, band=OFFSIDE_BAND, tail=OFFSIDE_TAIL):
     """Largest settled |V(IOUTBI) - V(IOUT)| (V) and longest settling time (s) of the off side.
@@ -633,6 +667,8 @@ def offside(time, vout, time_n, voff, edges, hold, band=OFFSIDE_BAND, tail=OFFSI
             settle = max(settle, min(outside[-1], edge + hold) - edge)
     return error, settle
 
+
+# loop gain
 
 def middlebrook(voltage_ratios, current_ratios):
     """Loop gain from a voltage injection and a current injection at the same point.
@@ -1073,6 +1109,13 @@ def cmd_edges(args):
         _print("offside_settle_us", settle * 1e6)
 
 
+def cmd_offside_offset(args):
+    offsets = read_offside_points(_run_folder(args) / "offside_op.txt", parse_codes(args.codes))
+    for code, offset in offsets.items():
+        _print(f"offset_{code}_mv", offset * 1e3)
+    _print("offside_offset_mv", max(abs(offset) for offset in offsets.values()) * 1e3)
+
+
 def cmd_steering(args):
     netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
@@ -1165,6 +1208,8 @@ def main(argv=None):
                        help="the load, ohm, for the expected full scale")
     edges.add_argument("--offside", action="store_true",
                        help="also judge the off side against the output from edges_nodes.dat")
+    offside_offset = sub.add_parser("offside_offset")
+    offside_offset.add_argument("--codes", required=True, help="codes that offside_op.txt must list")
     steering = sub.add_parser("steering")
     steering.add_argument("--netlist", help="extracted netlist (default: $SIGNOFF_NETLIST)")
     steering.add_argument("--cell", default="dac_array")
