@@ -18,17 +18,16 @@ XK1 KMID VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 
 XK2 IOUTBI VBC KMID VSS sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XKM VSS KMID VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
-* dominant pole on VBD: 0.2 pF here and the feed-forward capacitors' 0.21 pF. With twice this
-* (0.39 pF here, 0.32 pF of feed-forward) the servo's 85 nA slewed VBD at about 0.1 V/us and the
-* off side lay 12 mV off at tt 4 us after 0 to 255 (4 mV now); code steps come through the
-* feed-forward below
+* dominant pole on VBD
+* 0.2 pF here and the feed-forward capacitors' 0.21 pF put the servo's crossover near 110 kHz at
+* tt. With 0.7 of both it rose to 150 kHz, but MD's follower pole at code 255 left only 54.9 deg.
 XCC VBD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feed-forward from the four high bits' SWB lines: when a bit turns on, its SWB falls and moves VBD
 * down about as far as the output falls, so MD follows the edge and the servo trims only the rest.
 * Sizes fall with the bit's weight. Against XCC, bits 7 to 4 together move VBD by about half the
-* supply, 0.79 V at ss and 0.97 V at ff, against the 0.85 V that the output's step for 240 units
-* and MD's VGS change between 10 uA and the sinks' 0.28 uA need.
+* supply, 0.79 V at ss and 0.97 V at ff, against the 0.77 V (ss) to 0.89 V (ff) that the output's
+* step for 240 units and MD's VGS change between 10 uA and the sinks' 0.28 uA need.
 XF7 VBD SWB7 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 XF6 VBD SWB6 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 XF5 VBD SWB5 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
