@@ -1,6 +1,6 @@
 * dac_dump: off-side cascode, driven from VBD by dac_servo, with its keepers, pull-down and VBD's capacitors
 
-.subckt dac_dump VSS IOUTBI IOUTB VBD VBN VBC SWB7 SWB6 SWB5 SWB4
+.subckt dac_dump VSS IOUTBI IOUTB VBD VBN VBC SWB7 SWB6 SWB5 SWB4 SWB3 SWB2
 
 * dump cascode
 * Native device, a source follower from VBD to IOUTBI. Its gate runs from about 0.17 V (ff, code 255,
@@ -23,15 +23,20 @@ XKM VSS KMID VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 p
 * tt. With 0.7 of both it rose to 150 kHz, but MD's follower pole at code 255 left only 54.9 deg.
 XCC VBD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* feed-forward from the four high bits' SWB lines: when a bit turns on, its SWB falls and moves VBD
+* feed-forward from the SWB lines of bits 7 to 2: when a bit turns on, its SWB falls and moves VBD
 * down about as far as the output falls, so MD follows the edge and the servo trims only the rest.
-* Sizes fall with the bit's weight. Against XCC, bits 7 to 4 together move VBD by about half the
-* supply, 0.79 V at ss and 0.97 V at ff, against the 0.77 V (ss) to 0.89 V (ff) that the output's
-* step for 240 units and MD's VGS change between 10 uA and the sinks' 0.28 uA need.
+* Capacitance halves with the bit's weight (117.0, 58.5, 29.3, 14.6, 7.3 and 3.7 fF in the kit's
+* model, whose perimeter term makes the squares' sides fall by less than 1/sqrt(2) a bit). With
+* bits 7 to 4 alone a major carry moved VBD as if 15 LSB had turned on, 46 mV down at tt, and the
+* off side followed it; without bits 1 and 0 (each under the 1 um MIM minimum) it is 3 LSB. Against
+* XCC, bits 7 to 2 together move VBD by about half the supply, against the 0.77 V (ss) to 0.89 V
+* (ff) that the output's step and MD's VGS change between 10 uA and the sinks' 0.28 uA need.
 XF7 VBD SWB7 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-XF6 VBD SWB6 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-XF5 VBD SWB5 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
-XF4 VBD SWB4 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XF6 VBD SWB6 sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
+XF5 VBD SWB5 sky130_fd_pr__cap_mim_m3_1 w=3.665 l=3.665
+XF4 VBD SWB4 sky130_fd_pr__cap_mim_m3_1 w=2.545 l=2.545
+XF3 VBD SWB3 sky130_fd_pr__cap_mim_m3_1 w=1.755 l=1.755
+XF2 VBD SWB2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
 * pull-down
 * MD only sources current, so after a falling step the off side would come down on the sinks'
