@@ -54,7 +54,7 @@ xcancel 0 iout swd7 swd6 swd5 swd4 swd3 swd2 swd1 swd0 swb7 swb6 swb5 swb4 swb3 
 xservo vdd_n 0 ioutbi iout vbd_servo pgate dac_servo
 Vinj vbd vbd_servo dc 0 ac 1
 Iinj 0 vbd dc 0 ac 0
-xdump 0 ioutbi vdd_n vbd vbn vbc swb7 swb6 swb5 swb4 swb3 swb2 dac_dump
+xdump 0 ioutbi vdd_n vbd vbn vbc swb7 swb6 swb5 swb4 swb3 swb2 swb1 swd7 swd6 swd5 swd4 dac_dump
 
 * stated load
 Vload load_s 0 1.0

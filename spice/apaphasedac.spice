@@ -10,5 +10,5 @@ xarray VSS IOUT IOUTBI VBN VBC SW7 SW6 SW5 SW4 SW3 SW2 SW1 SW0
 + SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 SWB1 SWB0 dac_array
 xcancel VSS IOUT SWD7 SWD6 SWD5 SWD4 SWD3 SWD2 SWD1 SWD0 SWB7 SWB6 SWB5 SWB4 SWB3 dac_cancel
 xservo VDD VSS IOUTBI IOUT VBD PGATE dac_servo
-xdump VSS IOUTBI IOUTB VBD VBN VBC SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 dac_dump
+xdump VSS IOUTBI IOUTB VBD VBN VBC SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 SWB1 SWD7 SWD6 SWD5 SWD4 dac_dump
 .ends apaphasedac

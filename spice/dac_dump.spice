@@ -1,6 +1,6 @@
 * dac_dump: off-side cascode, driven from VBD by dac_servo, with its keepers, pull-down and VBD's capacitors
 
-.subckt dac_dump VSS IOUTBI IOUTB VBD VBN VBC SWB7 SWB6 SWB5 SWB4 SWB3 SWB2
+.subckt dac_dump VSS IOUTBI IOUTB VBD VBN VBC SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 SWB1 SWD7 SWD6 SWD5 SWD4
 
 * dump cascode
 * Native device, a source follower from VBD to IOUTBI. Its gate runs from about 0.17 V (ff, code 255,
@@ -23,20 +23,34 @@ XKM VSS KMID VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 p
 * tt. With 0.7 of both it rose to 150 kHz, but MD's follower pole at code 255 left only 54.9 deg.
 XCC VBD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* feed-forward from the SWB lines of bits 7 to 2: when a bit turns on, its SWB falls and moves VBD
-* down about as far as the output falls, so MD follows the edge and the servo trims only the rest.
-* Capacitance halves with the bit's weight (117.0, 58.5, 29.3, 14.6, 7.3 and 3.7 fF in the kit's
-* model, whose perimeter term makes the squares' sides fall by less than 1/sqrt(2) a bit). With
-* bits 7 to 4 alone a major carry moved VBD as if 15 LSB had turned on, 46 mV down at tt, and the
-* off side followed it; without bits 1 and 0 (each under the 1 um MIM minimum) it is 3 LSB. Against
-* XCC, bits 7 to 2 together move VBD by about half the supply, against the 0.77 V (ss) to 0.89 V
-* (ff) that the output's step and MD's VGS change between 10 uA and the sinks' 0.28 uA need.
+* feed-forward from the SWB lines of bits 7 to 1
+* When a bit turns on, its SWB falls and moves VBD down about as far as the output falls, so MD
+* follows the edge and the servo trims only the rest. Capacitance halves from bit to bit (117.4 fF
+* to 3.66 fF for bit 2 in the kit's model, whose perimeter term makes each side fall by less than
+* 1/sqrt(2)). Bit 1 is the 1 um MIM minimum, 2.65 fF against its share of 1.83 fF, and bit 0 has
+* none, so a carry into bit 2 or above moves VBD within 0.6 fF of its share. With bits 7 to 4
+* alone a major carry moved VBD as if 15 LSB had turned on, 46 mV at tt. Against XCC, the whole
+* set moves VBD by about half the supply, against the 0.77 V (ss) to 0.89 V (ff) that the output's
+* step and MD's VGS change between 10 uA and the sinks' 0.28 uA need.
 XF7 VBD SWB7 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 XF6 VBD SWB6 sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
 XF5 VBD SWB5 sky130_fd_pr__cap_mim_m3_1 w=3.665 l=3.665
 XF4 VBD SWB4 sky130_fd_pr__cap_mim_m3_1 w=2.545 l=2.545
 XF3 VBD SWB3 sky130_fd_pr__cap_mim_m3_1 w=1.755 l=1.755
 XF2 VBD SWB2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+XF1 VBD SWB1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+* carry compensation
+* On a code edge the falling lines come first (SWB of the bits that turn on, SW of those that turn
+* off) and pull the off side down through the array's wiring just as the units that turn on leave
+* it, and those units carry the dip into IOUT, 13.5 pV.s a millivolt on a major carry. SWD rises
+* early on a bit that turns off and falls late on one that turns on, so these capacitors lift the
+* off side over the dip and take the charge back after it. 0.16 fF a unit of weight: twice as much
+* slowed SWD7 and read a carry error peak of 5.6 LSB at ff.
+XC7 IOUTBI SWD7 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC6 IOUTBI SWD6 sky130_fd_pr__cap_mim_m3_1 w=2.11 l=2.11
+XC5 IOUTBI SWD5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XC4 IOUTBI SWD4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * pull-down
 * MD only sources current, so after a falling step the off side would come down on the sinks'

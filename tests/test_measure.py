@@ -1340,6 +1340,17 @@ def test_offside_offset_is_the_largest_distance_of_either_sign(tmp_path, capsys)
     assert figures["offside_offset_mv"] == pytest.approx(4.5, abs=1e-6)
 
 
+def test_offside_offset_picks_the_worst_whichever_code_comes_first(tmp_path, capsys):
+    lines = "0 1.0061 1.0000\n127 0.7498 0.7510\n128 0.7492 0.7480\n255 0.4990 0.5000\n"
+    status, figures, _ = offside_offset_figures(tmp_path, capsys, lines)
+    assert status == 0
+    assert figures["offside_offset_mv"] == pytest.approx(6.1, abs=1e-6)
+    reversed_lines = "".join(reversed(lines.splitlines(keepends=True)))
+    status, figures, _ = offside_offset_figures(tmp_path, capsys, reversed_lines)
+    assert status == 0
+    assert figures["offside_offset_mv"] == pytest.approx(6.1, abs=1e-6)
+
+
 @pytest.mark.parametrize("change, message", [
     (("128 0.7492 0.7480\n", ""), "no operating point for code 128"),
     (("128 0.7492", "64 0.7492"), "not one of the codes"),
