@@ -21,10 +21,18 @@ XN2 SW DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * 0.42/0.15 the drawn array's SWB7 dragged the held SW7 to -0.57 V
 XN3 SW SWB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={drive}
 
-* SWB = NOR(D, SW), sized as SW
-XP4 upperb D VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={drive}
+* data through a pass gate
+* SW's fall waits for DB, so SWB's fall straight from D came 0.29 to 0.56 ns earlier (ff to ss).
+* On a carry the units that turn on then count against IOUT from SWB's fall while those that turn
+* off still sink through their SW, and the output lost 1.8 to 3.3 fC. The inverter's devices at 1.6
+* times their length delay D as much as DB at every corner (within 0.05 ns).
+XP8 DT VSS D VDD sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={drive}
+XN8 DT VDD D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={drive}
+
+* SWB = NOR(DT, SW), sized as SW
+XP4 upperb DT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={drive}
 XP5 SWB SW upperb VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={drive}
-XN4 SWB D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={drive}
+XN4 SWB DT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={drive}
 XN5 SWB SW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={drive}
 
 * SWD = NAND(D, SW), the gate line of the bit's dummies on IOUT (dac_cancel)
