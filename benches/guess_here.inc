@@ -2,7 +2,7 @@
 * Call it after an op and before the reset that precedes the analysis it serves. The list follows
 * the order of guess1 to guess30 in benches/harness.inc.
 .control
-set guess_nodes = ( ib g sense top vbc vbcp vbn xbias.degen xbias.ngate pgate xbias.vbcmid xbias.vbcpmid xbias.sense xbias.release xbias.start xmirror.drain xmirror.high xmirror.outhigh xota.tail xota.x xota.y xota.z4 ioutbi vbd xservo.tail xservo.t1 xservo.dp xservo.nb xservo.un xdump.kmid )
+set guess_nodes = ( ib g sense top vbc vbcp vbn xbias.degen xbias.ngate pgate xbias.vbcmid xbias.vbcpmid xbias.sense xbias.release xbias.start xmirror.drain xmirror.high xmirror.outhigh xota.tail xota.x xota.y xota.z4 ioutbi vbd xservo.tail xservo.t1 xservo.pam xservo.nb xservo.nbm xdump.kmid )
 set guess_index = 0
 foreach node $guess_nodes
   let index = $guess_index + 1

@@ -19,25 +19,27 @@ XK2 IOUTBI VBC KMID VSS sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.595 as=1.595 pd=1
 XKM VSS KMID VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * dominant pole on VBD
-* 0.2 pF here and the feed-forward capacitors' 0.21 pF put the servo's crossover near 110 kHz at
-* tt. With 0.7 of both it rose to 150 kHz, but MD's follower pole at code 255 left only 54.9 deg.
+* 0.2 pF here, the feed-forward capacitors' 0.33 pF and the servo's own 0.1 pF put its crossover
+* near 118 kHz at tt.
 XCC VBD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feed-forward from the SWB lines of bits 7 to 1
 * When a bit turns on, its SWB falls and moves VBD down about as far as the output falls, so MD
-* follows the edge and the servo trims only the rest. Capacitance halves from bit to bit (117.4 fF
-* to 3.66 fF for bit 2 in the kit's model, whose perimeter term makes each side fall by less than
-* 1/sqrt(2)). Bit 1 is the 1 um MIM minimum, 2.65 fF against its share of 1.83 fF, and bit 0 has
-* none, so a carry into bit 2 or above moves VBD within 0.6 fF of its share. With bits 7 to 4
-* alone a major carry moved VBD as if 15 LSB had turned on, 46 mV at tt. Against XCC, the whole
-* set moves VBD by about half the supply, against the 0.77 V (ss) to 0.89 V (ff) that the output's
-* step and MD's VGS change between 10 uA and the sinks' 0.28 uA need.
-XF7 VBD SWB7 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-XF6 VBD SWB6 sky130_fd_pr__cap_mim_m3_1 w=5.245 l=5.245
-XF5 VBD SWB5 sky130_fd_pr__cap_mim_m3_1 w=3.665 l=3.665
-XF4 VBD SWB4 sky130_fd_pr__cap_mim_m3_1 w=2.545 l=2.545
-XF3 VBD SWB3 sky130_fd_pr__cap_mim_m3_1 w=1.755 l=1.755
-XF2 VBD SWB2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+* follows the edge and the servo trims only the rest. Capacitance halves from bit to bit (165.5 fF
+* to 5.15 fF for bit 2 in the kit's model, whose perimeter term makes each side fall by less than
+* 1/sqrt(2)). Bit 1 is the 1 um MIM minimum, 2.65 fF against its share of 2.59 fF, and bit 0 has
+* none. With bits 7 to 4 alone a major carry moved VBD as if 15 LSB had turned on, 46 mV at tt.
+* The set is about half of VBD's 0.65 pF, so a full-scale step moves VBD by about 0.9 V at tt
+* and 0.8 V at ss, against the 0.85 V and 0.93 V that the output's step and MD's VGS change
+* between 10 uA and the sinks' 0.28 uA need. At 0.7 of these sizes, beside the servo's larger
+* capacitor, VBD moved only 0.6 V at tt and the off side lay 300 mV above IOUT 0.5 us after 0 to
+* 255.
+XF7 VBD SWB7 sky130_fd_pr__cap_mim_m3_1 w=8.935 l=8.935
+XF6 VBD SWB6 sky130_fd_pr__cap_mim_m3_1 w=6.26 l=6.26
+XF5 VBD SWB5 sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+XF4 VBD SWB4 sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
+XF3 VBD SWB3 sky130_fd_pr__cap_mim_m3_1 w=2.11 l=2.11
+XF2 VBD SWB2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 XF1 VBD SWB1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * carry compensation

@@ -1,4 +1,4 @@
-* dac_servo: five-transistor OTA with slew boosts that holds the off side IOUTBI at the output's level through VBD
+* dac_servo: five-transistor OTA that holds the off side IOUTBI at the output's level through VBD
 
 .subckt dac_servo VDD VSS IOUTBI IOUT VBD PGATE
 
@@ -24,7 +24,7 @@ XPBC NB IOUT PBM VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.
 * in series (the models stop at L=20) under a W=4 L=0.5 device on the same gate. At L=32 they run
 * in moderate inversion, so their mismatch reaches the input at about 0.75 of its size against
 * 0.9 for the pair. NB's gate area sets the mirror pole, which sits only a few times above the
-* crossover, so the boost copies below are narrow and the mirror is not made longer or wider.
+* crossover, so the mirror is not made longer or wider.
 XNB1 NB1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB2 NBM NB NB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNBC NB NB NBM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,45 +33,8 @@ XNO2 NOM NB NO1 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=
 XNOC VBD NB NOM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBD's extra capacitance
-* 0.22 pF on top of dac_dump's 0.43 pF puts the crossover near 117 kHz at tt. With 0.07 pF it
-* was 143 kHz, and MD's follower pole at code 255 with the mirror pole left 54.3 deg.
-XCV VBD VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* With dac_dump's 0.2 pF and feed-forward of 0.33 pF, 0.1 pF more holds the crossover near 118 kHz at
+* tt. Less than 0.65 pF in all left MD's follower pole at code 255 with the mirror pole under 55 deg.
+XCV VBD VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* pull-down boost
-* XDC copies 0.42 of NB's current against the XDR reference (five W=1 L=8, about 23 nA). Once
-* IOUTBI lies far enough above IOUT that NB carries over 0.7 of the tail, the excess flows into
-* XDP. XDM hands it to XDD, which XBI multiplies by 100 straight into the off side and XBD by 25
-* into VBD. Near balance XDR wins and DP sits at VDD, so the boost has no part in the small-signal
-* loop.
-XDR1 DR1 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDR2 DR2 PGATE DR1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDR3 DR3 PGATE DR2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDR4 DR4 PGATE DR3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDR5 DP PGATE DR4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDC1 DC1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC2 DCM NB DC1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDCC DP NB DCM VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XDP DP DP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDM DN DP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDD DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBI IOUTBI DN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBD VBD DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* pull-up boost
-* XUC is the same copy against the XUR reference (four W=0.42 L=16, about 6 nA), so the excess
-* into XUN starts once NB carries under 0.2 of the tail. The margin is wide on purpose: a boost
-* that fires near balance leaks into VBD and shows up as offset at ff. XUM turns the excess into
-* XUD's current, XBU copies it into VBD and XLU holds the boost to about 0.9 uA.
-XUR1 UR1 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUR2 UR2 PGATE UR1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUR3 UR3 PGATE UR2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUR4 UN PGATE UR3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUC1 UC1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUC2 UCM NB UC1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUCC UN NB UCM VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XUN UN UN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUM UP UN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUD UP UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLU BU PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBU VBD UP BU VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends dac_servo
