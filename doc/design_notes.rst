@@ -663,7 +663,7 @@ and 127, against the row's 55. The dominant pole is VBD's (0.2 pF and the feed-f
 capacitors), and at code 255 only the keepers' 157 nA runs through MD, whose follower pole on the
 drawn IOUTBI track lies near 0.4 MHz, at the loop's crossover of 0.31 to 0.48 MHz. A standing
 sink of at least 0.25 uA at IOUTBI would raise MD's current at code 255 and move that pole up.
-Not mended yet: the row stands in ``signoff/pending``.
+The standing sink went in (below), and the row is met.
 
 Switch charge at the code edge
 ------------------------------
@@ -745,3 +745,148 @@ would short it to the cascode's drain, so a VSS stub now stands between the two,
 IOUTBI's li. It takes the falling lines' coupling to IOUTBI on a carry edge from 27.8 to 20.1 fF,
 and the carry reads 179, 256 and 202 pV.s at tt, ss and ff. At ss the output still lies 0.6 LSB
 low 20 ns after either carry edge.
+
+Off side: a standing sink, self-cascode mirrors and slew boosts
+---------------------------------------------------------------
+
+The keepers became a standing sink of five and a half unit sinks (0.23 to 0.26 uA, with the
+array's keeper unit at least 0.25 uA at every code), which lifts MD's follower pole at code 255
+to about 600 kHz on the drawn track. The symmetrical servo's mirrors became self-cascodes
+(W = 1 um, L = 4 um under W = 4 um, L = 1 um), which raised its gain from 40 to 59 dB, so the off
+side moved under 1 mV between codes 0 and 255 where it moved 6 mV. Slew boosts copied the pair's
+current against references of a quarter and a half of the tail: with the off side well above
+IOUT a pull-down sank current straight from IOUTBI and from VBD, and with it well below a pull-up
+sourced into VBD. The pull-down follower became an lvt pfet of W = 10 um, L = 1 um, and the pair
+W = 5 um, L = 5 um with its bodies on VDD. The loop's phase margin rose to 63.3, 68.0 and 66.3
+degrees at tt, ss and ff, the worst at code 255 (``signoff sim`` of ``servo_loop``). The off side
+still settled in 3.87 us at tt and 3.86 us at ff and never within 4 us at ss, and the carry
+impulse read 169, 227 and 216 pV.s (the edge runs of the next entry). The sink and the follower
+stayed; the servo was replaced (below).
+
+Feed-forward in binary steps
+----------------------------
+
+With feed-forward capacitors on bits 7 to 4 only, a major carry moved VBD as if 15 LSB had turned
+on: bit 7's capacitor against bits 6 to 4, with nothing for bits 3 to 0. At tt VBD fell 46 mV at
+127 to 128, the off side followed it through MD, and it lay 37 mV below IOUT 200 ns after either
+carry edge, decaying with the servo's 1.5 us time constant (``signoff sim`` of ``edges``). The
+capacitors now run over bits 7 to 1 and halve in capacitance from bit to bit (the kit's model
+has a perimeter term, so each side falls by less than 1/sqrt(2)). Bit 1 is the 1 um MIM minimum
+and bit 0 has none, so a carry into bit 2 or above moves VBD within about 0.6 fF of its share.
+With bits 7 to 2 (117.4 fF down to 3.66 fF) the carry's off-side error fell from 37 to 12 mV at
+tt, and the carry impulse read 169, 227 and 216 pV.s at tt, ss and ff against 165, 244 and 209
+before. With the five-transistor servo's larger capacitance on VBD the set was scaled by 1.41
+(below).
+
+Carry impulse: the off side's dip while the units switch
+--------------------------------------------------------
+
+Copies of the edge deck with a fixed offset in series with the servo's IOUT input (tt, carry
+edges only, the design of the previous entry) gave 207, 172, 138, 105 and 71 pV.s on 127 to 128
+and 237, 203, 169, 135 and 101 pV.s on 128 to 127 for -5, -2.5, 0, +2.5 and +5 mV. Both edges
+move the same way, 13.5 pV.s a millivolt, because on both about 128 units leave the off side and
+carry its level into IOUT. Split in time, the area at ss is a net charge of about 3.9 fC that has
+arrived 10 ns after the edge and then decays with the output's own 168 ns, and while the units
+switch the off side lies 7 to 9 mV below IOUT (3 to 10 ns after the edge; 20 to 22 mV at tt at
+1 to 3 ns). 128 units of 4.1 fF at 7 mV are 3.7 fC. The falling lines pull IOUTBI down first
+(SWB of the bits that turn on, SW of those that turn off) and the rising lines come a NOR delay
+later.
+
+The attempts, each on copies of the edge deck at tt, ss and ff unless named:
+
+- Half of each feed-forward capacitor on SWB and half on SWD, whose edge comes early when a bit
+  turns off and late when it turns on: 121, 227 and 138 pV.s, but the carry's error peak rose to
+  4.4, 4.8 and 6.6 LSB, because 58 fF on SWD7 slowed the dummies' edge.
+- No feed-forward at all (tt only): 163 pV.s, with the off side 50 mV off after the full-scale
+  edges.
+- Capacitors from SWD7..SWD4 to IOUTBI, 0.16 fF a unit of weight (20.5 fF on SWD7), so that the
+  early rising SWD of the bits that turn off lifts the off side as the falling lines pull it down:
+  140, 224 and 160 pV.s, carry peak 2.6, 3.9 and 4.4 LSB, wrong way up to 1.9 LSB. The dip at
+  1 to 3 ns fell from 20 to 13 mV at tt and from 27 to 9 mV at ss, but at ss the off side still
+  lies 7 mV low at 10 ns, when its slower edges switch the units.
+- The same with bit 1's feed-forward capacitor: 142, 222 and 162 pV.s.
+
+Carry impulse: the turn-on line one inverter ahead
+--------------------------------------------------
+
+Review copies of the edge deck with SW and SWB of bits 7, 6, 3 and 0, SWD7 and SWD6 and the
+steering nodes of a bit-7 and a bit-0 unit saved (0.2 ns steps, carry edges) showed where the
+rest of the charge comes from. On 127 to 128, SWB7 crossed 1.2 V 0.83 ns after the data edge at
+tt, 0.89 ns at ss and 0.79 ns at ff, but SW6 and SW3 only at 1.32, 1.56 and 1.15 ns. From the
+moment SWB7 cuts its units off the off side, their current discharges their steering nodes
+(0.75 to 0.64 V at tt), and IOUT pays it back when SW7 rises, so towards IOUT the 128 units that
+turn on count from SWB7's fall, while the 127 that turn off still sink from IOUT until their SW
+falls. For 0.49, 0.67 and 0.36 ns both groups sink from IOUT: 2.4, 3.3 and 1.8 fC, most of the
+3.9 fC that the ss carry lost. The cause is in the driver: SWB = NOR(D, SW) falls straight from
+D's rise, but SW = NOR(DB, SWB) waits for the data inverter DB. Alone with their lines' loads
+(1.74 pF at drive 4, 0.54 pF at drive 1) the turn-on line led by 0.39, 0.56 and 0.29 ns at tt,
+ss and ff. SWB's NOR now takes D through a pass gate of the inverter's devices at twice their
+length, which tracks the inverter over the corners. Alone, at the inverter's own lengths the
+pass gate left the turn-on line 0.12 to 0.20 ns ahead, at twice them 0.03 to 0.09 ns behind and
+at three times them 0.19 to 0.38 ns behind; 1.6 times went in (0.03 to 0.05 ns ahead).
+
+In copies of the edge deck (tt, ss, ff) the carry impulse fell from 142, 222 and 162 pV.s to 49,
+98 and 87 pV.s, and the output now lies 0.12 LSB low 10 ns after the ss carry, against 0.58.
+The carry's error peak rose, from 2.56, 3.89 and 4.37 LSB to 3.47, 4.87 and 3.72 LSB: the
+output now rises by the whole gap between the turning-off units' SW and the turning-on units' SW,
+which their overlap had partly filled. Without the capacitors from SWD to IOUTBI the peak was
+3.25, 4.60 and 3.10 LSB but the impulse 104, 107 and 173 pV.s; with the pass gate at twice the
+inverter's lengths and those capacitors the ss peak read 5.03 LSB.
+
+Servo offset: three mirrors in weak inversion
+---------------------------------------------
+
+The first run of ``offside_offset`` on the symmetrical servo read 13.8 mV at tt (sigma 7.1 mV
+over the 10 samples), against the row's 5 mV. A Monte Carlo of the servo alone as a follower
+(VBD tied to IOUTBI, 30 fixed seeds, tt) gave sigma 6.0 mV. At 20 nA a branch every device is in
+weak inversion, so each of the three mirrors (NA to NC, PD to PO, NB to NO) adds its threshold
+mismatch to the input about one to one: near 3 mV each, the pair about 2 mV. Mirrors of four
+times the area (lower devices W = 2 um, L = 8 um) gave sigma 4.0 mV but 51.6 degrees at code 255,
+tt, because their gates slow the mirror poles, and eight times the area made the loop unstable.
+
+The servo is now a five-transistor OTA, so only one mirror adds its mismatch. The attempts, sigma
+from the servo-alone Monte Carlo at tt:
+
+- a plain W = 5 um, L = 5 um pair over a W = 1 um, L = 16 um mirror: 4.2 mV, and the pair's own
+  drain resistance held the gain to about 48 dB, so the off side moved 4.7 mV between codes 0
+  and 255. A self-cascode pair (a W = 32 um, L = 1 um device on the same gate) brought that to
+  1.5 mV;
+- a single W = 0.42 um, L = 32 um mirror device: 2.3 mV, but the kit's models stop at L = 20 um,
+  so the mirror is two L = 16 um devices in series;
+- a pull-down boost whose copy of the diode current was too large fired at balance and left the
+  off side 21.8 mV off;
+- with the mirror at W = 0.42 um, VBD at 0.16 V (ff, code 255) put its output device out of
+  saturation and the off side lay 3 mV high; at W = 1 um it is 1.3 mV;
+- pair W = 16 um, L = 8 um: 1.5 mV, with 55.7, 59.1 and 65.3 degrees at tt, ss and ff. A tail of
+  77 nA (three W = 2 um, L = 8 um) and 0.22 pF more on VBD bring the margin to 59.3, 63.6 and
+  67.4 degrees and the crossover to 115, 69 and 153 kHz.
+
+That last version went in. ``offside_offset`` reads 3.56, 3.72 and 3.46 mV at tt, ss and ff
+(sigma 1.9 to 2.0 mV over the 10 samples), and the servo draws 97 nA at tt against 108 nA.
+
+Off side after the five-transistor servo: boosts out, feed-forward resized
+-------------------------------------------------------------------------
+
+With the five-transistor servo in, the off side ended 0 to 255 at tt 44 mV below IOUT and 255 to
+0 42 mV below (``signoff sim`` of ``edges``). Each boost of that servo turned the excess of the
+diode's copy over its reference into current through a second mirror (a pfet diode into an nfet
+diode for the pull-down, the reverse for the pull-up), and when the edge was over nothing pulled
+those diodes off: they drained through their own falling current, so XBI, XBD and XBU kept pulling
+for microseconds. Rescaling that stage four-fold gave 28 mV. Without the boosts the same deck read
+22.6 mV at tt and 4.1 mV at ff, so the boosts came out, and the servo draws 77 nA at tt.
+
+The servo's extra 0.22 pF had also cut the feed-forward's share of VBD's capacitance: 0 to 255 at
+tt moved VBD only 0.59 V at once against the 0.85 V it needs, and the off side lay 300 mV above
+IOUT 0.5 us later. The feed-forward capacitors are now 1.41 times the capacitance (165.5 fF on
+bit 7) and the servo's extra capacitor 0.1 pF, so VBD keeps about 0.65 pF and the loop's margin
+is 60.7, 65.6 and 69.2 degrees at tt, ss and ff (crossover 128, 75 and 172 kHz). The same step
+now moves VBD 0.88 V at tt and 0.80 V at ss. The whole edge bench reads the off side settled
+within 10 mV in 2.13 us at ff, and 12.0 mV and 91.8 mV off at the end of 0 to 255 at tt and ss.
+What is left, in the review copies of the edge deck with the inner nodes saved: after 0 to 255
+the off side has to fall 0.5 V on the drawn track's 1.84 pF, and MD only pulls up. The lvt
+follower XPC conducts only while VBD lies a threshold below the off side, so near the end of its
+fall the off side lags IOUT (86 mV at tt 0.5 us after the edge). The servo drives VBD 80 mV below
+its final level meanwhile, the off side then undershoots by 61 mV at 2 us, and the loop's 1.2 us
+time constant brings it back too late. At ss, cold, the lvt follower hardly conducts with VBD
+where the feed-forward leaves it, and the off side still lies 320 mV above IOUT 0.5 us after the
+edge. The rows ``offside_settle`` and ``offside_error`` stand in ``signoff/pending``.
