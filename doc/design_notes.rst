@@ -820,8 +820,8 @@ falls. For 0.49, 0.67 and 0.36 ns both groups sink from IOUT: 2.4, 3.3 and 1.8 f
 3.9 fC that the ss carry lost. The cause is in the driver: SWB = NOR(D, SW) falls straight from
 D's rise, but SW = NOR(DB, SWB) waits for the data inverter DB. Alone with their lines' loads
 (1.74 pF at drive 4, 0.54 pF at drive 1) the turn-on line led by 0.39, 0.56 and 0.29 ns at tt,
-ss and ff. SWB's NOR now takes D through a pass gate of the inverter's devices at twice their
-length, which tracks the inverter over the corners. Alone, at the inverter's own lengths the
+ss and ff. SWB's NOR now takes D through a pass gate of the inverter's devices at 1.6 times
+their length, which tracks the inverter over the corners. Alone, at the inverter's own lengths the
 pass gate left the turn-on line 0.12 to 0.20 ns ahead, at twice them 0.03 to 0.09 ns behind and
 at three times them 0.19 to 0.38 ns behind; 1.6 times went in (0.03 to 0.05 ns ahead).
 
@@ -890,3 +890,15 @@ its final level meanwhile, the off side then undershoots by 61 mV at 2 us, and t
 time constant brings it back too late. At ss, cold, the lvt follower hardly conducts with VBD
 where the feed-forward leaves it, and the off side still lies 320 mV above IOUT 0.5 us after the
 edge. The rows ``offside_settle`` and ``offside_error`` stand in ``signoff/pending``.
+
+Servo mirror: inner nodes above the supply at power-up
+------------------------------------------------------
+
+The whole run of the five-transistor servo failed ``startup_excursion`` at every corner: 1022,
+441 and 1309 mV at tt, ss and ff against the row's 300 mV. The nodes were NB1 and NO1, between
+the two series L = 16 um devices of each mirror side, which rose about 1 V above the supply just
+after the 10 us ramp (the ``startup`` run's raw file at tt, searched for the largest excursion).
+Both devices of a side are off while NB comes up, so the inner node's charge has no way out. A
+gate capacitor of W = 2 um, L = 3 um on each inner node, as on the units' cascode sources, brings
+the row to 34.5, 28.2 and 79.6 mV (the largest now PBM, the pair's inner node, at ff, 0.5 us into
+the ramp), and leaves the loop's margin at 60.7, 65.6 and 69.2 degrees.
