@@ -48,8 +48,8 @@ Pins
    * - IOUTB
      - output
      - 1.2 V to VDD
-     - sinks the complement, (255 - code) x 10 uA / 255, and the keepers' 157 nA, through the
-       dump cascode
+     - sinks the complement, (255 - code) x 10 uA / 255, and about 0.28 uA of standing sink
+       (the array's keeper unit and five and a half unit sinks), through the dump cascode
 
 The SPICE port order is
 ``VDD VSS VREF IOUT IOUTB D7 D6 D5 D4 D3 D2 D1 D0 T4 T3 T2 T1 T0``. The characterisation drives
@@ -103,7 +103,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from one whole sign-off run: ``make check`` by ``.ci/run`` on a clean
-clone of commit 4536a11 with an empty HOME, which ran ``signoff run`` on
+clone of commit 76f3a06 with an empty HOME, which ran ``signoff run`` on
 ``signoff/apaphasedac.toml`` and ``signoff/dac_array.toml``. Its results are in
 ``build/signoff/apaphasedac/spec/values.csv`` and ``table.md`` beside it. A few figures that no
 row judges are bench prints of the same run, and they are marked as such.
@@ -197,25 +197,25 @@ conditions name trim codes. The netlist column says what was simulated:
      - extracted
    * - Largest \|DNL\|
      - all 256 codes, DC [#sum]_
-     - 0.062 (ff)
-     - 0.245 [#tt]_
-     - 0.269 (ss)
+     - 0.032 (ff)
+     - 0.224 [#tt]_
+     - 0.239 (ss)
      - 0.8 (stretch 0.5)
      - LSB
      - extracted
    * - Largest \|INL\|, endpoint fit
      - all 256 codes, DC [#sum]_
-     - 0.052 (ff)
-     - 0.161 [#tt]_
-     - 0.170 (ss)
+     - 0.032 (ff)
+     - 0.150 [#tt]_
+     - 0.159 (ss)
      - 1.5
      - LSB
      - extracted
    * - Largest settled code error, endpoint fit
      - transient, codes 0, 255, 128, 127, 64, 63, 1, 170, 85
-     - 0.026 (ss)
-     - 0.105
-     - 0.105 (tt)
+     - 0.029 (ss)
+     - 0.113
+     - 0.113 (tt)
      - 1
      - LSB
      - extracted
@@ -237,32 +237,32 @@ conditions name trim codes. The netlist column says what was simulated:
      - extracted
    * - Settling time to 0.5 LSB
      - code 0 to 255, stated load
-     - 1.123 (ss)
-     - 1.192
-     - 1.422 (ff)
+     - 1.257 (ss)
+     - 1.348
+     - 1.656 (ff)
      - 5
      - us
      - extracted
    * - Glitch peak, wrong way
      - code 0 to 255, stated load
-     - 0.102 (ss)
-     - 0.115
-     - 0.117 (ff)
+     - 0.229 (tt)
+     - 0.229
+     - 0.330 (ss)
      - 1
      - LSB
      - extracted
    * - Glitch area, wrong way
      - code 0 to 255, stated load
-     - 0.103 (ff)
-     - 0.119
-     - 0.119 (tt)
+     - 0.386 (ff)
+     - 0.401
+     - 0.528 (ss)
      - 1
      - pV.s
      - extracted
    * - Supply current, largest over codes
      - IOUTB returned to VDD, tt only
      -
-     - 15.260
+     - 15.255
      -
      - 30
      - uA
@@ -293,9 +293,9 @@ conditions name trim codes. The netlist column says what was simulated:
      - extracted
    * - Start-up time
      - VDD ramped from 0 V in 10 us at code 255, every node from 0 V, to 1% of final
-     - 23.02 (tt)
-     - 23.02
-     - 28.34 (ss)
+     - 22.35 (tt)
+     - 22.35
+     - 28.73 (ss)
      - 50
      - us
      - extracted
@@ -318,9 +318,9 @@ conditions name trim codes. The netlist column says what was simulated:
    * - Inner-node excursion beyond the rails
      - 10 us ramp, every unit's mid and steering node, the dump cascode, its servo and
        the off side
-     - 0.349 (ss)
-     - 0.831
-     - 2.013 (ff)
+     - 28.2 (ss)
+     - 34.5
+     - 79.6 (ff)
      - 300
      - mV
      - extracted
@@ -335,16 +335,16 @@ conditions name trim codes. The netlist column says what was simulated:
      - extracted
    * - Unit current mismatch, sigma over mean
      - one LSB unit, 100 samples, array alone, tt and ss only
-     - 0.838 (tt)
-     - 0.838
-     - 0.901 (ss)
+     - 0.909 (tt)
+     - 0.909
+     - 0.977 (ss)
      - 1.1
      - %
      - extracted
    * - Model INL against transistor INL
      - largest code-by-code difference, 3 samples a corner, Typ the largest at tt
-     - 0.0065 (tt)
-     - 0.0073
+     - 0.0064 (tt)
+     - 0.0072
      - 0.022 (ff)
      - 0.3
      - LSB
@@ -368,10 +368,10 @@ the compliance range, because its full scale rises by about 1.2% at 0 C. The tri
 trim code 16 at tt (two measurements), 25 at ss and 4 at ff (three measurements each).
 
 In the same run ``signoff/dac_array.toml`` gave ``SIGNOFF PASS`` for the drawn array alone. The
-array was DRC and LVS clean, and its largest \|DNL\| over 256 codes was 0.284 LSB (ss). The
+array was DRC and LVS clean, and its largest \|DNL\| over 256 codes was 0.350 LSB (ss). The
 verdict of ``signoff/apaphasedac.toml`` was ``SIGNOFF OPEN``: every row of the specification was
-met, and the project's rows on the code edges, the off side and the servo's loop that stand in
-``signoff/pending`` were missed ("Code edges and the off side" below).
+met, and of the project's rows only the off side's settling and settled error, which stand in
+``signoff/pending``, were missed ("Code edges and the off side" below).
 
 Code edges and the off side
 ---------------------------
@@ -397,116 +397,160 @@ extracted). Rows marked pending are missed and stand in ``signoff/pending``.
      - ff
      - Limit
      - Unit
-   * - Glitch impulse, 127 to 128 (pending)
-     - 262
-     - 195
-     - 356
+   * - Glitch impulse, 127 to 128
+     - 22.9
+     - 86.1
+     - 80.7
      - 200 (stretch 20)
      - pV.s
-   * - Glitch impulse, 128 to 127 (pending)
-     - 280
-     - 183
-     - 348
+   * - Glitch impulse, 128 to 127
+     - 40.2
+     - 99.5
+     - 81.0
      - 200 (stretch 20)
      - pV.s
-   * - Error peak on the carry edges (pending)
-     - 20.7
-     - 15.8
-     - 27.3
+   * - Error peak on the carry edges
+     - 3.26
+     - 4.56
+     - 3.54
      - 5
      - LSB
-   * - Wrong-way excursion, 255 to 0 (pending)
-     - 20.3
-     - 14.9
-     - 23.5
+   * - Wrong-way excursion, 255 to 0
+     - 1.86
+     - 0.37
+     - 1.93
      - 5
      - LSB
    * - Wrong-way area, 255 to 0 [#edgeprint]_
-     - 60
-     - 56
-     - 53
+     - 0.94
+     - 0.23
+     - 0.96
      -
      - pV.s
    * - Wrong-way excursion, 0 to 255
      - 0
-     - 0
+     - 0.19
      - 0
      - 5
      - LSB
    * - Area against the aligned ideal, 0 to 255 [#edgeprint]_
-     - 3901
-     - 4427
-     - 11205
+     - 3419
+     - 3866
+     - 10522
      -
      - pV.s
    * - Area against the aligned ideal, 255 to 0 [#edgeprint]_
-     - 455
-     - 691
-     - 795
+     - 138
+     - 336
+     - 750
      -
      - pV.s
-   * - Off side against IOUT, settled, codes 127, 128, 0 and 255 (pending at ss)
-     - 4.6
-     - 93.7
-     - 4.2
-     - 10
+   * - Off side against IOUT, settled, codes 127, 128, 0 and 255 (pending)
+     - 12.0
+     - 91.8
+     - 3.48
+     - 3
      - mV
    * - Off side settling to within 10 mV, longest after an edge (pending)
-     - 3.85
      - 4 (not within the 4 us code)
-     - 3.62
+     - 4 (not within the 4 us code)
+     - 2.13
      - 2
      - us
-   * - Servo phase margin, least of codes 0, 127 and 255 (pending)
-     - 26.2
-     - 33.0
-     - 36.5
+   * - Off side's offset, largest of codes 0, 127, 128 and 255 over 10 mismatch samples
+     - 1.77
+     - 1.83
+     - 1.72
+     - 5
+     - mV
+   * - Servo phase margin, least of codes 0, 127 and 255
+     - 60.7
+     - 65.6
+     - 69.2
      - 55 min
      - deg
+   * - Servo crossover, lowest of codes 0, 127 and 255 [#loopprint]_
+     - 128
+     - 75
+     - 172
+     -
+     - kHz
    * - Output capacitance, code 0, load not included [#edgeprint]_
-     - 2.13
-     - 2.10
-     - 2.14
+     - 2.33
+     - 2.31
+     - 2.33
      -
      - pF
    * - Output capacitance, code 255, load not included [#edgeprint]_
-     - 3.12
-     - 3.00
-     - 4.11
+     - 3.28
+     - 3.17
+     - 4.27
      -
      - pF
    * - Steering node: coupling to SW less coupling to SWB, largest unit
-     - 0.14
-     - 0.14
-     - 0.14
+     - STEER
+     - STEER
+     - STEER
      - 5
      - aF
 
 .. [#edgeprint] Bench prints of the edge run, which no row judges.
+.. [#loopprint] A bench print of the servo's loop run, which no row judges.
 
 The output's own capacitance sets its pole with the 50 kOhm load (157 ns at code 0 and 201 ns at
 code 255 at tt, 1 pF load included). Most of it is wiring: in the extracted array IOUT carries
 1.76 pF, 1.67 pF of it to VSS (shields and tracks). At code 255 the steering nodes of all 255
 units join it through their switches.
 
-On the carry at tt, 88 to 91 pV.s come in the first 10 ns, where every switching unit's falling
-switch line dumps its charge into IOUT one NOR delay before the rising line takes it back, and
-about 110 to 125 pV.s after the first 100 ns, while the off side lies 20 to 30 mV from IOUT. The
-same first-nanosecond dip is the wrong-way excursion on 255 to 0. The off side settles slowly
-after 0 to 255 because the dump cascode can only pull it up; it comes down on the keepers'
-current and a small lvt pull-down (design notes, "Off side: the keepers' current against the
-drawn track"). The servo's margin is least at code 255, where only the keepers' current runs
-through the dump cascode (design notes, "Servo loop: too little margin at code 255").
+A carry moves almost no net charge into the output. On both carry edges about 128 units leave
+the off side, so what the off side's level differs from IOUT's while they switch reaches IOUT.
+The driver's turn-on and turn-off lines fall together, dummy switches take back the switches'
+charge, and small capacitors from the dummies' lines lift the off side over the dip that the
+falling lines put on it. The carry's error peak is the gap between the turning-off units' SW and
+the turning-on units' SW (break before make), during which the output rises. The off side settles
+within 10 mV only at ff: after 0 to 255 it must fall 0.5 V on the drawn IOUTBI track's 1.84 pF,
+the dump cascode can only pull it up, and the lvt pull-down conducts only with VBD a threshold
+below it, so it lags IOUT, the servo drives VBD past its final level, and the off side undershoots
+before the loop (crossover 128 kHz at tt) brings it back (design notes, "Off side after the
+five-transistor servo: boosts out, feed-forward resized"). The servo's margin is least at code 255,
+where only the standing sink's current runs through the dump cascode.
 
-The worst run of each corner was run again with the inner nodes saved (IOUT, IOUTBI, VBD, VBN,
-VBC, SW7, SWB7, SW6, SWB6, SW0, SWB0 and the steering nodes of a bit-7 unit and of the bit-0
-unit). Every code starts from its operating point. VBN moves at most 0.4 mV and VBC at most
-10.1 mV (ff) over the run. The switch lines stay within 49 mV of the rails (SWB0 at ff). After 255
-to 0 the off side overshoots IOUT by up to 247 mV (ff) and the steering nodes follow it. At ss,
-code 0, the steering nodes sit about 0.2 V below the output on either side, because the
-switches' gates at 1.62 V leave little overdrive with IOUT at 1.0 V; at the carry's level they
-sit 11 to 13 mV below it, the same on both sides. The output moves at most 0.01 mV over the record's
-last 200 ns.
+The carry's impulse depends on the off side's offset. Copies of the tt edge deck with a fixed
+offset in series with the servo's IOUT input (carry edges only, 10.5 us, the commit of the whole
+run) gave, for the larger of the two carry edges:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Off side against IOUT, mV
+     - -5
+     - -2.5
+     - 0
+     - +2.5
+     - +5
+   * - Carry impulse, larger edge, pV.s
+     - 108
+     - 74
+     - 40
+     - 39
+     - 72
+
+About 13.5 pV.s a millivolt on either edge. A part at the offset row's limit of 5 mV stays under
+110 pV.s, and the 30 samples of the offset row lie within 1.9 mV, under about 70 pV.s.
+
+The worst run of each corner, the edge run itself, was run again with the inner nodes saved
+(IOUT, IOUTBI, VBD, VBN, VBC, SW7, SWB7, SWD7, SW6, SWB6, SWD6, SW3, SW0, SWB0 and the steering
+nodes of a bit-7 unit and of the bit-0 unit, 0.2 ns steps). Every code starts from its operating
+point and the output does not drift over the first microsecond. VBN moves at most 0.19 mV and VBC
+at most 5.6 mV (ff, on 255 to 0). The switch lines stay within 46 mV of the rails (SWB0 at ff),
+and the dummies' lines within 41 mV. After 255 to 0 the off side rises ahead of IOUT, by up to
+388 mV (ff), and overshoots its final level by up to 140 mV (ff); after 0 to 255 it ends up to
+119 mV below its final level (ff). The steering nodes of the units on the off side follow it. At ss, code 0, the steering nodes sit about 0.2 V below the output on
+either side, because the switches' gates at 1.62 V leave little overdrive with IOUT at 1.0 V. The
+output moves at most 0.004 mV over the record's last 200 ns; the off side at ss still moves by
+4.7 mV there, as its pending row says. The servo's loop at its worst code (tt, code 255) crosses
+over at 128 kHz with 60.7 degrees of margin.
 
 .. figure:: plot_edges.png
 
@@ -592,7 +636,7 @@ Figures
 -------
 
 The plots are PNG files in ``doc/`` beside this document. ``make plots`` drew them from the
-outputs of the whole sign-off run at commit 4536a11 (transistor level, array extracted).
+outputs of the whole sign-off run at commit 76f3a06 (transistor level, array extracted).
 
 .. figure:: plot_linearity.png
 

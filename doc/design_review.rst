@@ -317,8 +317,8 @@ Review of the off side and the shielded array
 The first round of the off side and the shielded array was reviewed as built: the whole CI on a
 clean clone, the edge deck at tt with the steering nodes saved, the extracted netlist's couplings
 for all 255 units, supply rejection and noise. E2 (the switch's charge at the edge) and E4 (an off
-side that can only be pulled up) are not built yet; the edge and off-side rows that they bear on
-stand in ``signoff/pending``. The review runs named below are copies of the edge decks of
+side that can only be pulled up) were built in the second round; the off-side rows that E4 bears
+on still stand in ``signoff/pending``. The review runs named below are copies of the edge decks of
 ``signoff sim`` runs at commit e9e4e23, whose circuit and benches are those of the whole run, with
 IOUT, IOUTBI, VBD, VBN, VBC, SW7, SWB7, SW6, SWB6, SW0, SWB0 and the steering nodes of one bit-7
 unit and the bit-0 unit saved, one a corner.
@@ -355,10 +355,11 @@ unit and the bit-0 unit saved, one a corner.
      - The half-switch is gone. Dummy switches at the array's IOUT pin (``dac_cancel``) sit on a
        line NAND(D, SW) of each driver, whose edges come over the part of SW's edge where the
        switch's charge moves, and about one in ten on SWB (Design notes, "Switch charge at the code
-       edge").
+       edge"). The driver's turn-on line no longer falls one inverter ahead of the turn-off line
+       (Design notes, "Carry impulse: the turn-on line one inverter ahead").
      - ``glitch_error_peak`` on the carry edges and ``glitch_wrong_way`` on both full-scale edges,
-       every corner: 2.81, 3.56 and 4.04 LSB and 0.016, 0.10 and 0 LSB at tt, ss and ff in the edge
-       runs at commit 2d625fc. ``glitch_impulse`` stays in ``signoff/pending``.
+       every corner, and ``glitch_impulse`` on the carry: see the edge table of the datasheet, from
+       the whole run that it names. All three rows are met.
    * - E3
      - The full-scale edge rows measured their reference: a single-pole ideal with the final
        code's time constant does not follow a 0.5 V step on an output whose capacitance runs from
@@ -371,7 +372,19 @@ unit and the bit-0 unit saved, one a corner.
      - ``tests/test_measure.py`` runs a delayed ideal step, a charge in both directions on every
        edge, a wrong-way excursion of known height in each full-scale direction in both orders, an
        excursion with the step that must read no wrong way, and missing or short records. The
-       rows stand in ``signoff/pending`` with their figures (E2).
+       rows are met (E2).
+   * - E4
+     - The off side could only be pulled up fast: after 0 to 255 it fell on the keepers and a weak
+       pull-down at the servo's slew, and at ss it lay 96 mV off when the 4 us code ended.
+     - medium
+     - A standing sink of 0.23 to 0.26 uA in ``dac_dump``, the servo compensated at VBD, an lvt
+       pull-down follower, feed-forward into VBD in binary steps over bits 7 to 1. Slew boosts on
+       VBD and IOUTBI were built on two servos and taken out again, because their slow turn-off
+       held the off side away from IOUT longer than no boost did (Design notes, "Off side after
+       the five-transistor servo: boosts out, feed-forward resized").
+     - ``offside_settle`` and ``offside_error`` at every corner. The off side now settles within
+       10 mV in 2.13 us at ff, but at tt and ss it is not within 10 mV at the end of the 0 to 255
+       code (12.0 and 91.8 mV off); both rows stand in ``signoff/pending`` with their figures.
    * - E5
      - The macro's own output capacitance, 2.15 pF at code 0 and 3.20 pF at code 255 at tt, was
        reported nowhere, although it sets the output pole and most of the settling time.
@@ -380,7 +393,10 @@ unit and the bit-0 unit saved, one a corner.
        load taken off), and the datasheet gives it.
      - Whole run: 2.13 and 3.12 pF at tt, 2.10 and 3.00 pF at ss, 2.14 and 4.11 pF at ff. The old
        drawing's extraction in the same ff deck, run by hand, gave 2.16 and 4.20 pF, so the new
-       strip lowered it.
+       strip lowered it. The servo's input pair on IOUT (Q2) added about 0.2 pF, no more than its
+       gate (0.26 pF at 1 MHz for the servo alone as a follower at tt, run by hand): 2.33 and
+       3.28 pF at tt, 2.31 and 3.17 pF at ss, 2.33 and 4.27 pF at ff in the whole run at
+       76f3a06.
    * - E6
      - ``make check`` took 2486 s on 8 cores at commit 0a9b9ae, about 16,000 CPU-seconds, so a
        2-core machine would need some 135 minutes against CI's 120. The crossings record predates
@@ -390,15 +406,17 @@ unit and the bit-0 unit saved, one a corner.
      - As D5, with the same rows, corners and samples. The README's tables come from one finished
        run. The crossings have not been run again on this circuit; that stays open.
      - As D5 for the time: with the servo's loop bench added, 1402 s on 8 cores at 4536a11 and
-       4594 s held to 2 cores at 3c70ab8 (documents only changed). The README's tables come
-       from the run at 4536a11.
+       4594 s held to 2 cores at 3c70ab8 (documents only changed); with the offset bench, 1094 s
+       on 8 cores at 76f3a06, whose two-core time was not measured (about 70 minutes at the
+       earlier ratio of bench time to wall time). The README's tables come from the run at
+       76f3a06.
 
 Review of the plan's second round
 ---------------------------------
 
 One reviewer with only the specification and the plan worked cases through the second round of
-the off side by hand. Q3 (the switch's channel charge) is not built yet, nor Q4 apart from the
-servo's loop bench and its row; the rows that they bear on stand in ``signoff/pending``.
+the off side by hand. Each finding below is built; of the rows they bear on only the off side's
+settling and settled error stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -421,10 +439,12 @@ servo's loop bench and its row; the rows that they bear on stand in ``signoff/pe
        128 units of 4.1 fF, an overlapping crossing, or 10% of a 0.127 fF coupling.
      - high
      - The budget is shared: the steering node's two couplings within 5 aF of each other, the
-       crossing break-before-make, and the off side within 3 mV at settled codes with its own
-       offset row.
-     - ``steer_coupling`` (0.14 aF). The drivers stay cross-coupled NORs. The off side's 3 mV and
-       the offset row are not built yet.
+       crossing break-before-make, the off side within 3 mV at settled codes, and its offset at
+       most 5 mV over 10 mismatch samples (``offside_offset``). The servo is a five-transistor OTA
+       with one mirror, so only the pair's and one mirror's mismatch reach its input.
+     - ``steer_coupling``; ``offside_offset`` is met at every corner and ``offside_error`` is
+       pending (datasheet, edge table). Copies of the edge deck with an offset in series with the
+       servo's input give the carry's spread over the offset (datasheet).
    * - Q3
      - Aligned edges cancel only the overlap. The switch's channel vanishes early in SW's fall and
        the half-switch's forms late in SWB's rise, about 0.36 fC a unit at full swing.
@@ -434,10 +454,9 @@ servo's loop bench and its row; the rows that they bear on stand in ``signoff/pe
        one edge, and its slow pull-down (L = 0.6 um) holds the dummies until the switches have
        taken their charge. Measured on one device, the overlap (0.104 fF a terminal) moves more
        than the channel (0.125 fC at tt, about 0.2 fC at ff).
-     - The carry's peak at ff, 4.04 LSB, is about 27 fC held on the output's 3.4 pF for a moment,
-       about 0.1 fC for each of the 255 switching units, against the 0.08 fC a unit that the review
-       asked for. No bench measures the residual a unit directly. The rows that judge it, as E2,
-       are met.
+     - With the dummies and the driver's pass gate, ``glitch_error_peak``, ``glitch_wrong_way`` and
+       ``glitch_impulse`` are met at every corner (datasheet, edge table). No bench measures the
+       residual a unit directly.
    * - Q5
      - The carry edge came 4 us after 0 to 127, whose tail was still moving, so about 0.3 LSB left
        at the edge read some 200 pV.s against the pre-edge level.
@@ -450,10 +469,9 @@ servo's loop bench and its row; the rows that they bear on stand in ``signoff/pe
        crossover some 160-fold between codes 255 and 0; the servo, a feedback amplifier, had no
        stability row.
      - high
-     - Compensate at VBD, turn the keepers into a standing sink of at least 0.25 uA, boost VBD's
-       slew, and show the loop stable. So far only the last: ``dac_servo`` is its own block, so
-       ``benches/servo_loop.sp`` breaks the loop at VBD and injects voltage and current there
-       (Middlebrook) at codes 0, 127 and 255, and the row ``servo_phase_margin`` asks for 55 degrees
-       at every corner.
-     - 26.2 degrees at tt, 33.0 at ss and 36.5 at ff, each at code 255; codes 0 and 127 read 49.9
-       to 63.3 degrees, under 55 at ff. The row stands in ``signoff/pending``.
+     - Compensated at VBD (about 0.65 pF), a standing sink of 0.23 to 0.26 uA at IOUTBI, and the
+       loop shown stable: ``dac_servo`` is its own block, so ``benches/servo_loop.sp`` breaks the
+       loop at VBD and injects voltage and current there (Middlebrook) at codes 0, 127 and 255, and
+       the row ``servo_phase_margin`` asks for 55 degrees at every corner. The slew boost was built
+       and taken out (E4).
+     - ``servo_phase_margin`` is met at every corner, least at code 255 (datasheet, edge table).

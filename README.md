@@ -12,7 +12,7 @@ Every block is on transistors and every bench runs. The current-source array is 
 (`layout/dac_array.py`), passes DRC and LVS, and every row of the sign-off simulates its netlist
 extracted with capacitance; the other blocks are schematics, and only the OTA's sense node carries
 an estimated wire load (10 fF). The Verilog-A model is built and judged against the transistors.
-The verdict is `SIGNOFF OPEN`: the code-edge, off-side and servo-loop rows listed in
+The verdict is `SIGNOFF OPEN`: the off side's settling and settled-error rows listed in
 `signoff/pending` are still missed.
 
 ## Block diagram
@@ -31,7 +31,7 @@ VREF -+-> (+) dac_ota (-) <-- SENSE --+                         VBN (replica dio
                                                                   dummy ring (drawn)
  dac_bias: beta multiplier, start-up,                               |        | IOUTBI
  IB for the OTA, VBC and VBCP,          D7..D0 -> dac_drive -> SW/SWB       |    dac_dump: cascode MD,
- VBN and VBC pre-charge,                                            |       |    keepers; VBD from
+ VBN and VBC pre-charge,                                            |       |    sink; VBD from
  14.6 pF MIM reservoir on VBC                                      IOUT   IOUTB  dac_servo
 ```
 
@@ -58,20 +58,25 @@ A few parts of the circuit answer faults found by running it:
   gate capacitor on the cascode's source, which keeps that node below the supply while VBN comes
   up at power-up.
 - The bit drivers are cross-coupled NOR pairs, so a switch gate rises only after the other has
-  fallen (break before make). Dummy switches on IOUT (`dac_cancel`) take back the charge that
-  the switches move on an edge: most sit on a third line of each driver, NAND(D, SW), whose edges
-  come over the part of SW's edge where the switch's channel forms or vanishes, and about one in
-  ten on SWB. Cross-coupled NANDs (make before break) were tried and put a 10 LSB wrong-way glitch on the
-  0 to 255 edge. The device that only holds a line low is the size of the one that pulls it, and
-  each bit's pair is scaled with its drawn line's capacitance (x4 for bits 7 and 6 down to x1 for
-  bits 3 to 0).
-- `dac_dump` holds the off side: MD, a native device whose gate VBD a symmetrical OTA
-  (`dac_servo`) drives from V(IOUT) - V(IOUTBI); four keeper units (one in the array, three in the
-  block) so that MD conducts at code 255; MIM feed-forward from SWB7..SWB4 into VBD, so that VBD
-  follows a code step at once; and an lvt pfet that pulls the off side down when VBD falls below it.
+  fallen (break before make). SWB's NOR takes the data through a pass gate that delays it as much
+  as the data inverter delays SW's, so on a carry the units that turn on and those that turn off
+  let go of their old side together. Dummy switches on IOUT (`dac_cancel`) take back the charge
+  that the switches move on an edge: most sit on a third line of each driver, NAND(D, SW), whose
+  edges come over the part of SW's edge where the switch's channel forms or vanishes, and about
+  one in ten on SWB. Cross-coupled NANDs (make before break) were tried and put a 10 LSB
+  wrong-way glitch on the 0 to 255 edge. The device that only holds a line low is the size of
+  the one that pulls it, and each bit's pair is scaled with its drawn line's capacitance (x4 for
+  bits 7 and 6 down to x1 for bits 3 to 0).
+- `dac_dump` holds the off side: MD, a native device whose gate VBD a five-transistor OTA
+  (`dac_servo`, lvt pair of W = 16 um, L = 8 um) drives from V(IOUT) - V(IOUTBI); a standing sink of
+  about 0.28 uA with the array's keeper unit, so that MD conducts at code 255; MIM feed-forward from
+  SWB7..SWB1 into VBD in binary steps, so that VBD follows a code step at once; small capacitors
+  from SWD7..SWD4 to IOUTBI that lift the off side over the dip that the falling lines put on it at
+  an edge; and an lvt pfet that pulls the off side down when VBD falls below it.
 - Each unit's steering node leaves its switch strip midway between the SW and SWB gates, away from
-  every other SW and SWB shape, so it couples to both lines alike (0.14 aF apart at most over the
-  255 units of the extracted array, against 121 aF when it ran along the SWB poly bar).
+  every other SW and SWB shape, so it couples to both lines alike (within 5 aF over the 255 units
+  of the extracted array, the row `steer_coupling`, against 121 aF when it ran along the SWB poly
+  bar).
 - VBC, the cascode gate line, has a 14.6 pF MIM reservoir (eight 30 x 30 um cap_mim_m3_1) that the
   pre-charge fills at start-up, so a full-scale edge moves it by millivolts only. Its diode stack
   stands on three long triode devices, which hold the unit sources' drains at 0.27 V (ss) to
@@ -104,9 +109,9 @@ The SPICE port order of `spice/apaphasedac.spice` is
 
 ## Results
 
-The figures below come from one finished whole run: `.ci/run` on a clean clone of commit 4536a11
-(2026-12-25) with an empty HOME on eight cores. Its tests passed (308), `signoff/apaphasedac.toml`
-gave `SIGNOFF OPEN` (24 of 30 rows met, the six rows of `signoff/pending` missed, both planted
+The figures below come from one finished whole run: `.ci/run` on a clean clone of commit 76f3a06
+(2026-12-26) with an empty HOME on eight cores. Its tests passed (317), `signoff/apaphasedac.toml`
+gave `SIGNOFF OPEN` (29 of 31 rows met, the two rows of `signoff/pending` missed, both planted
 faults caught, the lock compared) and `signoff/dac_array.toml` gave `SIGNOFF PASS`. The array is
 extracted and the other blocks are schematics. The corners are tt 1.80 V 27 C, ss 1.62 V 0 C with
 resistors and capacitors high, and ff 1.98 V 70 C with resistors and capacitors low. Linearity
@@ -114,75 +119,79 @@ runs 10 fixed-seed samples and the model bench 3 at each corner.
 
 | Row | Limit | Worst | Where | Least | Unit |
 |---|---|---|---|---|---|
-| fs_trimmed: full scale after the production trim, 27 C, 1.80 V | -1.5 to 1.5 | -0.5657 | ss | -0.0602 (ff) | % |
-| fs_drift: full scale over supply and temperature against its trimmed value | -4 to 4 | -2.3012 | ss, 70 C, 1.62 V | 0.0104 | % |
-| dnl: largest \|DNL\| over all codes | at most 0.8 (stretch 0.5) | 0.26863 | ss sample 8 | 0.06245 | LSB |
-| inl: largest \|INL\|, endpoint fit | at most 1.5 | 0.17029 | ss sample 6 | 0.052108 | LSB |
-| compliance: change of the code-255 current over 0.5 to 1.0 V | at most 0.5 | 0.073598 | ff | 0.046138 | LSB |
-| settling: code 0 to 255 to within 0.5 LSB | at most 5 | 1.4219 | ff | 1.1233 | us |
-| supply_current: largest supply current over the codes, IOUTB on VDD | at most 30 | 15.26 | tt | | uA |
-| ota_phase_margin: least over trim codes 0, 16 and 31 | at least 55 | 85.57 | ss | 86.522 | deg |
-| startup: supply ramped from 0 V in 10 us, to 1% of final | at most 50 | 28.341 | ss | 23.024 | us |
+| fs_trimmed: full scale after the production trim, 27 C, 1.80 V | -1.5 to 1.5 | -0.5657 | ss | -0.0603 (ff) | % |
+| fs_drift: full scale over supply and temperature against its trimmed value | -4 to 4 | -2.3015 | ss, 70 C, 1.62 V | 0.010406 (ff) | % |
+| dnl: largest \|DNL\| over all codes | at most 0.8 (stretch 0.5) | 0.23927 | ss sample 4 | 0.032398 (ff) | LSB |
+| inl: largest \|INL\|, endpoint fit | at most 1.5 | 0.1585 | ss sample 4 | 0.032248 (ff) | LSB |
+| compliance: change of the code-255 current over 0.5 to 1.0 V | at most 0.5 | 0.073579 | ff | 0.046436 (ss) | LSB |
+| settling: code 0 to 255 to within 0.5 LSB | at most 5 | 1.6555 | ff | 1.2568 (ss) | us |
+| supply_current: largest supply current over the codes, IOUTB on VDD | at most 30 | 15.255 | tt | | uA |
+| ota_phase_margin: least over trim codes 0, 16 and 31 | at least 55 | 85.57 | ss | 86.522 (ff) | deg |
+| startup: supply ramped from 0 V in 10 us, to 1% of final | at most 50 | 28.734 | ss | 22.349 (tt) | us |
 | function_fs: output current at code 255, trim code 16 (tt) | 9.7 to 10.3 | 10.009 | tt | | uA |
-| function_codes: largest settled code error, endpoint fit | at most 1 | 0.10453 | tt | 0.025985 | LSB |
-| model_inl: model's INL against the transistors', code by code | at most 0.3 | 0.022281 | ff sample 1 | 0.0064772 | LSB |
-| unit_sigma: sigma over mean of one unit, 100 samples | at most 0.011 | 0.0090 | ss | 0.0084 (tt) | |
+| function_codes: largest settled code error, endpoint fit | at most 1 | 0.11296 | tt | 0.02939 (ss) | LSB |
+| model_inl: model's INL against the transistors', code by code | at most 0.3 | 0.021802 | ff sample 1 | 0.0064205 (tt) | LSB |
+| unit_sigma: sigma over mean of one unit, 100 samples | at most 0.011 | 0.0098 | ss | 0.0091 (tt) | |
 | headroom: least Vds - Vdsat in the reference stacks, 1.62 V | at least 50 | 63.496 | ss | 85.684 (ff) | mV |
 | startup_slow: 1 ms supply ramp, from VDD at the corner's supply | at most 50 | 0 | ss and ff | | us |
-| startup_branch: current left in the start-up branches | at most 50 | 33.131 | ff | 13.476 | nA |
-| trim_step: largest step between neighbouring trim codes | at most 1.3 | 1.252 | tt | | % |
-| trim_monotonic: smallest step between neighbouring trim codes | at least 1 | 1.2065 | ff | | % |
-| startup_excursion: any inner node of the array, the dump cascode or its servo beyond the rails | at most 300 | 2.0127 | ff | 0.34944 | mV |
-| glitch_peak: wrong-way excursion on code 0 to 255 | at most 1 | 0.11721 | ff | 0.1023 | LSB |
-| glitch_area: wrong-way area on code 0 to 255 | at most 1 | 0.11928 | tt | 0.10331 | pV.s |
-| model_dnl: the model's own DNL with the trimmed part's bit currents | at most 0.8 | 0.0052557 | tt | | LSB |
-| superposition: the linearity rows' sum of bits against the 256-code sweep | at most 0.05 | 0.025906 | ff sample 1 | 0.015778 | LSB |
-| steer_coupling: a unit's steering node to SW less to SWB, largest unit, extracted netlist | at most 5 | 0.14 | one run | | aF |
-| glitch_impulse: major carry 127 to 128 and back against the operating-point step | at most 200 (stretch 20) | 355.89 | ff | 195.46 (ss) | pV.s |
-| glitch_error_peak: the same edges' largest error | at most 5 | 27.303 | ff | 15.839 (ss) | LSB |
-| glitch_wrong_way: 0 to 255 and 255 to 0, excursion against the step | at most 5 | 23.488 | ff | 14.935 (ss) | LSB |
-| offside_error: off side against IOUT at the settled codes | at most 10 | 93.685 | ss | 4.2136 (ff) | mV |
-| offside_settle: off side to within 10 mV after an edge | at most 2 | 3.9999 | ss | 3.6212 (ff) | us |
-| servo_phase_margin: the servo's loop at codes 0, 127 and 255 | at least 55 | 26.159 | tt | 36.484 (ff) | deg |
+| startup_branch: current left in the start-up branches | at most 50 | 33.131 | ff | 13.476 (ss) | nA |
+| trim_step: largest step between neighbouring trim codes | at most 1.3 | 1.252 | tt | 1.2496 (ff) | % |
+| trim_monotonic: smallest step between neighbouring trim codes | at least 1 | 1.2065 | ff | 1.25 (tt) | % |
+| startup_excursion: any inner node of the array, the dump cascode or its servo beyond the rails | at most 300 | 79.629 | ff | 28.206 (ss) | mV |
+| glitch_peak: wrong-way excursion on code 0 to 255 | at most 1 | 0.33021 | ss | 0.22942 (tt) | LSB |
+| glitch_area: wrong-way area on code 0 to 255 | at most 1 | 0.52815 | ss | 0.38552 (ff) | pV.s |
+| model_dnl: the model's own DNL with the trimmed part's bit currents | at most 0.8 | 0.0053186 | tt | | LSB |
+| superposition: the linearity rows' sum of bits against the 256-code sweep | at most 0.05 | 0.025711 | ff sample 1 | 0.016102 (ss) | LSB |
+| steer_coupling: a unit's steering node to SW less to SWB, largest unit, extracted netlist | at most 5 | 3.2 | one run | | aF |
+| glitch_impulse: major carry 127 to 128 and back against the operating-point step | at most 200 (stretch 20) | 99.484 | ss | 40.174 (tt) | pV.s |
+| glitch_error_peak: the same edges' largest error | at most 5 | 4.5557 | ss | 3.2601 (tt) | LSB |
+| glitch_wrong_way: 0 to 255 and 255 to 0, excursion against the step | at most 5 | 1.9268 | ff | 0.36827 (ss) | LSB |
+| offside_error: off side against IOUT at the settled codes | at most 3 | 91.799 | ss | 3.4781 (ff) | mV |
+| offside_settle: off side to within 10 mV after an edge | at most 2 | 4 | ss | 2.1258 (ff) | us |
+| servo_phase_margin: the servo's loop at codes 0, 127 and 255 | at least 55 | 60.671 | tt | 69.238 (ff) | deg |
+| offside_offset: \|V(IOUTBI) - V(IOUT)\| at codes 0, 127, 128 and 255, 10 samples | at most 5 | 1.83 | ss sample 6 | 0.229 (ss) | mV |
 
-The last six rows are missed and stand in `signoff/pending`. In the same run the array alone
-gave a largest \|DNL\| of 0.28363 LSB (ss sample 9, limit 0.8). The linearity rows add the
-code-0 current and each bit's current alone (design notes, "CI time: the linearity rows from code
-0 and each bit"). With the switch strip redrawn for the steering node the settling time fell from 1.23 to
-1.69 us to 1.12 to 1.42 us and the settled code error from 0.21 to 0.10 LSB (tt), against the
-whole run at commit f6a15d7.
+The rows offside_error and offside_settle are missed and stand in `signoff/pending`. In the same
+run the array alone gave a largest \|DNL\| of 0.34981 LSB (ss sample 5, limit 0.8). The
+linearity rows add the code-0 current and each bit's current alone (design notes, "CI time: the
+linearity rows from code 0 and each bit"). Settling reads 1.26 to 1.66 us, against 1.12 to 1.42 us
+in the whole run at commit 4536a11. Since then SW's longer poly bar couples a little more into
+VBN (design notes, "VBN kicked by SW's bar"), and the servo's input pair on IOUT adds about
+0.2 pF to the output (2.33 pF at code 0, tt, against 2.13 pF).
 
 ### Run time
 
-`make check` took 1402 s (23.4 minutes) on eight cores in the run above. The same benches held to
-two cores (`taskset -c 0,1`, `.ci/run` on a clean clone of commit 3c70ab8, which changed only
-documents) took 4594 s (76.6 minutes), and gave every figure of the table above unchanged. The
-table gives each bench's time, summed over its single-thread runs (`make runtimes`: the span from
-a run folder's first file to its last), for both runs. With one run per core these sums are the
-benches' CPU time. The planted faults took 55 s of the eight-core run and 139 s of the two-core
-one, and the array's DRC, LVS and extraction 25 s on eight cores.
+`make check` took 1094 s (18.2 minutes) on eight cores in the run above. The table gives each
+bench's time, summed over its single-thread runs (`make runtimes`: the span from a run folder's
+first file to its last). With one run per core these sums are the benches' CPU time, 7958 s in
+all. The two-core run was not repeated for this commit: at commit 3c70ab8 `make check` held to
+two cores (`taskset -c 0,1`) took 4594 s for 8723 s of bench time, and at that ratio this
+commit's benches would take about 4200 s (70 minutes) on two cores, against CI's 100-minute aim.
+The off side's offset bench is the new cost: 30 runs of the production trim and four operating
+points each, 1280 s.
 
-| Bench | Runs | Seconds, 8 cores (4536a11) | Seconds, 2 cores (3c70ab8) |
-|---|---|---|---|
-| model | 9 | 1839 | 1777 |
-| linearity | 30 | 1415 | 1242 |
-| trim | 21 | 1307 | 941 |
-| unit_mismatch | 200 | 1203 | 1235 |
-| compliance | 3 | 756 | 685 |
-| edges | 3 | 738 | 645 |
-| function | 3 | 437 | 396 |
-| trim_sweep | 3 | 379 | 335 |
-| settle | 3 | 263 | 282 |
-| servo_loop | 3 | 210 | 167 |
-| startup | 3 | 155 | 180 |
-| startup_slow | 2 | 149 | 131 |
-| ota_loop | 3 | 125 | 145 |
-| supply | 1 | 112 | 125 |
-| headroom | 2 | 97 | 93 |
-| model_bits | 1 | 50 | 46 |
-| steering | 3 | 0 | 0 |
-| array_dnl (`signoff/dac_array.toml`) | 30 | 285 | 298 |
-| all benches | 323 | 9520 | 8723 |
+| Bench | Runs | Seconds, 8 cores (76f3a06) |
+|---|---|---|
+| model | 9 | 1491 |
+| offside_offset | 30 | 1280 |
+| linearity | 30 | 941 |
+| unit_mismatch | 200 | 862 |
+| trim | 21 | 740 |
+| edges | 3 | 544 |
+| compliance | 3 | 495 |
+| function | 3 | 288 |
+| trim_sweep | 3 | 238 |
+| settle | 3 | 221 |
+| servo_loop | 3 | 159 |
+| startup | 3 | 118 |
+| ota_loop | 3 | 101 |
+| supply | 1 | 96 |
+| startup_slow | 2 | 91 |
+| headroom | 2 | 52 |
+| model_bits | 1 | 31 |
+| steering | 3 | 0 |
+| array_dnl (`signoff/dac_array.toml`) | 30 | 209 |
+| all benches | 353 | 7958 |
 
 ## Code edges and the off side
 
@@ -194,24 +203,27 @@ VDD). Glitch impulse is judged on the major carry, 127 to 128 and back, against 
 step between the two codes' operating-point levels from the edge, with the output's own time
 constant at the new code; the full-scale edges are judged by their excursion against the step.
 The same run judges the off side IOUTBI against IOUT and prints the output's own capacitance at
-codes 0 and 255 (2.13 and 3.12 pF at tt, the 1 pF load not included). The servo's loop is
-measured at VBD by `benches/servo_loop.sp`. In the whole run of the results table the carry reads
-195 to 356 pV.s, its error peak 15.8 to 27.3 LSB, the wrong-way excursion on 255 to 0 14.9 to
-23.5 LSB (0 to 255 has none), and the servo's margin 26.2 to 36.5 degrees at code 255; these rows
-and the off side's settling stand in `signoff/pending`, with the datasheet's table ("Code edges
-and the off side") and the design notes ("Edge rows that measured their own reference", "Servo
-loop: too little margin at code 255"). Before the steering node was drawn symmetric the carry
-read 1113 and 1172 pV.s at tt.
+codes 0 and 255 (2.33 and 3.28 pF at tt, the 1 pF load not included; the servo's pair on IOUT
+added about 0.2 pF). The servo's loop is measured at VBD by `benches/servo_loop.sp`, and its
+offset by `benches/offside_offset.sp` (operating points at codes 0, 127, 128 and 255, 10
+mismatch samples a corner). In the whole run of the results table the carry reads 40 to 99 pV.s,
+its error peak 3.3 to 4.6 LSB, the wrong-way excursion 1.9 LSB at most, the servo's margin 60.7 to
+69.2 degrees and its offset 1.83 mV at most. The off side settles within 10 mV in 2.13 us at ff,
+but at tt and ss it is still 12.0 and 91.8 mV off when the code after 0 to 255 ends; those two
+rows stand in `signoff/pending` (design notes, "Off side after the five-transistor servo: boosts
+out, feed-forward resized"). Most of the carry's old area came from the driver: the falling line
+of a bit that turns on came one inverter ahead of that of a bit that turns off, and for that long
+both groups of units sank from IOUT (design notes, "Carry impulse: the turn-on line one inverter
+ahead"). The carry's impulse moves by about 13.5 pV.s for each millivolt of the off side's offset
+(datasheet, "Code edges and the off side").
 
-The worst run of each corner was run again with the inner nodes saved (IOUT, IOUTBI, VBD, VBN,
-VBC, the SW and SWB lines of bits 7, 6 and 0, and the steering nodes of a bit-7 unit and of the
-bit-0 unit): every code starts from its operating point; VBN moves at most 0.4 mV and VBC at most
-10.1 mV (ff); the switch lines stay within 49 mV of the rails; the output moves at most 0.01 mV
-over the record's last 200 ns. The carry's area splits into about 90 pV.s in the first 10 ns,
-where each switching unit's falling line dumps its switch's charge into IOUT before the rising
-line takes it back, and most of the rest after 100 ns, while the off side lies 20 to 30 mV from
-IOUT for about 300 ns. At ss after 0 to 255 the servo runs VBD to 0 V and the off side is still
-94 mV off when the code ends.
+The worst run of each corner, the edge run, was run again with the inner nodes saved (IOUT,
+IOUTBI, VBD, VBN, VBC, SW7, SWB7, SWD7, SW6, SWB6, SWD6, SW3, SW0, SWB0, and the steering nodes of
+a bit-7 unit and of the bit-0 unit): every code starts from its operating point; VBN moves at most
+0.19 mV and VBC at most 5.6 mV (ff); the switch lines stay within 46 mV of the rails; the output
+moves at most 0.004 mV over the record's last 200 ns, while at ss the off side still moves 4.7 mV
+there. After 0 to 255 the off side ends up to 119 mV below its final level (ff) and after 255 to 0
+it overshoots by up to 140 mV (ff).
 
 ## The drawn array
 
@@ -225,10 +237,11 @@ dummies surrounds them. Each row has a fixed plan of metal 2 tracks: VSS, VBC an
 source devices, then IOUT, IOUTBI and the sixteen switch lines above them with a VSS shield under
 the lowest and between every two of them. Each net has one metal 3 trunk at the left edge, and
 each shield its own VSS trunk. Each unit's steering node leaves its switch strip midway between
-the SW and SWB gates, so it couples 15.5 aF to SW and 15.4 aF to SWB (at most 0.14 aF apart over
-the 255 units, the row `steer_coupling`). In the extracted array IOUT couples 14.79 fF to SW7 and
-14.94 fF to SWB7, and over all bits 0.375 fF less to the SW lines than to the SWB lines; SW7 to
-SWB7 is 15 fF and IOUT to IOUTBI 18 fF, where the unshielded rows had 0.75 pF and 0.52 pF. Every port is labelled on metal 3 in the top cell. `make layout` writes
+the SW and SWB gates, so it couples about 15 aF to SW and 12 aF to SWB (at most 5 aF apart over
+the 255 units, the row `steer_coupling`); SW's poly bar reaches 0.15 um past its gate, which
+adds the 3 aF to SW. In the extracted array IOUT couples 11.3 fF to SW7 and 10.3 fF to SWB7, and
+over all bits 1.8 fF more to the SW lines than to the SWB lines; SW7 to SWB7 is 9.5 fF and IOUT to
+IOUTBI 13.2 fF, where the unshielded rows had 0.75 pF and 0.52 pF. Every port is labelled on metal 3 in the top cell. `make layout` writes
 `build/layout/dac_array.gds` (never committed), and `make layout-plot` draws the picture above.
 
 `signoff/dac_array.toml` signs off the array alone: Magic's full DRC rules and the kit's KLayout
@@ -244,7 +257,7 @@ shields between every two tracks); the couplings above are from its extracted ne
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the array alone, extracted: largest \|DNL\| over all 256 codes, replica fed with 1.255 uA through 50 MOhm | at most 0.8 | 0.28363 | LSB | ss sample 9 | 0.035967 | 0.28363 | met |
+| the array alone, extracted: largest \|DNL\| over all 256 codes, replica fed with 1.255 uA through 50 MOhm | at most 0.8 | 0.34981 | LSB | ss sample 5 | 0.04649 | 0.34981 | met |
 
 ## Crossings
 
