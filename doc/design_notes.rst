@@ -875,19 +875,19 @@ those diodes off: they drained through their own falling current, so XBI, XBD an
 for microseconds. Rescaling that stage four-fold gave 28 mV. Without the boosts the same deck read
 22.6 mV at tt and 4.1 mV at ff, so the boosts came out, and the servo draws 77 nA at tt.
 
-The servo's extra 0.22 pF had also cut the feed-forward's share of VBD's capacitance: 0 to 255 at
-tt moved VBD only 0.59 V at once against the 0.85 V it needs, and the off side lay 300 mV above
-IOUT 0.5 us later. The feed-forward capacitors are now 1.41 times the capacitance (165.5 fF on
-bit 7) and the servo's extra capacitor 0.1 pF, so VBD keeps about 0.65 pF and the loop's margin
-is 60.7, 65.6 and 69.2 degrees at tt, ss and ff (crossover 128, 75 and 172 kHz). The same step
-now moves VBD 0.88 V at tt and 0.80 V at ss. The whole edge bench reads the off side settled
-within 10 mV in 2.13 us at ff, and 12.0 mV and 91.8 mV off at the end of 0 to 255 at tt and ss.
-What is left, in the review copies of the edge deck with the inner nodes saved: after 0 to 255
-the off side has to fall 0.5 V on the drawn track's 1.84 pF, and MD only pulls up. The lvt
-follower XPC conducts only while VBD lies a threshold below the off side, so near the end of its
-fall the off side lags IOUT (86 mV at tt 0.5 us after the edge). The servo drives VBD 80 mV below
-its final level meanwhile, the off side then undershoots by 61 mV at 2 us, and the loop's 1.2 us
-time constant brings it back too late. At ss, cold, the lvt follower hardly conducts with VBD
+The servo's extra 0.22 pF had also cut the feed-forward's share of VBD's capacitance: 0 to 255 at tt
+moved VBD only 0.59 V at once against the 0.85 V it needs, and the off side lay 300 mV above IOUT
+0.5 us later. The feed-forward capacitors are now 1.41 times the capacitance (165.5 fF on bit 7) and
+the servo's extra capacitor 0.1 pF (since merged into dac_dump's XCC, now 0.31 pF), so VBD keeps
+about 0.65 pF and the loop's margin is 60.7, 65.6 and 69.2 degrees at tt, ss and ff (crossover 128,
+75 and 172 kHz). The same step now moves VBD 0.88 V at tt and 0.80 V at ss. The whole edge bench
+reads the off side settled within 10 mV in 2.13 us at ff, and 12.0 mV and 91.8 mV off at the end of
+0 to 255 at tt and ss. What is left, in the review copies of the edge deck with the inner nodes
+saved: after 0 to 255 the off side has to fall 0.5 V on the drawn track's 1.84 pF, and MD only pulls
+up. The lvt follower XPC conducts only while VBD lies a threshold below the off side, so near the
+end of its fall the off side lags IOUT (86 mV at tt 0.5 us after the edge). The servo drives VBD 80
+mV below its final level meanwhile, the off side then undershoots by 61 mV at 2 us, and the loop's
+1.2 us time constant brings it back too late. At ss, cold, the lvt follower hardly conducts with VBD
 where the feed-forward leaves it, and the off side still lies 320 mV above IOUT 0.5 us after the
 edge. The rows ``offside_settle`` and ``offside_error`` stand in ``signoff/pending``.
 

@@ -1,4 +1,4 @@
-* dac_dump: off-side cascode, driven from VBD by dac_servo, with its keepers, pull-down and VBD's capacitors
+* dac_dump: off-side cascode, driven from VBD by dac_servo, with its standing sink, pull-down and VBD's capacitors
 
 .subckt dac_dump VSS IOUTBI IOUTB VBD VBN VBC SWB7 SWB6 SWB5 SWB4 SWB3 SWB2 SWB1 SWD7 SWD6 SWD5 SWD4
 
@@ -19,9 +19,10 @@ XK2 IOUTBI VBC KMID VSS sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.595 as=1.595 pd=1
 XKM VSS KMID VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * dominant pole on VBD
-* 0.2 pF here, the feed-forward capacitors' 0.33 pF and the servo's own 0.1 pF put its crossover
-* near 118 kHz at tt.
-XCC VBD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.31 pF here and the feed-forward capacitors' 0.33 pF put the servo's crossover near 128 kHz at
+* tt. Less than 0.65 pF in all left MD's follower pole at code 255 with the servo's mirror pole
+* under 55 deg.
+XCC VBD VSS sky130_fd_pr__cap_mim_m3_1 w=12.27 l=12.27
 
 * feed-forward from the SWB lines of bits 7 to 1
 * When a bit turns on, its SWB falls and moves VBD down about as far as the output falls, so MD

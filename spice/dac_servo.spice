@@ -38,9 +38,4 @@ XNOC VBD NB NOM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XCB VSS NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCO VSS NO1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VBD's extra capacitance
-* With dac_dump's 0.2 pF and feed-forward of 0.33 pF, 0.1 pF more holds the crossover near 118 kHz at
-* tt. Less than 0.65 pF in all left MD's follower pole at code 255 with the mirror pole under 55 deg.
-XCV VBD VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
 .ends dac_servo
