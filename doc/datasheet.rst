@@ -55,8 +55,8 @@ The SPICE port order is
 ``VDD VSS VREF IOUT IOUTB D7 D6 D5 D4 D3 D2 D1 D0 T4 T3 T2 T1 T0``. The characterisation drives
 each data and trim pin through 1 kOhm with 2 ns edges. The trim pins are meant to be set before
 data is applied. After a change of trim code the reference current moves, and VBN, the array's
-gate line, recovers with a time constant estimated at about 3 us. No row judges that
-transition.
+gate line, then recovers over several microseconds, so the tester reads the full scale only once
+the output has settled. This transition is not characterised.
 
 Operating conditions
 --------------------
@@ -577,6 +577,7 @@ code is chosen. For example:
 
    def measure(code):
        tester.set_trim_pins(code)        # T4..T0
+       tester.wait_until_settled()       # VBN recovers over several microseconds (Pins)
        return float(tester.read_iout())  # amperes, code 255, 27 C, 1.80 V
 
    try:
@@ -584,11 +585,11 @@ code is chosen. For example:
    except TrimError as error:
        reject_part(error)
 
-Here ``tester``, ``set_trim_pins``, ``read_iout`` and ``reject_part`` stand for the tester's own
-calls. ``current`` is the full scale at the chosen code, and ``readings`` maps each measured code
-to its reading. The macro holds no trim state, so the application must drive the chosen code on
-T4..T0. Under sign-off the same procedure runs as the command bench ``trim``, with ngspice as the
-measurement.
+Here ``tester``, ``set_trim_pins``, ``wait_until_settled``, ``read_iout`` and ``reject_part``
+stand for the tester's own calls; the wait is the tester program's to choose. ``current`` is the
+full scale at the chosen code, and ``readings`` maps each measured code to its reading. The macro
+holds no trim state, so the application must drive the chosen code on T4..T0. Under sign-off the
+same procedure runs as the command bench ``trim``, with ngspice as the measurement.
 
 Views
 -----
@@ -684,6 +685,11 @@ What is not characterised
   10 fF on the OTA's sense node as their only wire load.
 - DNL and INL rest on 10 fixed-seed mismatch draws, with the same seeds at each corner.
 - The crossings of the supply, temperature and passive ranges that the three corners do not
-  hold ran once, outside CI, and are recorded in "Crossings" rather than in this table. Their
-  worst figures there are 2.51 us of settling, 33.6 us of start-up, 52.1 mV of headroom and
-  83.4 deg of phase margin.
+  hold ran once, outside CI, at commit 601f83b, before the dump cascode, its servo, the drivers'
+  scaling and the array's shields, and are recorded in "Crossings" rather than in this table.
+  Their worst figures there, from that commit, are 2.51 us of settling, 33.6 us of start-up,
+  52.1 mV of headroom and 83.4 deg of the reference OTA's phase margin. On the circuit as it
+  stands, the off side's servo fails at fs, 1.62 V, 70 C at the lowest codes: it has no loop
+  gain at code 0, and the off side is not held within the offset row's 5 mV (19.8 mV below IOUT
+  at code 0 and 6.2 mV at code 31, ``servo_loop`` and ``offside_offset`` at that crossing, array
+  extracted, commit 495b0d0).

@@ -865,7 +865,7 @@ That last version went in. ``offside_offset`` reads 3.56, 3.72 and 3.46 mV at tt
 (sigma 1.9 to 2.0 mV over the 10 samples), and the servo draws 97 nA at tt against 108 nA.
 
 Off side after the five-transistor servo: boosts out, feed-forward resized
--------------------------------------------------------------------------
+--------------------------------------------------------------------------
 
 With the five-transistor servo in, the off side ended 0 to 255 at tt 44 mV below IOUT and 255 to
 0 42 mV below (``signoff sim`` of ``edges``). Each boost of that servo turned the excess of the
@@ -902,3 +902,22 @@ Both devices of a side are off while NB comes up, so the inner node's charge has
 gate capacitor of W = 2 um, L = 3 um on each inner node, as on the units' cascode sources, brings
 the row to 34.5, 28.2 and 79.6 mV (the largest now PBM, the pair's inner node, at ff, 0.5 us into
 the ramp), and leaves the loop's margin at 60.7, 65.6 and 69.2 degrees.
+
+Off side's servo at fs, 1.62 V, 70 C
+------------------------------------
+
+At the crossing fs, 1.62 V, 70 C the servo holds nothing at the lowest codes. Runs at commit
+495b0d0, array extracted, nominal sample, trim code 16: ``signoff sim crossings/crossings.toml
+servo_loop --corner fs_hot --samples 0`` stops at code 0 because the loop gain is below 1 at its
+lowest frequency (-0.4 dB at 10 Hz, read from the run's loop records), while code 127 reads 46.5 dB
+and 71.7 degrees and code 255 64.2 dB and 63.8 degrees. ``offside_offset`` at the same crossing
+reads the off side 19.8 mV below IOUT at code 0, and a copy of its deck at codes 0, 1, 2, 4, 8, 16,
+31 and 63 reads 19.8, 19.2, 18.6, 17.5, 15.3, 11.5, 6.2 and 1.9 mV below; the offset row allows 5
+mV. The same copy at code 0 with VBD and the servo's tail saved reads VBD at 1.219 V, the tail at
+1.262 V and the off side at 0.980 V. At 10 uA the native dump cascode MD needs its gate about 0.24 V
+above the off side there, and VBD cannot rise above the tail, which sits one pair VSG above IOUT at
+1.0 V; so the servo's output stage runs out of range, and the off side is left where MD's gate
+allows. The crossings had last run before the servo existed, and no locked corner (tt at 1.80 V and
+27 C, ss at 1.62 V and 0 C, ff at 1.98 V and 70 C) puts the fs process at low supply and 70 C. Not
+mended; MD drawn wider, so that it needs less gate drive at 10 uA, or a pair whose tail sits higher
+than one VSG over IOUT would give VBD the range.

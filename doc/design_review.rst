@@ -37,8 +37,8 @@ schematics.
      - The mirror, its cascodes and the OTA input pair are pfet_01v8_lvt.
      - The ``headroom`` bench and the project row ``headroom`` (at least 50 mV at trim code 31 and at
        the trimmed code) give 63.5 mV at ss, 1.62 V, 0 C and 85.7 mV at ff, 1.62 V, 70 C. At the
-       ten crossings of ``doc/crossings.rst`` the least is 52.1 mV (fs, 1.62 V, 70 C), after the
-       mirror was widened and its cascode bias rebalanced (C4).
+       ten crossings of ``doc/crossings.rst`` (commit 601f83b) the least was 52.1 mV (fs, 1.62 V,
+       70 C), after the mirror was widened and its cascode bias rebalanced (C4).
    * - R3
      - Benches at ss and ff ran at trim code 16, a state that never ships. The untrimmed ff part
        pulls IOUT below 0.5 V at code 255.
@@ -71,8 +71,8 @@ schematics.
      - No MIM on VBN. The start-up circuit pre-charges VBN and VBC and lets go once the replica
        conducts. With W = 4 um units VBN carries about 110 pF, far more than the plan assumed.
      - ``startup``, from 0 V on every node since C1, gives 23.8 us at tt, 27.9 us at ss and 24.9 us
-       at ff, and at most 33.5 us at the crossings. VBN stays within 1% of its final value from
-       15.4 us at tt, 12.8 us at ss and 15.7 us at ff.
+       at ff, and at most 33.6 us at the crossings (commit 601f83b). VBN stays within 1% of its
+       final value from 15.4 us at tt, 12.8 us at ss and 15.7 us at ff.
    * - R6
      - A 1 ms supply ramp timed from the ramp's start can never meet 50 us, and a start-up branch
        that stays on was never checked.
@@ -158,7 +158,7 @@ schematic unless the extracted array is named.
        array extracted it took 5.09 us at the crossing ff, 1.98 V, 0 C: the output's step moved
        the units' mid nodes, and the barely saturated source devices passed it into VBN. Three
        triode devices in series below VBC's diode stack now hold mid near 0.27 to 0.38 V, and
-       ``settle`` gives 1.60 us at tt, 1.41 us at ss and 1.87 us at ff, and at most 2.51 us at the crossings (``doc/crossings.rst``).
+       ``settle`` gives 1.60 us at tt, 1.41 us at ss and 1.87 us at ff, and at most 2.51 us at the crossings (``doc/crossings.rst``, commit 601f83b).
    * - C3
      - The switches broke before they made on a 0 to 1 data edge, and at ff the code-0 steering
        nodes emptied into IOUT: a 54 LSB wrong-way glitch.
@@ -183,8 +183,8 @@ schematic unless the extracted array is named.
        rebalanced for the hot crossings. The trim string is 1 um wide, so the FET corners' poly
        CD moves it 1.1% instead of 3.4%.
      - ``headroom`` at every crossing (52 mV or more, schematic) and the crossings record,
-       ``doc/crossings.rst``, with the trim code of every run. Every crossing keeps at least two
-       codes spare at both ends.
+       ``doc/crossings.rst``, with the trim code of every run, both at commit 601f83b. Every
+       crossing kept at least two codes spare at both ends.
    * - C5
      - The decks' trim and the tester's could pick different codes on the same readings, and the
        deck shipped code 31 with a 41% error on a 4.9 uA reading.
@@ -410,6 +410,11 @@ unit and the bit-0 unit saved, one a corner.
        on 8 cores at 76f3a06, whose two-core time was not measured (about 70 minutes at the
        earlier ratio of bench time to wall time). The README's tables come from the run at
        76f3a06.
+   * - E7
+     - At fs, 1.62 V, 70 C the servo has no loop gain at code 0: VBD stops under the pair's tail.
+     - high
+     - Open (design notes).
+     - ``servo_loop`` and ``offside_offset`` at the crossing fs_hot: 19.8 mV off at code 0.
 
 Review of the plan's second round
 ---------------------------------

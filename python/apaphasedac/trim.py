@@ -43,7 +43,10 @@ def nominal_code(centre_current):
 
 
 def choose(measure):
-    """Runs the procedure on measure(code) -> amperes; returns (code, current, readings)."""
+    """Runs the procedure on measure(code) -> amperes; returns (code, current, readings).
+
+    measure(code) sets the trim pins and reads the full scale once the output has settled.
+    """
     readings = {}
 
     def read(code):

@@ -13,7 +13,7 @@ Every block is on transistors and every bench runs. The current-source array is 
 extracted with capacitance; the other blocks are schematics, and only the OTA's sense node carries
 an estimated wire load (10 fF). The Verilog-A model is built and judged against the transistors.
 The verdict is `SIGNOFF OPEN`: the off side's settling and settled-error rows listed in
-`signoff/pending` are still missed.
+`signoff/pending` are still missed, and the crossings stand there too (Crossings).
 
 ## Block diagram
 
@@ -266,10 +266,14 @@ ranges that the three locked corners do not hold (`make crossings`, configuratio
 `crossings/crossings.toml`). `doc/crossings.rst` records every run with its trim code, figures and
 command. Those runs were made at commit 601f83b, before the dump cascode, its servo, the drivers'
 scaling and the array's new shields, and have not been run again on this circuit. At that commit
-every row was met at every crossing: settling takes at most 2.51 us (ff, 1.98 V, 0 C),
-start-up at most 33.5 us (fs, 1.62 V, 0 C) and the headroom is at least 52.1 mV (fs, 1.62 V,
-70 C). The trim picks codes 2 to 27 over the crossings, so at least two codes of range stay spare
-at each end.
+every row that those benches judge was met at every crossing: settling took at most 2.51 us (ff,
+1.98 V, 0 C), start-up at most 33.6 us (fs, 1.62 V, 0 C) and the headroom was at least 52.1 mV
+(fs, 1.62 V, 70 C), and the trim picked codes 2 to 27, so at least two codes of range stayed spare
+at each end. On the circuit as it stands, the off side's servo fails at fs, 1.62 V, 70 C at the
+lowest codes: it has no loop gain at code 0, and the off side is not held within the offset row's
+5 mV there (19.8 mV below IOUT at code 0 and 6.2 mV at code 31 in runs of `servo_loop` and
+`offside_offset` at that crossing, array extracted, at commit 495b0d0; design notes, "Off side's
+servo at fs, 1.62 V, 70 C").
 
 ## The model
 
